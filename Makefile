@@ -1,0 +1,48 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := $(basename $(notdir $(wildcard xschem/src/*.cir)))
+SCHEMATICS := $(CELLS:%=xschem/%.sch)
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: all netlist schematics sim test pytest signoff clean
+
+all: netlist
+
+schematics: $(SCHEMATICS)
+
+xschem/src/trimdac.cir: xschem/src/make_trimdac.py
+	$(PYTHON) $<
+
+xschem/%.sch: xschem/src/%.cir xschem/make_schematic.py
+	$(PYTHON) xschem/make_schematic.py $<
+
+# one xschem at a time: parallel starts can exit 1 with no netlist
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $*.sch
+	@grep -q '^\.ends' $@ || { echo "$@: netlist cut off"; rm -f $@; exit 1; }
+
+.NOTPARALLEL:
+
+sim: netlist
+	signoff sim signoff/selquad.toml func --corner tt --at fin=16e9
+	$(PYTHON) benches/plot_phases.py build/signoff/selquad.sim.func/spec/func doc/func_tt.png
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@for config in $(CONFIGS); do case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; done
+
+test: netlist pytest signoff
+
+clean:
+	rm -rf build

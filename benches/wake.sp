@@ -1,0 +1,18 @@
+selquad wake: power-down entered while running, held, then released
+.include benches/chip.spice
+.param pd_from=0 pd_to=1 t_pd=25n t_back=55n
+.csparam fin={fin}
+.csparam t_back={t_back}
+
+* pd rises at t_pd and falls at t_back with the clock running throughout; the analog part
+* floats to vcc within a few ns of entry, so 30 ns in power-down reaches its held state
+
+.control
+set filetype=binary
+let tmax = 1 / (32 * fin)
+let tstop = t_back + 30n
+save all i(vcc) i(vddl)
+tran $&tmax $&tstop 0 $&tmax uic
+write wake.raw
+.endc
+.end

@@ -1,0 +1,28 @@
+* selquad top level, hand-written above the leaf cells
+.include spice/qdet.spice
+.include spice/wires.spice
+
+.subckt selquad vcc vddl gnd clk_in i ib q qb pd cal_en code0 code1 code2 code3 code4 half cal_clk cmp ana_ok
+
+* bias and trim
+xbias vcc vddl gnd pd vbn vgp en en_div ana_ok bias
+xdac vcc vddl gnd vgp code0 code1 code2 code3 code4 half ref_m ref_s trimdac
+
+* clock path
+xin vcc gnd vbn en clk_in ck ckb inbuf
+xdiv vcc gnd ck ckb ref_m ref_s en_div il ilb ql qlb divider
+xouti vcc gnd en il ilb i ib outbuf
+xoutq vcc gnd en ql qlb q qb outbuf
+
+* quadrature detector and comparator
+xdet vcc gnd en vbn il ilb ql qlb i ib q qb detp detn qdet
+xcmp vddl gnd detp detn cal_clk cal_en cmp strongarm
+
+* wire loads
+xwbias gnd vbn vgp en en_div wires_bias
+xwdac gnd ref_m ref_s wires_trimdac
+xwin gnd ck ckb wires_inbuf
+xwdiv gnd il ilb ql qlb wires_divider
+xwout gnd i ib q qb wires_outbuf
+xwdet gnd detp detn wires_qdet
+.ends

@@ -1,0 +1,45 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -100 -20 100 -20 100 140 -100 140 -100 -20 {}
+B 5 117.5 -2.5 122.5 2.5 {name=vcc dir=inout}
+L 4 120 0 100 0 {}
+T {vcc} 90 -6 0 1 0.2 0.2 {}
+B 5 117.5 17.5 122.5 22.5 {name=gnd dir=inout}
+L 4 120 20 100 20 {}
+T {gnd} 90 14 0 1 0.2 0.2 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=ck dir=in}
+L 4 -120 0 -100 0 {}
+T {ck} -90 -6 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=ckb dir=in}
+L 4 -120 20 -100 20 {}
+T {ckb} -90 14 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=ref_m dir=in}
+L 4 -120 40 -100 40 {}
+T {ref_m} -90 34 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=ref_s dir=in}
+L 4 -120 60 -100 60 {}
+T {ref_s} -90 54 0 0 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=en_div dir=in}
+L 4 -120 80 -100 80 {}
+T {en_div} -90 74 0 0 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=i dir=out}
+L 4 120 40 100 40 {}
+T {i} 90 34 0 1 0.2 0.2 {}
+B 5 117.5 57.5 122.5 62.5 {name=ib dir=out}
+L 4 120 60 100 60 {}
+T {ib} 90 54 0 1 0.2 0.2 {}
+B 5 117.5 77.5 122.5 82.5 {name=q dir=out}
+L 4 120 80 100 80 {}
+T {q} 90 74 0 1 0.2 0.2 {}
+B 5 117.5 97.5 122.5 102.5 {name=qb dir=out}
+L 4 120 100 100 100 {}
+T {qb} 90 94 0 1 0.2 0.2 {}
+T {@symname} -40 124 0 0 0.25 0.25 {}
+T {@name} -40 -36 0 0 0.25 0.25 {}

@@ -1,0 +1,27 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -100 -20 100 -20 100 80 -100 80 -100 -20 {}
+B 5 117.5 -2.5 122.5 2.5 {name=vs dir=inout}
+L 4 120 0 100 0 {}
+T {vs} 90 -6 0 1 0.2 0.2 {}
+B 5 117.5 17.5 122.5 22.5 {name=gnd dir=inout}
+L 4 120 20 100 20 {}
+T {gnd} 90 14 0 1 0.2 0.2 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=en dir=in}
+L 4 -120 0 -100 0 {}
+T {en} -90 -6 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=inp dir=in}
+L 4 -120 20 -100 20 {}
+T {inp} -90 14 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=inn dir=in}
+L 4 -120 40 -100 40 {}
+T {inn} -90 34 0 0 0.2 0.2 {}
+T {@symname} -40 64 0 0 0.25 0.25 {}
+T {@name} -40 -36 0 0 0.25 0.25 {}

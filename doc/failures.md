@@ -1,0 +1,43 @@
+# Design failures
+
+Each entry gives what failed, the cause and the fix. Runs named "divider bench" were made on the
+input buffer, divider, output buffers and sampler loads alone, with the bias rail and the master and
+slave reference currents fed from bench current sources; they are not part of CI.
+
+## Divider trim authority (DR9)
+
+Degrees of quadrature change per uA of reference skew (I_m = 200 uA + d, I_s = 200 uA - d, 16 GHz in),
+measured on the working divider before the DAC was sized:
+
+| attempt | divider | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| 1 | both drive devices of a latch biased from its own reference | 0.019 | | | 0.019 |
+| 2 | as 1, plus 30 ohm in series with each track drive emitter | 0.025 | | | 0.038 |
+| 3 | track drive bases from their own reference, hold drive bases from the mean of both | 0.216 | 0.209 | 0.251 | 0.245 |
+
+Attempt 1 confirmed DR9. With a fixed load resistor the latch delay hardly depends on its current,
+so 8.5 degrees would have needed a skew of 450 uA on a 200 uA reference. Attempt 2 moves each
+latch's switching threshold by I R/2, but the resistor needed for 8.5 degrees (about 200 ohm) would
+offset the threshold by 0.4 V against a 0.24 V clock, so the latch would stop switching. Attempt 3 is
+kept. The skew now moves the DC level of the master's track drive against that of the slave's, so each
+latch switches earlier or later on the clock's slope. With d = 46.5 uA the quadrature moves by
++9.8/-10.3 degrees at tt and +9.9/-9.6 degrees at slow_cold. The unit current was set from this to
+Iu = 3 uA (I_m - I_s = (2 code - 31) Iu), which gives 15 steps of at least 8.5 degrees at the weakest
+corner, slow_cold.
+
+## Input buffer collector-emitter voltage
+
+The first input pair had its bases at 0.68 VCC. Q1's emitter then sat at 0.85 V while its collector
+rose to VCC, so it saw 1.65 V at tt in the divider bench. The base divider now sets 0.8 VCC. This
+leaves 1.35 V at tt and 1.3 V at fast_hot, and 0.75 V across the tail sinks at slow_cold.
+
+The second stage's tail sits at VCC - 0.15 V - VBE, which is 1.68 V at fast_hot. The unit sinks
+below it would have seen about 1.48 V. A 200 ohm resistor between the tail and the sinks now drops
+0.4 V at 2 mA. A current source does not mind it, and the sinks keep 0.7 V at slow_cold.
+
+## Benches
+
+- The largest-VCE figure first counted the sampler loads, which belong to the bench (1.82 V on the
+  sampler pair, whose tail is a resistor). It now counts only devices inside the part.
+- The noise deck stopped with "ac input not found". .noise needs an AC value on its input source,
+  so the bench clock source carries `ac 1`, which does not change the transient.

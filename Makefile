@@ -14,9 +14,6 @@ all: netlist
 
 schematics: $(SCHEMATICS)
 
-xschem/src/trimdac.cir: xschem/src/make_trimdac.py
-	$(PYTHON) $<
-
 xschem/%.sch: xschem/src/%.cir xschem/make_schematic.py
 	$(PYTHON) xschem/make_schematic.py $<
 

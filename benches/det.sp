@@ -1,5 +1,6 @@
 qdet gain around 90 degrees at 8 GHz
 .include spice/qdet.spice
+.include spice/wires.spice
 .param theta=90 per=125p tr=10p sw=0.33
 .param tq={per*theta/360} hi={vdd} lo={vdd-sw} mid={vdd-sw/2} h={tr/2}
 .param vsp={vdd-0.38} vsn={vdd-0.38}
@@ -33,6 +34,9 @@ xsi vcc 0 en ie ieb sampler_load
 xsq vcc 0 en qe qeb sampler_load
 
 xdut vcc 0 en vbn il ilb ql qlb ie ieb qe qeb outp outn qdet
+xwl 0 il ilb ql qlb wires_divider
+xwf 0 ie ieb qe qeb wires_outbuf
+xwd 0 outp outn wires_qdet
 xcmp vddl 0 outp outn 0 0 cmp strongarm
 
 .ic v(xdut.sp)={vsp} v(xdut.sn)={vsn} v(xdut.xf.fp)={vsp} v(xdut.xf.fn)={vsn}

@@ -1,5 +1,6 @@
 qdet and comparator error in degrees
 .include spice/qdet.spice
+.include spice/wires.spice
 .param theta=90 per=125p tr=10p sw=0.33
 .param tq={per*theta/360} hi={vdd} lo={vdd-sw} mid={vdd-sw/2} h={tr/2}
 .param vsp={vdd-0.38} vsn={vdd-0.38}
@@ -33,6 +34,9 @@ xsi vcc 0 en ie ieb sampler_load
 xsq vcc 0 en qe qeb sampler_load
 
 xdut vcc 0 en vbn il ilb ql qlb ie ieb qe qeb outp outn qdet
+xwl 0 il ilb ql qlb wires_divider
+xwf 0 ie ieb qe qeb wires_outbuf
+xwd 0 outp outn wires_qdet
 xcmp vddl 0 outp outn 0 0 cmp strongarm
 
 * second filter and comparator, driven at the summing nodes by a dc difference
@@ -120,12 +124,15 @@ while k < 11
 end
 let vtrip = (lo + hi)/2
 
-* error at the output buffers, where the bench's own phase error cancels
-let offset = phout - 90 + (vtrip - vdet)/gsum
+* error at the output buffers, since the detector's own loading moves the latch outputs
+* and the bench's own phase error cancels there
+let srcdeg = (vtrip - vdet)/gsum
+let offset = phout - 90 + srcdeg
 let detdeg = -vdet/gsum
 let shiftdeg = vtrip/gsum
 let gmv = gsum*1000
 echo "offset_deg = $&offset"
+echo "source_offset_deg = $&srcdeg"
 echo "det_offset_deg = $&detdeg"
 echo "shift_cmp_offset_deg = $&shiftdeg"
 echo "sum_gain_mv_deg = $&gmv"

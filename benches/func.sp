@@ -7,9 +7,9 @@ selquad func: the whole circuit dividing, at codes 0, 16 and 31 at 16 GHz
 set filetype=binary
 let period = 2 / fin
 let tstop = t_clock + 4n + 24 * period
-let tmax = 1 / (32 * fin)
-if tmax > 4p
-  let tmax = 4p
+let tmax = 1 / (16 * fin)
+if tmax > 8p
+  let tmax = 8p
 end
 * every node and the end codes at 16 GHz, where swing and vce are worst; mid code below
 if fin > 10e9

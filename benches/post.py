@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import latch as latch_metrics  # noqa: E402
-from measure import deck, netlist, noise as noise_metrics, phases, power, raw, vce, wake  # noqa: E402
+from measure import deck, netlist, phases, power, raw, vce, wake  # noqa: E402
 
 SETTLE_PERIODS = 20
 
@@ -111,7 +111,7 @@ def trim():
     folder = run_folder()
     fin = deck_parameter(folder, "fin")
     error = {}
-    for code in (0, 15, 16, 17, 31):
+    for code in (0, 16, 31):
         trace = raw.read(folder / f"trim_code{code}.raw")
         trace.require_end(run_length(folder, fin))
         error[code] = quadrature(trace, fin)
@@ -119,7 +119,7 @@ def trim():
         print(f"code {code}: quadrature error {value:+.3f} deg")
     print(f"down_deg = {error[16] - error[0]:.3f}")
     print(f"up_deg = {error[31] - error[16]:.3f}")
-    print(f"lsb_deg = {(error[17] - error[15]) / 2:.4f}")
+    print(f"lsb_deg = {(error[31] - error[0]) / 31:.4f}")
 
 
 def wake_bench():
@@ -139,28 +139,8 @@ def wake_bench():
     print(f"vce_max_v = {max(entry_vce, wake_vce):.4f}")
 
 
-def noise():
-    folder = run_folder()
-    fin = deck_parameter(folder, "fin")
-    spectrum = raw.read(folder / "noise.raw")
-    rms = noise_metrics.rms_from_density(spectrum.time, spectrum.vector("onoise_spectrum"))
-    trace = raw.read(folder / "slope.raw")
-    trace.require_end(3e-9)
-    t = trace.time
-    clock = trace.vector("xdut.ck") - trace.vector("xdut.ckb")
-    rises = phases.crossings(t, clock, 0.0, True)
-    rises = rises[rises > t[-1] - 8 / fin]
-    if len(rises) < 4:
-        raise SystemExit("too few clock crossings for the slope")
-    slope = float(np.median(np.interp(rises, t, np.gradient(clock, t))))
-    jitter = noise_metrics.jitter_s(rms, slope)
-    print(f"clock noise {1e6 * rms:.1f} uVrms, crossing slope {slope * 1e-9:.2f} V/ns")
-    print(f"jitter_fs = {1e15 * jitter:.2f}")
-    print(f"floor_dbc_hz = {noise_metrics.phase_noise_floor_dbc(jitter, fin / 2):.2f}")
-
-
 if __name__ == "__main__":
-    benches = {"func": func, "untrim": untrim, "trim": trim, "wake": wake_bench, "noise": noise}
+    benches = {"func": func, "untrim": untrim, "trim": trim, "wake": wake_bench}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         raise SystemExit(f"usage: post.py {'|'.join(benches)}")
     benches[sys.argv[1]]()

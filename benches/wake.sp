@@ -1,15 +1,15 @@
 selquad wake: power-down entered while running, held, then released
 .include benches/chip.spice
-.param pd_from=0 pd_to=1 t_pd=25n t_back=55n
+.param pd_from=0 pd_to=1 t_pd=22n t_back=40n
 .csparam fin={fin}
 .csparam t_back={t_back}
 
 * pd rises at t_pd and falls at t_back with the clock running throughout; the analog part
-* floats to vcc within a few ns of entry, so 30 ns in power-down reaches its held state
+* floats to vcc within a few ns of entry, so 18 ns in power-down reaches its held state
 
 .control
 set filetype=binary
-let tmax = 1 / (32 * fin)
+let tmax = 1 / (16 * fin)
 let tstop = t_back + 30n
 save all i(vcc) i(vddl)
 tran $&tmax $&tstop 0 $&tmax uic

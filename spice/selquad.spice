@@ -6,7 +6,7 @@
 
 * bias and trim
 xbias vcc vddl gnd pd vbn vgp en en_div ana_ok bias
-xdac vcc vddl gnd vgp code0 code1 code2 code3 code4 half ref_m ref_s trimdac
+xdac vcc vddl gnd vgp en code0 code1 code2 code3 code4 half ref_m ref_s trimdac
 
 * clock path
 xin vcc gnd vbn en clk_in ck ckb inbuf

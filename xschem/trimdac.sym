@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 -20 100 -20 100 160 -100 160 -100 -20 {}
+P 4 5 -100 -20 100 -20 100 180 -100 180 -100 -20 {}
 B 5 117.5 -2.5 122.5 2.5 {name=vcc dir=inout}
 L 4 120 0 100 0 {}
 T {vcc} 90 -6 0 1 0.2 0.2 {}
@@ -20,29 +20,32 @@ T {gnd} 90 34 0 1 0.2 0.2 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=vgp dir=in}
 L 4 -120 0 -100 0 {}
 T {vgp} -90 -6 0 0 0.2 0.2 {}
-B 5 -122.5 17.5 -117.5 22.5 {name=c0 dir=in}
+B 5 -122.5 17.5 -117.5 22.5 {name=en dir=in}
 L 4 -120 20 -100 20 {}
-T {c0} -90 14 0 0 0.2 0.2 {}
-B 5 -122.5 37.5 -117.5 42.5 {name=c1 dir=in}
+T {en} -90 14 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=c0 dir=in}
 L 4 -120 40 -100 40 {}
-T {c1} -90 34 0 0 0.2 0.2 {}
-B 5 -122.5 57.5 -117.5 62.5 {name=c2 dir=in}
+T {c0} -90 34 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=c1 dir=in}
 L 4 -120 60 -100 60 {}
-T {c2} -90 54 0 0 0.2 0.2 {}
-B 5 -122.5 77.5 -117.5 82.5 {name=c3 dir=in}
+T {c1} -90 54 0 0 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=c2 dir=in}
 L 4 -120 80 -100 80 {}
-T {c3} -90 74 0 0 0.2 0.2 {}
-B 5 -122.5 97.5 -117.5 102.5 {name=c4 dir=in}
+T {c2} -90 74 0 0 0.2 0.2 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=c3 dir=in}
 L 4 -120 100 -100 100 {}
-T {c4} -90 94 0 0 0.2 0.2 {}
-B 5 -122.5 117.5 -117.5 122.5 {name=half dir=in}
+T {c3} -90 94 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=c4 dir=in}
 L 4 -120 120 -100 120 {}
-T {half} -90 114 0 0 0.2 0.2 {}
+T {c4} -90 114 0 0 0.2 0.2 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=half dir=in}
+L 4 -120 140 -100 140 {}
+T {half} -90 134 0 0 0.2 0.2 {}
 B 5 117.5 57.5 122.5 62.5 {name=ref_m dir=out}
 L 4 120 60 100 60 {}
 T {ref_m} 90 54 0 1 0.2 0.2 {}
 B 5 117.5 77.5 122.5 82.5 {name=ref_s dir=out}
 L 4 120 80 100 80 {}
 T {ref_s} 90 74 0 1 0.2 0.2 {}
-T {@symname} -40 144 0 0 0.25 0.25 {}
+T {@symname} -40 164 0 0 0.25 0.25 {}
 T {@name} -40 -36 0 0 0.25 0.25 {}

@@ -62,15 +62,15 @@ XRFL floor_e gcore gnd rppd w=0.5u l=48u b=0 ; 25 kohm, floor sits about 0.2 V u
 XMFL vcc floor_g err gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; floor follower, stops error-node windup at wake
 XMU1 gcore on_h vcc vcc sg13_hv_pmos w=16u l=0.45u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; pulls the core ground up in power-down
 XMU2 grep on_h vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; power-down pull-up
-XMU12 gdet on_h vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; pulls the core ground up in power-down
+XMU12 gdet on_h vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; power-down pull-up
 XMU4 mir on_h vcc vcc sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; power-down pull-up
 XMU5 rail on_h vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; power-down pull-up
 XMU6 fol_b on_h vcc vcc sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; power-down pull-up
 XMU7 vbn on_h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; power-down pull-up
 XMU8 vgp on_h vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; power-down pull-up
 XMU9 start on_h vcc vcc sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; power-down pull-up
-XMU10 det_lo on_h vcc vcc sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pulls the core ground up in power-down
-XMU11 det_hi on_h vcc vcc sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pulls the core ground up in power-down
+XMU10 det_lo on_h vcc vcc sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; power-down pull-up
+XMU11 det_hi on_h vcc vcc sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; power-down pull-up
 XP4 fol_b rail vcc vcc sg13_hv_pmos w=20u l=1u ng=5 as=4.08p ad=4.08p ps=26.04u pd=26.04u ; 100 uA into the replica
 XRC fol_b rep_c gnd rppd w=1u l=19u b=0 ; 5 kohm keeps the replica vce low
 XQR rep_c rep_b rep_e gnd npn13G2 Nx=1 ; replica of the unit sink
@@ -82,7 +82,7 @@ XMVD fol_c vgp_n gcore gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68
 XQC6 fol_c fol_c fol_m gnd npn13G2 Nx=1 ; limits follower vce when vbn dips
 XQC7 fol_m fol_m vbn gnd npn13G2 Nx=1 ; limits follower vce when vbn dips
 XRE vbn gcore gnd rppd w=1u l=14u b=0 ; 3.7 kohm follower pull-down, about 0.27 mA
-XCN vcc fol_b cap_cmim w=12u l=12u ; 220 fF replica loop pole
+XCN vcc fol_b cap_cmim w=14u l=14u ; 290 fF replica loop pole
 XP5 vgp_n rail vcc vcc sg13_hv_pmos w=21u l=1u ng=5 as=4.284p ad=4.284p ps=27.24u pd=27.24u ; 105 uA into the vgp mirror
 XMV1 vgp_n vgp_n gcore gnd sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u ; vgp mirror diode
 XMV2 vgp vgp_n gcore gnd sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u ; sinks the vgp replica current
@@ -105,66 +105,66 @@ XP9 win_hi rail vcc vcc sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XMO2 win_hi det_hi gcore gnd sg13_hv_nmos w=24u l=1u ng=6 as=5.44p ad=4.08p ps=34.72u pd=26.04u ; four times the clamp current
 XMO3 win win_hi gcore gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; high-edge veto
 XMOD win on_h gnd gnd sg13_hv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak default low while the rail is off
-XMG1N1 ok_h pd_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic gate
-XMG1N2 ok_h start gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic gate
-XMG1N3 ok_h ok_l gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic gate
-XMG1P1 ok_h pd_h okset_1 vcc sg13_hv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; logic gate
-XMG1P2 okset_1 start okset_2 vcc sg13_hv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; logic gate
-XMG1P3 okset_2 ok_l vcc vcc sg13_hv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; logic gate
-XMG16N1 win_d1 win win_n gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic gate
-XMG16N2 win_n on_h gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic gate
-XMG16P1 win_d1 win vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic gate
-XMG16P2 win_d1 on_h vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic gate
+XMG1N1 ok_h pd_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
+XMG1N2 ok_h start gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
+XMG1N3 ok_h ok_l gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
+XMG1P1 ok_h pd_h okset_1 vcc sg13_hv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; near-minimum logic gate, ns timing only
+XMG1P2 okset_1 start okset_2 vcc sg13_hv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; near-minimum logic gate, ns timing only
+XMG1P3 okset_2 ok_l vcc vcc sg13_hv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; near-minimum logic gate, ns timing only
+XMG16N1 win_d1 win win_n gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
+XMG16N2 win_n on_h gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
+XMG16P1 win_d1 win vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
+XMG16P2 win_d1 on_h vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
 XROD win_d1 win_d2 gnd rppd w=0.5u l=10u b=0 ; 5.3 kohm, window must hold before ok is set
 XCOD win_d2 gnd cap_cmim w=6u l=6u ; 54 fF
-XMG17N win_ok win_d2 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic gate
-XMG17P win_ok win_d2 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic gate
-XMG2N1 ok_l win okl_n1 gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic gate
-XMG2N2 okl_n1 win_ok okl_n2 gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic gate
-XMG2N4 okl_n2 on_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic gate
-XMG2N3 ok_l ok_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic gate
-XMG2P1 okl_p win vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; logic gate
-XMG2P4 okl_p win_ok vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; logic gate
-XMG2P2 okl_p on_h vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; logic gate
-XMG2P3 ok_l ok_h okl_p vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; logic gate
-XMG3N1 en_b ok_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic gate
-XMG3N2 en_b en_div gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic gate
-XMG3P1 en_b ok_h en_p vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; logic gate
-XMG3P2 en_p en_div vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; logic gate
-XMG4N en_1 en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic gate
-XMG4P en_1 en_b vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic gate
+XMG17N win_ok win_d2 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
+XMG17P win_ok win_d2 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
+XMG2N1 ok_l win okl_n1 gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
+XMG2N2 okl_n1 win_ok okl_n2 gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
+XMG2N4 okl_n2 on_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
+XMG2N3 ok_l ok_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
+XMG2P1 okl_p win vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; near-minimum logic gate, ns timing only
+XMG2P4 okl_p win_ok vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; near-minimum logic gate, ns timing only
+XMG2P2 okl_p on_h vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; near-minimum logic gate, ns timing only
+XMG2P3 ok_l ok_h okl_p vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; near-minimum logic gate, ns timing only
+XMG3N1 en_b ok_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
+XMG3N2 en_b en_div gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
+XMG3P1 en_b ok_h en_p vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; near-minimum logic gate, ns timing only
+XMG3P2 en_p en_div vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; near-minimum logic gate, ns timing only
+XMG4N en_1 en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
+XMG4P en_1 en_b vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
 XMG5N en_2 en_1 gnd gnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u ; predriver
 XMG5P en_2 en_1 vcc vcc sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; predriver
 XMG11N en en_2 gnd gnd sg13_hv_nmos w=30u l=0.45u ng=6 as=6.8p ad=5.1p ps=42.72u pd=32.04u ; drives the en footers, several pF
 XMG11P en en_2 vcc vcc sg13_hv_pmos w=60u l=0.4u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u ; drives the en footers, several pF
-XMG6N div_d1 en gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic gate
-XMG6P div_d1 en vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic gate
+XMG6N div_d1 en gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
+XMG6P div_d1 en vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
 XRD div_d1 div_d2 gnd rppd w=0.5u l=30u b=0 ; 15.6 kohm, en to en_div delay
 XCD div_d2 gnd cap_cmim w=8u l=8u ; 96 fF
-XMG7N div_d3 div_d2 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic gate
-XMG7P div_d3 div_d2 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic gate
-XMG8N1 div_b div_d3 div_n1 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic gate
-XMG8N2 div_n1 ok_h div_n2 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic gate
-XMG8N3 div_n2 on_h gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic gate
-XMG8P1 div_b div_d3 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic gate
-XMG8P2 div_b ok_h vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic gate
-XMG8P3 div_b on_h vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic gate
-XMG9N div_1 div_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic gate
-XMG9P div_1 div_b vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic gate
+XMG7N div_d3 div_d2 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
+XMG7P div_d3 div_d2 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
+XMG8N1 div_b div_d3 div_n1 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
+XMG8N2 div_n1 ok_h div_n2 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
+XMG8N3 div_n2 on_h gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
+XMG8P1 div_b div_d3 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
+XMG8P2 div_b ok_h vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
+XMG8P3 div_b on_h vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
+XMG9N div_1 div_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
+XMG9P div_1 div_b vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
 XMG10N div_2 div_1 gnd gnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u ; predriver
 XMG10P div_2 div_1 vcc vcc sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; predriver
 XMG12N en_div div_2 gnd gnd sg13_hv_nmos w=15u l=0.45u ng=3 as=3.4p ad=3.4p ps=21.36u pd=21.36u ; drives the divider footer
 XMG12P en_div div_2 vcc vcc sg13_hv_pmos w=30u l=0.4u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u ; drives the divider footer
-XMG13N kick_d1 on_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic gate
-XMG13P kick_d1 on_h vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic gate
+XMG13N kick_d1 on_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
+XMG13P kick_d1 on_h vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
 XRKD kick_d1 kick_d2 gnd rppd w=0.5u l=20u b=0 ; 10.4 kohm, sets the kick length
 XCKD kick_d2 gnd cap_cmim w=6u l=6u ; 54 fF
-XMG14N kick_d3 kick_d2 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic gate
-XMG14P kick_d3 kick_d2 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic gate
-XMG15N1 kick pd_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic gate
-XMG15N2 kick kick_d3 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic gate
-XMG15P1 kick pd_h kick_p vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; logic gate
-XMG15P2 kick_p kick_d3 vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; logic gate
+XMG14N kick_d3 kick_d2 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
+XMG14P kick_d3 kick_d2 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
+XMG15N1 kick pd_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
+XMG15N2 kick kick_d3 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
+XMG15P1 kick pd_h kick_p vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; near-minimum logic gate, ns timing only
+XMG15P2 kick_p kick_d3 vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; near-minimum logic gate, ns timing only
 XMA ok_vddl ok_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; pulls the vddl node low when ok
 XPA ok_vddl gnd vddl vddl sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak pull-up, ana_ok low without vcc
 XMAN ana_ok ok_vddl gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter on vddl

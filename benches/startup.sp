@@ -1,0 +1,89 @@
+bias start-up: slow vcc ramps against a fast start, and the start time after power-down
+.include spice/wires.spice
+
+* 320 unit sinks in eight blocks, each on its own footer from en
+.subckt sink_load vcc gnd vbn en
+xmf foot en gnd gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=41p ad=38p ps=90u pd=84u
+xrc vcc col gnd rppd w=2u l=1.7u b=0
+xq1 col vbn e1 gnd npn13G2 Nx=10
+xr1 e1 foot gnd rppd w=10u l=7.5u b=0
+xq2 col vbn e2 gnd npn13G2 Nx=10
+xr2 e2 foot gnd rppd w=10u l=7.5u b=0
+xq3 col vbn e3 gnd npn13G2 Nx=10
+xr3 e3 foot gnd rppd w=10u l=7.5u b=0
+xq4 col vbn e4 gnd npn13G2 Nx=10
+xr4 e4 foot gnd rppd w=10u l=7.5u b=0
+.ends
+
+* one bias with the part's loads, and a probe unit sink switched by the bench
+.subckt rig vcc vddl gnd pd on vbn ana_ok en en_div probe
+xb vcc vddl gnd pd vbn vgp en en_div ana_ok bias
+xdac vcc vddl gnd vgp en gnd gnd gnd gnd vddl gnd ref_m ref_s trimdac
+xqm ref_m ref_m em gnd npn13G2 Nx=1
+xrm em rg gnd rppd w=0.5u l=5.6u b=0
+xqs ref_s ref_s es gnd npn13G2 Nx=1
+xrs es rg gnd rppd w=0.5u l=5.6u b=0
+xmd rg en_div gnd gnd sg13_hv_nmos w=300u l=0.45u ng=30 as=60p ad=57p ps=130u pd=122u
+xpm ref_m en_div vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xps ref_s en_div vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs1 vcc gnd vbn en sink_load
+xs2 vcc gnd vbn en sink_load
+xs3 vcc gnd vbn en sink_load
+xs4 vcc gnd vbn en sink_load
+xs5 vcc gnd vbn en sink_load
+xs6 vcc gnd vbn en sink_load
+xs7 vcc gnd vbn en sink_load
+xs8 vcc gnd vbn en sink_load
+xw gnd vbn vgp en en_div wires_bias
+xqp probe vbn pe gnd npn13G2 Nx=1
+xrp pe pf gnd rppd w=1u l=7.5u b=0
+xmp pf on gnd gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=8.2p ad=6.8p ps=24u pd=20u
+.ends
+
+* fast start, then power-down from 3 us and release at 3.2 us
+vcf vccf 0 pwl(0 0 10n {vdd})
+vlf vddlf 0 pwl(0 0 10n {vddl})
+vpdf pdf 0 pwl(0 0 3u 0 3.001u {vddl} 3.2u {vddl} 3.201u 0)
+vonf onf 0 pwl(0 0 10n {vdd} 3u {vdd} 3.001u 0 3.2u 0 3.201u {vdd})
+vpf vccf pf_c 0
+xf vccf vddlf 0 pdf onf vbnf okf enf endivf pf_c rig
+
+* vcc and vddl ramp together over 10 us
+vcs vccs 0 pwl(0 0 10u {vdd})
+vls vddls 0 pwl(0 0 10u {vddl})
+vps vccs ps_c 0
+xs vccs vddls 0 0 vccs vbns oks ens endivs ps_c rig
+
+* vddl first, vcc ramps over 10 us from 1 us
+vcl vccl 0 pwl(0 0 1u 0 11u {vdd})
+vll vddll 0 pwl(0 0 10n {vddl})
+vpl vccl pl_c 0
+xl vccl vddll 0 0 vccl vbnl okl enl endivl pl_c rig
+
+.control
+tran 50p 12u 0 5n uic
+let ifast = i(vpf)
+let islow = i(vps)
+let ilate = i(vpl)
+meas tran i_fast find ifast at=2.9u
+meas tran i_slow find islow at=11.9u
+meas tran i_late find ilate at=11.9u
+let r1 = i_slow / i_fast
+let r2 = i_late / i_fast
+let iref_ratio = r1
+if abs(r2 - 1) > abs(r1 - 1)
+  let iref_ratio = r2
+end
+meas tran i_wake find ifast at=3.5u
+let outside = abs(ifast - i_wake) gt 0.05 * i_wake
+meas tran t_in when outside=0.5 cross=last from=3.2u to=3.5u
+let t_start_ns = (t_in - 3.2005u) * 1e9
+let vlow = v(okl) * (v(vccl) lt 1.0)
+meas tran ana_ok_novcc_v max vlow from=10n to=11u
+echo "iref_ratio = $&iref_ratio"
+echo "t_start_ns = $&t_start_ns"
+let i_unit_ua = i_fast * 1e6
+echo "i_unit_ua = $&i_unit_ua"
+echo "ana_ok_novcc_v = $&ana_ok_novcc_v"
+.endc
+.end

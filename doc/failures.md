@@ -41,3 +41,16 @@ below it would have seen about 1.48 V. A 200 ohm resistor between the tail and t
   sampler pair, whose tail is a resistor). It now counts only devices inside the part.
 - The noise deck stopped with "ac input not found". .noise needs an AC value on its input source,
   so the bench clock source carries `ac 1`, which does not change the transient.
+
+## Whole-circuit operating point
+
+Once the bias cell and the detector were joined to the clock path, ngspice no longer found the
+operating point of the whole circuit. Every attempt ended with "timestep too small" on a bias HBT
+after gmin and source stepping failed, and the log showed "The temperature limiting function
+received NaN". Tried without success: itl1, gminsteps, srcsteps, rshunt, gmin, vntol and abstol,
+reltol, method=trap, KLU, optran with several ramps, and a DC sweep of VCC, which failed already at
+0.2 V. The same netlist converged with the HBTs' self-heating turned off (selft=0, a scratch copy
+only), so the cause is the kit's self-heating network at near-zero current. The designs keep
+self-heating. Every bench now powers the part up from zero instead (tran uic, supplies ramped in
+2 ns, the clock from 20 ns), which converges. The cost is about 20 ns of simulated time a run. The
+.noise estimate, which needs an operating point, is therefore not run yet.

@@ -19,9 +19,9 @@ and the test or run that covers it.
        (2c - 30) Iu. A target exactly at code 16 is then cleared and the search ends one LSB low, so
        the residual is 0.5 to 1.5 LSB and the error budget is exceeded at the strongest corner.
      - high
-     - The half cell moves one Iu from master to slave while ``half`` is 1, so trial c is compared
-       at (2c - 32) Iu, the midpoint between codes c - 1 and c, and the search rounds to the nearer
-       code.
+     - The half cell carries Iu/2 and moves from master to slave while ``half`` is 1, so the
+       difference falls by one Iu and trial c is compared at (2c - 32) Iu, the midpoint between codes
+       c - 1 and c. The search then rounds to the nearer code.
      - trimdac bench of the half cell; the SAR logic, and its check that the chosen code is the
        nearest for targets across the range, are not built yet (listed in signoff/pending).
    * - R2.2

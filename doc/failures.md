@@ -21,9 +21,12 @@ latch's switching threshold by I R/2, but the resistor needed for 8.5 degrees (a
 offset the threshold by 0.4 V against a 0.24 V clock, so the latch would stop switching. Attempt 3 is
 kept. The skew now moves the DC level of the master's track drive against that of the slave's, so each
 latch switches earlier or later on the clock's slope. With d = 46.5 uA the quadrature moves by
-+9.8/-10.3 degrees at tt and +9.9/-9.6 degrees at slow_cold. The unit current was set from this to
++9.8/-10.3 degrees at tt and +9.9/-9.6 degrees at slow_cold. From this the unit current should be
 Iu = 3 uA (I_m - I_s = (2 code - 31) Iu), which gives 15 steps of at least 8.5 degrees at the weakest
-corner, slow_cold.
+corner, slow_cold. The trim DAC was built in parallel with the provisional Iu = 4 uA (3.5 to 4.5 uA
+over the corners), so one code moves about 0.9 degrees at tt and 1.0 degree at fast_hot. The reach
+is ample, but the step is coarser than the error budget assumes, and it stays listed until the DAC's
+unit count is changed.
 
 ## Input buffer collector-emitter voltage
 
@@ -54,3 +57,27 @@ only), so the cause is the kit's self-heating network at near-zero current. The 
 self-heating. Every bench now powers the part up from zero instead (tran uic, supplies ramped in
 2 ns, the clock from 20 ns), which converges. The cost is about 20 ns of simulated time a run. The
 .noise estimate, which needs an operating point, is therefore not run yet.
+
+## Bias cell
+
+- The compensation capacitor was tied to the switched core ground. At wake that ground moves by
+  2.5 V and dragged the error node with it. The capacitor now goes to vcc.
+- The error was first taken from Q2's collector into a pMOS driver. At 85 C this had a second stable
+  state, with Q2 saturated and the bandgap node at 1.8 V. The error is now taken from Q1 through an
+  npn stage into a rail diode.
+- A dVBE cell with a VBE/R resistor across the diode lost its non-zero operating point below about
+  27 C and was dropped.
+- The replica first shared a footer with the detector's sinks. The injection bench measured a DC loop
+  gain of -37, which is positive feedback. Each now has its own footer.
+- A start-up released on an nMOS threshold oscillated. It now releases when the pair current and the
+  rail current are compared.
+- ana_ok chattered when en switched the loads on, and a stale window output gave a false ana_ok after
+  power-down. An SR latch and a weak default pull-down fixed both, and the window must hold before
+  ana_ok is set.
+- A strong start-up kick transistor made ngspice stop with "timestep too small" and was removed.
+- A probe sink on an unswitched ground made the power-down current read 2.6 uA. This was a bench
+  error, not the cell.
+- The DAC rail pull-up fought the mirror until en rose. It was made weak.
+
+The bias still starts in 8.6 to 12.4 ns against a target of 5 ns (all rails start at vcc, and vbn
+undershoots when en switches 320 sinks on), so en_div rises 11.8 to 16.8 ns after pd falls.

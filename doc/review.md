@@ -8,7 +8,7 @@ test or run that shows each finding closed, or why it is still open. Figures com
 |---|---|---|
 | DR1, hold sags with an unswitched emitter drive | closed | Each latch's two drive devices share one emitter resistor, so they switch as a pair and the reference sets the current. The func bench prints `hold_droop_pct` at 16 GHz (master latch swing lost over the hold half-cycle). |
 | DR2, PTAT bias makes swing follow temperature | closed at the cell | The bias core sums dVBE/R and VBE/R in rppd. The func bench's swing row runs at slow_cold and fast_hot. |
-| DR3, trim reach and rounding | closed for the circuit | Iu = 3 uA from the DR9 measurement; the trim bench prints `down_deg`, `up_deg` and `lsb_deg` at every corner. The half cell moves one Iu from master to slave during compares (see the second review, R2.1). Rounding in the search is the SAR logic's, not built yet. |
+| DR3, trim reach and rounding | open in part | The DR9 measurement calls for Iu = 3 uA; the DAC as built has Iu = 4 uA, so the step is coarser than the budget (listed in signoff/pending). The trim bench prints `down_deg`, `up_deg` and `lsb_deg` (mean degrees per code) at every corner. The half cell (Iu/2) moves from master to slave during compares (see the second review, R2.1). Rounding in the search is the SAR logic's, not built yet. |
 | DR4, power-down current with cal_clk running | open in part | The pd bench runs cal_clk at 100 MHz with the comparator's strobe gated by cal_en. The SAR logic and its clock gate are not built, so the logic's current is not counted yet. |
 | DR5, detector loading changes after calibration | closed | The detector is biased whenever the analog part is on (its footer follows en), and func, trim and untrim run with it on. |
 | DR6, ordered release and VCE at wake | closed in the circuit | The bias releases en, then en_div once ana_ok is up. The divider's references sit on its switched ground and are lifted to VCC in power-down. The wake bench prints the largest VCE over entry, settled power-down, release and waking (row vce_max_wake). |

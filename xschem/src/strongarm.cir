@@ -12,8 +12,8 @@ XM1 d1 inp s gnd sg13_lv_nmos w=144u l=1u ng=16 as=27.54p ad=24.48p ps=168.1u pd
 XM2 d2 inn s gnd sg13_lv_nmos w=144u l=1u ng=16 as=27.54p ad=24.48p ps=168.1u pd=149.4u ; 144 um2, the pair sets most of the offset
 XM3 on op d1 gnd sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; latch nmos, 4 um2, its offset is divided by the pair gain
 XM4 op on d2 gnd sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; latch nmos, 4 um2, its offset is divided by the pair gain
-XM5 on op vddl vddl sg13_lv_pmos w=12u l=0.45u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u ; latch pmos, 5.4 um2, a third of the offset at 2.4 um2
-XM6 op on vddl vddl sg13_lv_pmos w=12u l=0.45u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u ; latch pmos, 5.4 um2, a third of the offset at 2.4 um2
+XM5 on op vddl vddl sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; latch pmos, 2.4 um2, acts late in the decision
+XM6 op on vddl vddl sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; latch pmos, 2.4 um2, acts late in the decision
 XMR1 on ck vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; output reset
 XMR2 op ck vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; output reset
 XMR3 d1 ck vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; inner reset, small to limit the clock kick

@@ -43,9 +43,9 @@ xcmp vddl 0 outp outn 0 0 cmp strongarm
 .save v(xdut.sp) v(xdut.sn) v(outp) v(outn)
 
 .control
-* first pass: gilbert average over eight whole periods after 1 ns of settling
-* the summing and filter nodes start near their expected difference, since current in
-* the filter resistors would shift the summing nodes
+* first pass: gilbert average over eight whole periods after 1 ns of settling, from
+* summing and filter nodes set near their expected difference, since any filter current
+* through the 10 kohm resistors shifts the summing nodes
 * second pass: filter nodes set to that average, output read over two periods
 let sums = vector(3)
 let outs = vector(3)

@@ -3,6 +3,5 @@
 xa vcc gnd lg vbn il ilb qe qeb sp sn gilbert
 xb vcc gnd lg vbn ql qlb ie ieb sp sn gilbert
 xf vcc gnd en vbn sp sn outp outn detfilt
-* footer, about 5 ohm
 xmf lg en gnd gnd sg13_hv_nmos w=300u l=0.45u ng=30 as=54.4p ad=51p ps=330.9u pd=310.2u
 .ends

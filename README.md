@@ -24,7 +24,34 @@ the clock slope.
 
 ## Results
 
-STATUS
+Every figure below comes from one run of `.ci/run` (signoff run of signoff/selquad.toml) on the
+schematic netlists of commit 5531f16, with estimated wire loads and no extracted layout. None comes
+from a model, since the model is not built yet. Rows not met are listed in signoff/pending.
+
+| row | figure | tt | slow_cold | slow_hot | fast_hot | limit |
+|---|---|---|---|---|---|---|
+| divide_tt, divide | good periods of 20, 16 GHz in | 20 | 20 | 20 | 20 | 20 |
+| swing | least output swing, 16 GHz in, codes 0, 16, 31 (mVppd) | 591 | 562 | 487 | 615 | >= 400 |
+| swing | 8 GHz in, code 16 (mVppd) | 631 | 597 | 547 | no value | >= 400 |
+| swing | 2 GHz in, code 16 (mVppd) | no value | 592 | 518 | no value | >= 400 |
+| power | both supplies, 16 GHz in, detector on (mW) | 73.5 | | | | <= 100 |
+| vce_max | largest HBT VCE while dividing (V) | 1.41 | 1.49 | 1.41 | 1.35 | <= 1.5 |
+| wake | pd release to valid phases (ns) | 24.1 | 27.7 | 27.4 | 20.1 | <= 20 |
+| vce_max_wake | largest HBT VCE over entry, hold, release, wake (V) | 2.35 | 2.23 | 2.21 | 2.45 | <= 1.5 |
+| pd_current | both supplies in power-down, cal_clk running (uA) | 0.76 | 1.43 | 1.54 | 3.28 | <= 20 |
+| det_gain | detector gain at the comparator input (mV/deg) | 34.6 | 44.2 | 33.4 | 26.2 | >= 10 |
+| bias_pm | bias loop phase margin (deg) | 65.0 | 67.1 | 66.8 | 64.6 | >= 45 |
+| startup | reference current after a 10 us ramp over a fast start | 1.000 | 1.000 | 1.000 | 1.000 | 0.9 to 1.1 |
+
+"No value" marks a run that ngspice stopped during the power-up transient ("timestep too small" in
+the bias cell). The power-down current does not yet include the SAR logic, which is not built. The
+divider's hold keeps its swing: the master latch loses 2.0 % of its swing over the hold half-cycle at
+tt and 4.9 % at fast_hot (func bench, `hold_droop_pct`). The detector error (deterr, 12 mismatch
+samples a corner) reaches -0.56 to -0.82 deg at three sigma against 0.5 deg. The trim reach is in
+build/signoff/selquad/spec/table.md after a run; doc/failures.md gives the trim authority measured
+on the divider (DR9).
+
+![outputs at tt](doc/func_tt.png)
 
 ## Use
 

@@ -39,6 +39,9 @@ from a model, since the model is not built yet. Rows not met are listed in signo
 | wake | pd release to valid phases (ns) | 24.1 | 27.7 | 27.4 | 20.1 | <= 20 |
 | vce_max_wake | largest HBT VCE over entry, hold, release, wake (V) | 2.35 | 2.23 | 2.21 | 2.45 | <= 1.5 |
 | pd_current | both supplies in power-down, cal_clk running (uA) | 0.76 | 1.43 | 1.54 | 3.28 | <= 20 |
+| trim_down | correction from code 16 to code 0 (deg) | 17.4 | 17.3 | 19.0 | 18.8 | >= 8 |
+| trim_up | correction from code 16 to code 31 (deg) | 15.9 | 15.4 | 17.3 | 17.7 | >= 8 |
+| (no row) | mean degrees per code, codes 0 to 31 | 1.08 | 1.05 | 1.17 | 1.18 | |
 | det_gain | detector gain at the comparator input (mV/deg) | 34.6 | 44.2 | 33.4 | 26.2 | >= 10 |
 | bias_pm | bias loop phase margin (deg) | 65.0 | 67.1 | 66.8 | 64.6 | >= 45 |
 | startup | reference current after a 10 us ramp over a fast start | 1.000 | 1.000 | 1.000 | 1.000 | 0.9 to 1.1 |
@@ -47,9 +50,8 @@ from a model, since the model is not built yet. Rows not met are listed in signo
 the bias cell). The power-down current does not yet include the SAR logic, which is not built. The
 divider's hold keeps its swing: the master latch loses 2.0 % of its swing over the hold half-cycle at
 tt and 4.9 % at fast_hot (func bench, `hold_droop_pct`). The detector error (deterr, 12 mismatch
-samples a corner) reaches -0.56 to -0.82 deg at three sigma against 0.5 deg. The trim reach is in
-build/signoff/selquad/spec/table.md after a run; doc/failures.md gives the trim authority measured
-on the divider (DR9).
+samples a corner) reaches -0.56 to -0.82 deg at three sigma against 0.5 deg. doc/failures.md gives
+the trim authority measured on the divider (DR9).
 
 ![outputs at tt](doc/func_tt.png)
 

@@ -24,7 +24,7 @@ latch switches earlier or later on the clock's slope. With d = 46.5 uA the quadr
 +9.8/-10.3 degrees at tt and +9.9/-9.6 degrees at slow_cold. From this the unit current should be
 Iu = 3 uA (I_m - I_s = (2 code - 31) Iu), which gives 15 steps of at least 8.5 degrees at the weakest
 corner, slow_cold. The trim DAC was built in parallel with the provisional Iu = 4 uA (3.5 to 4.5 uA
-over the corners), so one code moves about 0.9 degrees at tt and 1.0 degree at fast_hot. The reach
+over the corners). The trim bench of the whole run measures 1.05 to 1.18 degrees per code. The reach
 is ample, but the step is coarser than the error budget assumes, and it stays listed until the DAC's
 unit count is changed.
 

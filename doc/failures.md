@@ -81,3 +81,18 @@ self-heating. Every bench now powers the part up from zero instead (tran uic, su
 
 The bias still starts in 8.6 to 12.4 ns against a target of 5 ns (all rails start at vcc, and vbn
 undershoots when en switches 320 sinks on), so en_div rises 11.8 to 16.8 ns after pd falls.
+
+## Quadrature detector
+
+- A footer placed in qdet.spice under the cell's gnd port did nothing, because ngspice treats a node
+  named gnd as global ground. The Gilbert cell now has a gsw port for its switched return.
+- A NAND SR latch directly on the StrongARM outputs loaded them by state and gave 3.6 mV of offset
+  with no mismatch. Inverters now feed a NOR latch.
+- The first comparator (48 um2 input pair) was too slow for 2 ns and had 1.4 to 1.5 mV sigma. The
+  input pair is now 144 um2.
+- A narrow hv pMOS shift pair (W/L 20) gave only 12.7 mV/deg. It is now W/L 160.
+- An NPN follower pair had 3.7 mV sigma offset (0.45 deg) and left no room for the pMOS pair, so
+  detfilt uses sg13_hv nMOS source followers.
+- det_error misses at every corner (deterr, 12 samples). About half of the spread is the top quads
+  loading the divider's 82 ohm outputs unevenly, which moves the real output phase where the detector
+  cannot see it. A lower-impedance latch output is the nearest fix.

@@ -4,8 +4,9 @@ selquad wake: power-down entered while running, held, then released
 .csparam fin={fin}
 .csparam t_back={t_back}
 
-* pd rises at t_pd and falls at t_back with the clock running throughout; the analog part
-* floats to vcc within a few ns of entry, so 18 ns in power-down reaches its held state
+* pd rises at t_pd and falls at t_back with the clock running throughout. the pull-ups lift the
+* bias lines and references within a few ns of entry; the slower drift of nodes held only by
+* leakage is not simulated
 
 .control
 set filetype=binary

@@ -32,9 +32,10 @@ and the test or run that covers it.
      - high
      - The replicas sit on the divider's switched ground, and pMOS switches lift both references to
        VCC while ``en_div`` is low, so every node of the divider floats to VCC. The wake bench now
-       enters power-down from running and releases the part from the power-down operating point,
-       which stands for power-down held for microseconds.
-     - wake bench, row vce_max_wake, at every corner
+       enters power-down from running, holds it for 18 ns and releases it. The slower drift of nodes
+       held only by leakage, over microseconds, is not simulated.
+     - wake bench, row vce_max_wake, at every corner: still unmet (2.2 to 2.45 V on the
+       detector's shift bias device at release), listed in signoff/pending
    * - R2.3
      - Swing, order and VCE were checked at code 16 only, though a part may end its calibration at
        code 0 or 31, where one latch runs on less current.

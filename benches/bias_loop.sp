@@ -1,61 +1,58 @@
 bias feedback loops broken by injection across their series resistors
+.include spice/biasing.spice
+.include spice/qdet.spice
 .include spice/wires.spice
 
 * a current j across a series resistor r is a series voltage j*r in the loop (Middlebrook),
 * so with the driving side at node a the loop gain is t = -v(a) / (v(a) + j*r)
 
-.subckt sink_load vcc gnd vbn en
-xmf foot en gnd gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=41p ad=38p ps=90u pd=84u
-xrc vcc col gnd rppd w=2u l=1.7u b=0
-xq1 col vbn e1 gnd npn13G2 Nx=10
-xr1 e1 foot gnd rppd w=10u l=7.5u b=0
-xq2 col vbn e2 gnd npn13G2 Nx=10
-xr2 e2 foot gnd rppd w=10u l=7.5u b=0
-xq3 col vbn e3 gnd npn13G2 Nx=10
-xr3 e3 foot gnd rppd w=10u l=7.5u b=0
-xq4 col vbn e4 gnd npn13G2 Nx=10
-xr4 e4 foot gnd rppd w=10u l=7.5u b=0
-.ends
-
 vs vcc 0 {vdd}
 vl vddl 0 {vddl}
 vpd pd 0 0
-xb vcc vddl 0 pd vbn vgp en en_div ana_ok bias
+xb vcc vddl 0 pd vbn vgp en en_div ana_ok biasing
+xw 0 vbn vgp en en_div wires_bias
+
+* the part's loads on vbn: the input buffer and the detector, with the output buffers on en
+vclk clk_src 0 0
+rclk clk_src clk_in 50
+xin vcc 0 vbn en clk_in ck ckb inbuf
+xdet vcc 0 en vbn th th th th i ib q qb detp detn qdet
+xouti vcc 0 en th th i ib outbuf
+xoutq vcc 0 en th th q qb outbuf
+xrh vcc th 0 rppd w=0.5u l=3.8u b=0
+xrg th 0 0 rppd w=0.5u l=48u b=0
+
+* the trim dac on vgp, the divider's references and footer on en_div
 xdac vcc vddl 0 vgp en 0 0 0 0 vddl 0 ref_m ref_s trimdac
 xqm ref_m ref_m em 0 npn13G2 Nx=1
-xrm em 0 0 rppd w=0.5u l=5.6u b=0
+xrm em rg 0 rppd w=0.5u l=5.6u b=0
 xqs ref_s ref_s es 0 npn13G2 Nx=1
-xrs es 0 0 rppd w=0.5u l=5.6u b=0
-xs1 vcc 0 vbn en sink_load
-xs2 vcc 0 vbn en sink_load
-xs3 vcc 0 vbn en sink_load
-xs4 vcc 0 vbn en sink_load
-xs5 vcc 0 vbn en sink_load
-xs6 vcc 0 vbn en sink_load
-xs7 vcc 0 vbn en sink_load
-xs8 vcc 0 vbn en sink_load
-xmd endiv_load en_div 0 0 sg13_hv_nmos w=300u l=0.45u ng=30 as=60p ad=57p ps=130u pd=122u
-xrd vcc endiv_load 0 rppd w=1u l=7.5u b=0
-xw 0 vbn vgp en en_div wires_bias
+xrs es rg 0 rppd w=0.5u l=5.6u b=0
+xmd rg en_div 0 0 sg13_hv_nmos w=300u l=0.45u ng=30 as=60p ad=57p ps=130u pd=122u
+xpm ref_m en_div vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xps ref_s en_div vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * the same resistor as the injection points, for its value
 xrref rref 0 0 rppd w=1u l=2u b=0
 vrref rref 0 0.1
 
 * core loop at the rail to xp3, replica loop at vbn to the replica base
-icore xb.rail xb.rail_p3 dc 0 ac {acore}
-irep vbn xb.rep_b dc 0 ac {arep}
+icore xb.xcore.rail xb.xcore.rail_p3 dc 0 ac {acore}
+irep vbn xb.xcore.rep_b dc 0 ac {arep}
 .param acore=1 arep=0
 
 .nodeset v(vbn)=1.0 v(vgp)=0.65 v(en)={vdd} v(en_div)={vdd} v(ana_ok)={vddl}
-.nodeset v(xb.vbg)=1.05 v(xb.rail)=1.27 v(xb.fol_b)=1.8 v(xb.win)=2.3 v(xb.start)=0.06 v(xb.err)=1.32 v(xb.mir)=1.3
-.nodeset v(xb.ok_h)={vdd} v(xb.ok_l)=0 v(xb.kick)=0
+.nodeset v(xb.xcore.vbg)=1.05 v(xb.xcore.rail)=1.29 v(xb.xcore.fol_b)=1.85 v(xb.xcore.win)=2.49
+.nodeset v(xb.xcore.start)=0.1 v(xb.xcore.err)=1.29 v(xb.xcore.mir)=1.17 v(xb.ready)={vdd}
+.nodeset v(xb.xseq.ok_h)={vdd} v(xb.xseq.ok_l)=0 v(xb.xcore.kick)=0 v(xb.on_h)={vdd} v(xb.pd_h)=0
 
 .control
 op
 let rbr = -0.1 / i(vrref)
+let v_en = v(en)
+echo "op: vbn $&v(vbn) en $&v_en"
 ac dec 50 10k 20g
-let tc = -v(xb.rail) / (v(xb.rail) + op1.rbr)
+let tc = -v(xb.xcore.rail) / (v(xb.xcore.rail) + op1.rbr)
 let magc = mag(tc)
 let phc = 180 / pi * cph(tc)
 meas ac fc when magc=1 fall=1

@@ -1,23 +1,19 @@
 bias start-up: slow vcc ramps against a fast start, and the start time after power-down
+.include spice/biasing.spice
+.include spice/qdet.spice
 .include spice/wires.spice
 
-* 320 unit sinks in eight blocks, each on its own footer from en
-.subckt sink_load vcc gnd vbn en
-xmf foot en gnd gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=41p ad=38p ps=90u pd=84u
-xrc vcc col gnd rppd w=2u l=1.7u b=0
-xq1 col vbn e1 gnd npn13G2 Nx=10
-xr1 e1 foot gnd rppd w=10u l=7.5u b=0
-xq2 col vbn e2 gnd npn13G2 Nx=10
-xr2 e2 foot gnd rppd w=10u l=7.5u b=0
-xq3 col vbn e3 gnd npn13G2 Nx=10
-xr3 e3 foot gnd rppd w=10u l=7.5u b=0
-xq4 col vbn e4 gnd npn13G2 Nx=10
-xr4 e4 foot gnd rppd w=10u l=7.5u b=0
-.ends
-
-* one bias with the part's loads, and a probe unit sink switched by the bench
+* one biasing with the part's own loads on vbn, vgp, en and en_div, and a probe unit sink
 .subckt rig vcc vddl gnd pd on vbn ana_ok en en_div probe
-xb vcc vddl gnd pd vbn vgp en en_div ana_ok bias
+xb vcc vddl gnd pd vbn vgp en en_div ana_ok biasing
+xw gnd vbn vgp en en_div wires_bias
+rclk gnd clk_in 50
+xin vcc gnd vbn en clk_in ck ckb inbuf
+xdet vcc gnd en vbn th th th th i ib q qb detp detn qdet
+xouti vcc gnd en th th i ib outbuf
+xoutq vcc gnd en th th q qb outbuf
+xrh vcc th gnd rppd w=0.5u l=3.8u b=0
+xrg th gnd gnd rppd w=0.5u l=48u b=0
 xdac vcc vddl gnd vgp en gnd gnd gnd gnd vddl gnd ref_m ref_s trimdac
 xqm ref_m ref_m em gnd npn13G2 Nx=1
 xrm em rg gnd rppd w=0.5u l=5.6u b=0
@@ -26,15 +22,6 @@ xrs es rg gnd rppd w=0.5u l=5.6u b=0
 xmd rg en_div gnd gnd sg13_hv_nmos w=300u l=0.45u ng=30 as=60p ad=57p ps=130u pd=122u
 xpm ref_m en_div vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xps ref_s en_div vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs1 vcc gnd vbn en sink_load
-xs2 vcc gnd vbn en sink_load
-xs3 vcc gnd vbn en sink_load
-xs4 vcc gnd vbn en sink_load
-xs5 vcc gnd vbn en sink_load
-xs6 vcc gnd vbn en sink_load
-xs7 vcc gnd vbn en sink_load
-xs8 vcc gnd vbn en sink_load
-xw gnd vbn vgp en en_div wires_bias
 xqp probe vbn pe gnd npn13G2 Nx=1
 xrp pe pf gnd rppd w=1u l=7.5u b=0
 xmp pf on gnd gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=8.2p ad=6.8p ps=24u pd=20u

@@ -1,11 +1,12 @@
 * selquad top level, hand-written above the leaf cells
+.include spice/biasing.spice
 .include spice/qdet.spice
 .include spice/wires.spice
 
 .subckt selquad vcc vddl gnd clk_in i ib q qb pd cal_en code0 code1 code2 code3 code4 half cal_clk cmp ana_ok
 
 * bias and trim
-xbias vcc vddl gnd pd vbn vgp en en_div ana_ok bias
+xbias vcc vddl gnd pd vbn vgp en en_div ana_ok biasing
 xdac vcc vddl gnd vgp en code0 code1 code2 code3 code4 half ref_m ref_s trimdac
 
 * clock path

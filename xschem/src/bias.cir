@@ -1,17 +1,7 @@
-.subckt bias vcc vddl gnd pd vbn vgp en en_div ana_ok
-*.pininfo vcc:b vddl:b gnd:b pd:i vbn:o vgp:o en:o en_div:o ana_ok:o
+.subckt bias vcc gnd on_h pd_h vbn vgp ready
+*.pininfo vcc:b gnd:b on_h:i pd_h:i vbn:o vgp:o ready:o
 * vbg over r3 sets the unit current, the replica and follower copy it onto vbn
 * in power-down every node is pulled to vcc and the footers are open
-XMI1N pdb_l pd gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum logic inverter on vddl
-XMI1P pdb_l pd vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum logic inverter on vddl
-XMLN1 lsb pd gnd gnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u ; wide, pulls against the weak pair at 1.08 V gate drive
-XMLN2 ls pdb_l gnd gnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u ; wide, pulls against the weak pair at 1.08 V gate drive
-XMLP1 lsb ls vcc vcc sg13_hv_pmos w=0.6u l=0.8u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; weak cross-coupled pair, no static current
-XMLP2 ls lsb vcc vcc sg13_hv_pmos w=0.6u l=0.8u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; weak cross-coupled pair, no static current
-XMB1N on_h ls gnd gnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u ; drives footers and power-down switches
-XMB1P on_h ls vcc vcc sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; drives footers and power-down switches
-XMB2N pd_h lsb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the start-up and pull-up gates
-XMB2P pd_h lsb vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the start-up and pull-up gates
 XMF gcore foot_g gnd gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=37.4p ad=34p ps=227.5u pd=206.8u ; core footer, about 5 mV at 1 mA
 XRF on_h foot_g gnd rppd w=0.5u l=12u b=0 ; 6.3 kohm, footer turns on after the kick lowers the rails
 XMFD foot_g pd_h gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; fast footer turn-off on entry
@@ -47,14 +37,16 @@ XMSP start pd_h vcc vcc sg13_hv_pmos w=0.3u l=1.5u ng=1 as=0.102p ad=0.102p ps=1
 XPX err pd_h vcc vcc sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; sub-microamp bleed keeps the error node off zero
 XPS start_q mir vcc vcc sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy of the pair current for the start-up sense
 XMSQ start_q vgp_n gcore gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half-scale reference for the start-up sense
-XMSN start start_q start_x gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; start-up release, needs the pair current
-XMSN2 start_x vgp_n gcore gnd sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; start-up release, needs the rail current
+XMSN start start_q start_x gnd sg13_hv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; start-up release, needs the pair current; strong for a fast let-go
+XMSN2 start_x vgp_n gcore gnd sg13_hv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; start-up release, needs the rail current; strong for a fast let-go
 XMS vcc start err gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; start-up follower onto the error node
 XMS3 vcc start fol_b gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; start-up follower onto the follower base
 XRK3 rail kick_r gnd rppd w=1u l=25u b=0 ; 6.5 kohm, kick pulls the rail near its final level
 XMK3 kick_r kick gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; kick switch
 XRK4 mir kick_m gnd rppd w=1u l=50u b=0 ; 13 kohm, kick for the mirror rail
 XMK4 kick_m kick gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; kick switch
+XRK5 comp kick_c gnd rppd w=0.5u l=19u b=0 ; 10 kohm, kick drains the compensation cap from its power-down level
+XMK5 kick_c kick gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; kick switch
 XPF floor_g pd_h vcc vcc sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; floor reference current, off in power-down
 XMF1 floor_g floor_g floor_b gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches the floor follower
 XQF floor_b floor_b floor_e gnd npn13G2 Nx=1 ; vbe of the floor
@@ -105,56 +97,16 @@ XP9 win_hi rail vcc vcc sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XMO2 win_hi det_hi gcore gnd sg13_hv_nmos w=24u l=1u ng=6 as=5.44p ad=4.08p ps=34.72u pd=26.04u ; four times the clamp current
 XMO3 win win_hi gcore gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; high-edge veto
 XMOD win on_h gnd gnd sg13_hv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak default low while the rail is off
-XMG1N1 ok_h pd_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
-XMG1N2 ok_h start gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
-XMG1N3 ok_h ok_l gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
-XMG1P1 ok_h pd_h okset_1 vcc sg13_hv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; near-minimum logic gate, ns timing only
-XMG1P2 okset_1 start okset_2 vcc sg13_hv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; near-minimum logic gate, ns timing only
-XMG1P3 okset_2 ok_l vcc vcc sg13_hv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; near-minimum logic gate, ns timing only
 XMG16N1 win_d1 win win_n gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
 XMG16N2 win_n on_h gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
 XMG16P1 win_d1 win vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
 XMG16P2 win_d1 on_h vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
 XROD win_d1 win_d2 gnd rppd w=0.5u l=10u b=0 ; 5.3 kohm, window must hold before ok is set
 XCOD win_d2 gnd cap_cmim w=6u l=6u ; 54 fF
-XMG17N win_ok win_d2 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
-XMG17P win_ok win_d2 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
-XMG2N1 ok_l win okl_n1 gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
-XMG2N2 okl_n1 win_ok okl_n2 gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
-XMG2N4 okl_n2 on_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
-XMG2N3 ok_l ok_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
-XMG2P1 okl_p win vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; near-minimum logic gate, ns timing only
-XMG2P4 okl_p win_ok vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; near-minimum logic gate, ns timing only
-XMG2P2 okl_p on_h vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; near-minimum logic gate, ns timing only
-XMG2P3 ok_l ok_h okl_p vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; near-minimum logic gate, ns timing only
-XMG3N1 en_b ok_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
-XMG3N2 en_b en_div gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
-XMG3P1 en_b ok_h en_p vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; near-minimum logic gate, ns timing only
-XMG3P2 en_p en_div vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; near-minimum logic gate, ns timing only
-XMG4N en_1 en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
-XMG4P en_1 en_b vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
-XMG5N en_2 en_1 gnd gnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u ; predriver
-XMG5P en_2 en_1 vcc vcc sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; predriver
-XMG11N en en_2 gnd gnd sg13_hv_nmos w=30u l=0.45u ng=6 as=6.8p ad=5.1p ps=42.72u pd=32.04u ; drives the en footers, several pF
-XMG11P en en_2 vcc vcc sg13_hv_pmos w=60u l=0.4u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u ; drives the en footers, several pF
-XMG6N div_d1 en gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
-XMG6P div_d1 en vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
-XRD div_d1 div_d2 gnd rppd w=0.5u l=30u b=0 ; 15.6 kohm, en to en_div delay
-XCD div_d2 gnd cap_cmim w=8u l=8u ; 96 fF
-XMG7N div_d3 div_d2 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
-XMG7P div_d3 div_d2 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
-XMG8N1 div_b div_d3 div_n1 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
-XMG8N2 div_n1 ok_h div_n2 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
-XMG8N3 div_n2 on_h gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
-XMG8P1 div_b div_d3 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
-XMG8P2 div_b ok_h vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
-XMG8P3 div_b on_h vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
-XMG9N div_1 div_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
-XMG9P div_1 div_b vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
-XMG10N div_2 div_1 gnd gnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u ; predriver
-XMG10P div_2 div_1 vcc vcc sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; predriver
-XMG12N en_div div_2 gnd gnd sg13_hv_nmos w=15u l=0.45u ng=3 as=3.4p ad=3.4p ps=21.36u pd=21.36u ; drives the divider footer
-XMG12P en_div div_2 vcc vcc sg13_hv_pmos w=30u l=0.4u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u ; drives the divider footer
+XMRN1 ready win_d2 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; ready once the window holds and the start-up has let go
+XMRN2 ready start gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; ready once the window holds and the start-up has let go
+XMRP1 ready win_d2 rdy_p vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; near-minimum logic gate, ns timing only
+XMRP2 rdy_p start vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small, keeps the start node light
 XMG13N kick_d1 on_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
 XMG13P kick_d1 on_h vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
 XRKD kick_d1 kick_d2 gnd rppd w=0.5u l=20u b=0 ; 10.4 kohm, sets the kick length
@@ -165,8 +117,4 @@ XMG15N1 kick pd_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.
 XMG15N2 kick kick_d3 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
 XMG15P1 kick pd_h kick_p vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; near-minimum logic gate, ns timing only
 XMG15P2 kick_p kick_d3 vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; near-minimum logic gate, ns timing only
-XMA ok_vddl ok_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; pulls the vddl node low when ok
-XPA ok_vddl gnd vddl vddl sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak pull-up, ana_ok low without vcc
-XMAN ana_ok ok_vddl gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter on vddl
-XMAP ana_ok ok_vddl vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter on vddl
 .ends

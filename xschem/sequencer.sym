@@ -1,0 +1,42 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -100 -20 100 -20 100 180 -100 180 -100 -20 {}
+B 5 117.5 -2.5 122.5 2.5 {name=vcc dir=inout}
+L 4 120 0 100 0 {}
+T {vcc} 90 -6 0 1 0.2 0.2 {}
+B 5 117.5 17.5 122.5 22.5 {name=vddl dir=inout}
+L 4 120 20 100 20 {}
+T {vddl} 90 14 0 1 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=gnd dir=inout}
+L 4 120 40 100 40 {}
+T {gnd} 90 34 0 1 0.2 0.2 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=pd dir=in}
+L 4 -120 0 -100 0 {}
+T {pd} -90 -6 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=ready dir=in}
+L 4 -120 20 -100 20 {}
+T {ready} -90 14 0 0 0.2 0.2 {}
+B 5 117.5 57.5 122.5 62.5 {name=on_h dir=out}
+L 4 120 60 100 60 {}
+T {on_h} 90 54 0 1 0.2 0.2 {}
+B 5 117.5 77.5 122.5 82.5 {name=pd_h dir=out}
+L 4 120 80 100 80 {}
+T {pd_h} 90 74 0 1 0.2 0.2 {}
+B 5 117.5 97.5 122.5 102.5 {name=en dir=out}
+L 4 120 100 100 100 {}
+T {en} 90 94 0 1 0.2 0.2 {}
+B 5 117.5 117.5 122.5 122.5 {name=en_div dir=out}
+L 4 120 120 100 120 {}
+T {en_div} 90 114 0 1 0.2 0.2 {}
+B 5 117.5 137.5 122.5 142.5 {name=ana_ok dir=out}
+L 4 120 140 100 140 {}
+T {ana_ok} 90 134 0 1 0.2 0.2 {}
+T {@symname} -40 164 0 0 0.25 0.25 {}
+T {@name} -40 -36 0 0 0.25 0.25 {}

@@ -64,7 +64,7 @@ XMU9 start on_h vcc vcc sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.
 XMU10 det_lo on_h vcc vcc sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; power-down pull-up
 XMU11 det_hi on_h vcc vcc sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; power-down pull-up
 XP4 fol_b rail vcc vcc sg13_hv_pmos w=20u l=1u ng=5 as=4.08p ad=4.08p ps=26.04u pd=26.04u ; 100 uA into the replica
-XRC fol_b rep_c gnd rppd w=1u l=19u b=0 ; 5 kohm keeps the replica vce low
+XQRD fol_b fol_b rep_c gnd npn13G2 Nx=1 ; diode drop keeps the replica vce near one vbe, also with the replica nearly off
 XQR rep_c rep_b rep_e gnd npn13G2 Nx=1 ; replica of the unit sink
 XRB2 vbn rep_b gnd rppd w=1u l=2u b=0 ; 580 ohm, loop injection point
 XRR rep_e grep gnd rppd w=1u l=7.5u b=0 ; 2 kohm, same as the unit sink

@@ -1,17 +1,31 @@
 * the part as the transceiver uses it: supplies, the pll clock from 50 ohm, logic pins from the
 * kit's buffers on their own supply, and a cdr sampler on every output pair
-* every run powers up from zero (tran uic): the whole-circuit operating point does not converge
-* with the HBTs' self-heating, so the supplies ramp in 2 ns and the clock starts at t_clock
+* every run powers up from zero (tran uic), since the whole-circuit operating point does not
+* converge with the HBTs' self-heating. the supplies rise along a raised cosine, because the kink
+* at the top of a straight ramp stopped runs with 8 ps steps on a too small timestep
 .include spice/selquad.spice
 
 .param fin=16e9 code=16 half=0
-.param pd_from=0 pd_to=0 t_pd=1u cal_en=0 cal_clock=0 cdr_on=1 t_clock=20n t_back=2u
+.param pd_from=0 pd_to=0 t_pd=1u cal_en=0 cal_clock=0 cdr_on=1 t_clock=1n t_back=2u
+.param t_ramp=2n
 
-vcc vcc 0 pwl(0 0 2n {vdd})
-vddl vddl 0 pwl(0 0 1n {vddl})
-vlogic vlogic 0 pwl(0 0 1n {vddl})
-vsampler vs 0 pwl(0 0 2n {vdd})
-vcdr cdr_en 0 pwl(0 0 2n {vdd*cdr_on})
+* code sequence: c1 from the start, c2 from t2 and so on; unused steps lie beyond any run
+.param c1={code} c2={c1} c3={c2} c4={c3} c5={c4} c6={c5} c7={c6} c8={c7}
+.param t2=1 t3=2 t4=3 t5=4 t6=5 t7=6 t8=7
+.func codebit(c, w) {floor(c/w) - 2*floor(c/(2*w))}
+.func rise(x) {0.5 - 0.5*cos(3.14159265*x)}
+
+vcc vcc 0 pwl(0 0 {1*t_ramp/8} {vdd*rise(1/8)} {2*t_ramp/8} {vdd*rise(2/8)} {3*t_ramp/8} {vdd*rise(3/8)}
++ {4*t_ramp/8} {vdd*rise(4/8)} {5*t_ramp/8} {vdd*rise(5/8)} {6*t_ramp/8} {vdd*rise(6/8)}
++ {7*t_ramp/8} {vdd*rise(7/8)} {t_ramp} {vdd})
+vddl vddl 0 pwl(0 0 {1*t_ramp/4} {vddl*rise(1/4)} {2*t_ramp/4} {vddl*rise(2/4)}
++ {3*t_ramp/4} {vddl*rise(3/4)} {t_ramp} {vddl})
+vlogic vlogic 0 pwl(0 0 {1*t_ramp/4} {vddl*rise(1/4)} {2*t_ramp/4} {vddl*rise(2/4)}
++ {3*t_ramp/4} {vddl*rise(3/4)} {t_ramp} {vddl})
+vsampler vs 0 pwl(0 0 {1*t_ramp/4} {vdd*rise(1/4)} {2*t_ramp/4} {vdd*rise(2/4)} {3*t_ramp/4} {vdd*rise(3/4)}
++ {t_ramp} {vdd})
+vcdr cdr_en 0 pwl(0 0 {1*t_ramp/4} {vdd*cdr_on*rise(1/4)} {2*t_ramp/4} {vdd*cdr_on*rise(2/4)}
++ {3*t_ramp/4} {vdd*cdr_on*rise(3/4)} {t_ramp} {vdd*cdr_on})
 
 vclk clk_src 0 dc 0 ac 1 sin(0 0.1 {fin} {t_clock})
 rclk clk_src clk_in 50
@@ -21,11 +35,46 @@ vpd pd_in 0 pwl(0 {vddl*pd_from} {t_pd} {vddl*pd_from} {t_pd+50p} {vddl*pd_to} {
 vcalen cal_en_in 0 {vddl*cal_en}
 vcalclk cal_clk_in 0 pulse(0 {vddl*cal_clock} 2n 100p 100p 4.9n 10n)
 vhalf half_in 0 {vddl*half}
-vcode0 code0_in 0 {vddl*(code - 2*floor(code/2))}
-vcode1 code1_in 0 {vddl*(floor(code/2) - 2*floor(code/4))}
-vcode2 code2_in 0 {vddl*(floor(code/4) - 2*floor(code/8))}
-vcode3 code3_in 0 {vddl*(floor(code/8) - 2*floor(code/16))}
-vcode4 code4_in 0 {vddl*floor(code/16)}
+vcode0 code0_in 0 pwl(0 {vddl*codebit(c1,1)}
++ {t2} {vddl*codebit(c1,1)} {t2+50p} {vddl*codebit(c2,1)}
++ {t3} {vddl*codebit(c2,1)} {t3+50p} {vddl*codebit(c3,1)}
++ {t4} {vddl*codebit(c3,1)} {t4+50p} {vddl*codebit(c4,1)}
++ {t5} {vddl*codebit(c4,1)} {t5+50p} {vddl*codebit(c5,1)}
++ {t6} {vddl*codebit(c5,1)} {t6+50p} {vddl*codebit(c6,1)}
++ {t7} {vddl*codebit(c6,1)} {t7+50p} {vddl*codebit(c7,1)}
++ {t8} {vddl*codebit(c7,1)} {t8+50p} {vddl*codebit(c8,1)})
+vcode1 code1_in 0 pwl(0 {vddl*codebit(c1,2)}
++ {t2} {vddl*codebit(c1,2)} {t2+50p} {vddl*codebit(c2,2)}
++ {t3} {vddl*codebit(c2,2)} {t3+50p} {vddl*codebit(c3,2)}
++ {t4} {vddl*codebit(c3,2)} {t4+50p} {vddl*codebit(c4,2)}
++ {t5} {vddl*codebit(c4,2)} {t5+50p} {vddl*codebit(c5,2)}
++ {t6} {vddl*codebit(c5,2)} {t6+50p} {vddl*codebit(c6,2)}
++ {t7} {vddl*codebit(c6,2)} {t7+50p} {vddl*codebit(c7,2)}
++ {t8} {vddl*codebit(c7,2)} {t8+50p} {vddl*codebit(c8,2)})
+vcode2 code2_in 0 pwl(0 {vddl*codebit(c1,4)}
++ {t2} {vddl*codebit(c1,4)} {t2+50p} {vddl*codebit(c2,4)}
++ {t3} {vddl*codebit(c2,4)} {t3+50p} {vddl*codebit(c3,4)}
++ {t4} {vddl*codebit(c3,4)} {t4+50p} {vddl*codebit(c4,4)}
++ {t5} {vddl*codebit(c4,4)} {t5+50p} {vddl*codebit(c5,4)}
++ {t6} {vddl*codebit(c5,4)} {t6+50p} {vddl*codebit(c6,4)}
++ {t7} {vddl*codebit(c6,4)} {t7+50p} {vddl*codebit(c7,4)}
++ {t8} {vddl*codebit(c7,4)} {t8+50p} {vddl*codebit(c8,4)})
+vcode3 code3_in 0 pwl(0 {vddl*codebit(c1,8)}
++ {t2} {vddl*codebit(c1,8)} {t2+50p} {vddl*codebit(c2,8)}
++ {t3} {vddl*codebit(c2,8)} {t3+50p} {vddl*codebit(c3,8)}
++ {t4} {vddl*codebit(c3,8)} {t4+50p} {vddl*codebit(c4,8)}
++ {t5} {vddl*codebit(c4,8)} {t5+50p} {vddl*codebit(c5,8)}
++ {t6} {vddl*codebit(c5,8)} {t6+50p} {vddl*codebit(c6,8)}
++ {t7} {vddl*codebit(c6,8)} {t7+50p} {vddl*codebit(c7,8)}
++ {t8} {vddl*codebit(c7,8)} {t8+50p} {vddl*codebit(c8,8)})
+vcode4 code4_in 0 pwl(0 {vddl*codebit(c1,16)}
++ {t2} {vddl*codebit(c1,16)} {t2+50p} {vddl*codebit(c2,16)}
++ {t3} {vddl*codebit(c2,16)} {t3+50p} {vddl*codebit(c3,16)}
++ {t4} {vddl*codebit(c3,16)} {t4+50p} {vddl*codebit(c4,16)}
++ {t5} {vddl*codebit(c4,16)} {t5+50p} {vddl*codebit(c5,16)}
++ {t6} {vddl*codebit(c5,16)} {t6+50p} {vddl*codebit(c6,16)}
++ {t7} {vddl*codebit(c6,16)} {t7+50p} {vddl*codebit(c7,16)}
++ {t8} {vddl*codebit(c7,16)} {t8+50p} {vddl*codebit(c8,16)})
 xbpd pd pd_in vlogic 0 sg13g2_buf_2
 xbcalen cal_en cal_en_in vlogic 0 sg13g2_buf_2
 xbcalclk cal_clk cal_clk_in vlogic 0 sg13g2_buf_2

@@ -1,29 +1,31 @@
-selquad func: the whole circuit dividing, at codes 0, 16 and 31 at 16 GHz
+selquad func: the whole circuit dividing, at codes 0, 16 and 31 at 16 GHz, code 16 below
 .include benches/chip.spice
+.param t_first=22n t_step=10n
+.param c1=0 c2=16 c3=31 c4=31 c5=31 c6=31 c7=31 c8=31
+.param t2={t_first} t3={t_first+t_step} t4=1 t5=2 t6=3 t7=4 t8=5
 .csparam fin={fin}
-.csparam t_clock={t_clock}
+.csparam t_first={t_first}
+.csparam t_step={t_step}
 
 .control
 set filetype=binary
-let period = 2 / fin
-let tstop = t_clock + 4n + 24 * period
 let tmax = 1 / (16 * fin)
 if tmax > 8p
   let tmax = 8p
 end
-* every node and the end codes at 16 GHz, where swing and vce are worst; mid code below
+* every node and the end codes at 16 GHz, where swing and vce are worst; mid code alone below
 if fin > 10e9
+  let tstop = t_first + 2 * t_step
   save all i(vcc) i(vddl)
-  set codes = ( 0 16 31 )
 else
-  save v(i) v(ib) v(q) v(qb) i(vcc) i(vddl)
-  set codes = ( 16 )
-end
-foreach code $codes
-  alterparam code = $code
+  alterparam c1 = 16
+  alterparam c2 = 16
+  alterparam c3 = 16
   reset
-  tran $&tmax $&tstop 0 $&tmax uic
-  write func_code{$code}.raw
+  let tstop = t_first + 40 / fin
+  save v(i) v(ib) v(q) v(qb) i(vcc) i(vddl)
 end
+tran $&tmax $&tstop 0 $&tmax uic
+write func.raw
 .endc
 .end

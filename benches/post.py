@@ -30,13 +30,6 @@ def outputs(trace):
     return [trace.vector(name) for name in ("v(i)", "v(ib)", "v(q)", "v(qb)")]
 
 
-def tail(trace, periods, period):
-    """The trace from `periods` output periods before its end."""
-    t = trace.time
-    keep = t >= t[-1] - periods * period - period / 4
-    return t[keep], [v[keep] for v in outputs(trace)]
-
-
 def supply_power(trace, folder, start, stop):
     pairs = [(deck_parameter(folder, "vdd"), trace.vector("i(vcc)")),
              (deck_parameter(folder, "vddl"), trace.vector("i(vddl)"))]
@@ -52,39 +45,51 @@ def terminals(folder):
     return inside
 
 
-def hold_droop(trace, period_in):
-    clock = trace.vector("xdut.ck") - trace.vector("xdut.ckb")
-    latch = trace.vector("xdut.il") - trace.vector("xdut.ilb")
-    return latch_metrics.hold_droop_pct(trace.time, clock, latch, period_in, SETTLE_PERIODS)
+def hold_droop(trace, period_in, stop):
+    keep = segment(trace, stop)
+    clock = trace.vector("xdut.ck")[keep] - trace.vector("xdut.ckb")[keep]
+    latch = trace.vector("xdut.il")[keep] - trace.vector("xdut.ilb")[keep]
+    return latch_metrics.hold_droop_pct(trace.time[keep], clock, latch, period_in, SETTLE_PERIODS)
 
 
-def run_length(folder, fin):
-    """The transient length of the func, trim and untrim decks."""
-    return deck_parameter(folder, "t_clock") + 4e-9 + 24 * 2.0 / fin
+def segment(trace, stop):
+    """The record up to `stop`, so a window can end where a code step begins."""
+    keep = trace.time <= stop + 1e-15
+    if np.count_nonzero(keep) < 2 or trace.time[-1] < stop - 1e-12:
+        raise SystemExit(f"{trace.path}: record ends at {trace.time[-1]:.6g} s, before {stop:.6g} s")
+    return keep
 
 
 def func():
     folder = run_folder()
     fin = deck_parameter(folder, "fin")
     period = 2.0 / fin
+    first = deck_parameter(folder, "t_first")
+    step = deck_parameter(folder, "t_step")
+    trace = raw.read(folder / "func.raw")
+    if fin > 10e9:
+        codes = {0: first, 16: first + step, 31: first + 2 * step}
+    else:
+        codes = {16: first + 40.0 / fin}
+    trace.require_end(max(codes.values()))
     good, swings, vce_worst = [], [], []
-    for code in (0, 16, 31) if fin > 10e9 else (16,):
-        trace = raw.read(folder / f"func_code{code}.raw")
-        trace.require_end(run_length(folder, fin))
-        t, (i, ib, q, qb) = tail(trace, SETTLE_PERIODS + 1, period)
+    for code, stop in codes.items():
+        keep = segment(trace, stop)
+        t = trace.time[keep]
+        i, ib, q, qb = [v[keep] for v in outputs(trace)]
+        window = t >= stop - (SETTLE_PERIODS + 1) * period - period / 4
+        t, i, ib, q, qb = t[window], i[window], ib[window], q[window], qb[window]
         good.append(phases.good_periods(t, i, q, ib, qb, period, SETTLE_PERIODS))
         swings.append(phases.least_swing(t, {"i": (i, ib), "q": (q, qb)}, period, SETTLE_PERIODS)[0])
         print(f"code {code}: good_periods {good[-1]}, least swing {1e3 * swings[-1]:.1f} mVppd")
         if code == 16:
-            stop = trace.time[-1]
             watts = supply_power(trace, folder, stop - SETTLE_PERIODS * period, stop)
         if fin > 10e9:
-            stop = trace.time[-1]
             value, device = vce.vce_max(trace, terminals(folder), stop - SETTLE_PERIODS * period, stop)
             vce_worst.append(value)
             print(f"code {code}: largest vce {value:.3f} V at {device}")
             if code == 16:
-                print(f"hold_droop_pct = {hold_droop(trace, 1.0 / fin):.2f}")
+                print(f"hold_droop_pct = {hold_droop(trace, 1.0 / fin, stop):.2f}")
     print(f"good_periods = {min(good)}")
     print(f"swing_mvppd = {1e3 * min(swings):.1f}")
     print(f"power_mw = {1e3 * watts:.2f}")
@@ -92,34 +97,83 @@ def func():
         print(f"vce_max_v = {max(vce_worst):.4f}")
 
 
-def quadrature(trace, fin, periods=SETTLE_PERIODS):
-    period = 2.0 / fin
-    t, (i, ib, q, qb) = tail(trace, periods, period)
-    return phases.quadrature_error_deg(t, i, ib, q, qb, period)
+def settled(trace, fin, stop, label):
+    keep = segment(trace, stop)
+    try:
+        error, change = phases.settled_quadrature_deg(
+            trace.time[keep], *[v[keep] for v in outputs(trace)], 2.0 / fin)
+    except phases.NotSettled as failure:
+        raise SystemExit(f"{label}: {failure}")
+    print(f"{label}: quadrature error {error:+.3f} deg, {change:+.3f} deg from the window before")
+    return error
 
 
 def untrim():
     folder = run_folder()
     fin = deck_parameter(folder, "fin")
+    stop = deck_parameter(folder, "t_stop")
     trace = raw.read(folder / "untrim.raw")
-    trace.require_end(run_length(folder, fin))
-    error = quadrature(trace, fin)
-    print(f"qerr_deg = {error:.4f}")
+    trace.require_end(stop)
+    print(f"qerr_deg = {settled(trace, fin, stop, 'code 16'):.4f}")
+
+
+TRIM_CODES = (0, 7, 8, 15, 16, 23, 24, 31)
 
 
 def trim():
     folder = run_folder()
     fin = deck_parameter(folder, "fin")
-    error = {}
-    for code in (0, 16, 31):
-        trace = raw.read(folder / f"trim_code{code}.raw")
-        trace.require_end(run_length(folder, fin))
-        error[code] = quadrature(trace, fin)
-    for code, value in error.items():
-        print(f"code {code}: quadrature error {value:+.3f} deg")
+    first = deck_parameter(folder, "t_first")
+    far = deck_parameter(folder, "t_far")
+    near = deck_parameter(folder, "t_near")
+    # steps of seven codes get t_far to settle, single-code steps t_near
+    ends, stop = [], first
+    for k in range(len(TRIM_CODES)):
+        ends.append(stop)
+        stop += far if k % 2 == 0 else near
+    trace = raw.read(folder / "trim.raw")
+    trace.require_end(ends[-1])
+    error = {code: settled(trace, fin, end, f"code {code}") for code, end in zip(TRIM_CODES, ends)}
+    steps = {(a, b): error[b] - error[a] for a, b in zip(TRIM_CODES, TRIM_CODES[1:]) if b == a + 1}
+    lsb = (error[31] - error[0]) / 31
+    worst = max(steps, key=lambda pair: abs(steps[pair] - lsb))
+    for (a, b), value in steps.items():
+        print(f"step {a} to {b}: {value:+.3f} deg")
     print(f"down_deg = {error[16] - error[0]:.3f}")
     print(f"up_deg = {error[31] - error[16]:.3f}")
-    print(f"lsb_deg = {(error[31] - error[0]) / 31:.4f}")
+    print(f"lsb_deg = {lsb:.4f}")
+    print(f"largest_step_deg = {max(abs(value) for value in steps.values()):.4f}")
+    print(f"step_error_lsb = {abs(steps[worst] - lsb) / abs(lsb):.3f}")
+
+
+def rise_time(trace, node, level, after):
+    """First time after `after` at which a node rises through `level`."""
+    t = trace.time
+    crossings = phases.crossings(t, trace.vector(node), level, True)
+    crossings = crossings[crossings > after]
+    if not len(crossings):
+        raise SystemExit(f"{node} never rises through {level:.3g} V after {after:.6g} s")
+    return crossings[0]
+
+
+# 0.1 deg at the 20 mV/deg the detector is sized for
+DETECTOR_TOLERANCE = 2e-3
+
+
+def detector_settling(trace, release, stop):
+    """Time from release until the comparator inputs stay within 2 mV of their final difference,
+    read on 1 ns averages so the 16 GHz ripple does not count."""
+    t = trace.time
+    difference = trace.vector("xdut.detp") - trace.vector("xdut.detn")
+    edges = np.arange(release, stop - 1e-9 + 1e-15, 1e-9)
+    means = np.array([phases.time_average(t, difference, a, a + 1e-9) for a in edges])
+    final = means[-3:].mean()
+    if np.ptp(means[-3:]) > DETECTOR_TOLERANCE:
+        raise SystemExit(f"the comparator inputs still move {1e3 * np.ptp(means[-3:]):.2f} mV "
+                         f"over the last 3 ns of the record")
+    outside = np.flatnonzero(np.abs(means - final) > DETECTOR_TOLERANCE)
+    settled_at = edges[outside[-1] + 1] if len(outside) else release
+    return settled_at - release, final
 
 
 def wake_bench():
@@ -127,13 +181,22 @@ def wake_bench():
     fin = deck_parameter(folder, "fin")
     entry = deck_parameter(folder, "t_pd")
     release = deck_parameter(folder, "t_back")
+    stop = release + deck_parameter(folder, "t_after")
     trace = raw.read(folder / "wake.raw")
-    trace.require_end(release + 30e-9)
+    trace.require_end(stop)
+    vdd = deck_parameter(folder, "vdd")
+    vddl = deck_parameter(folder, "vddl")
     parts = terminals(folder)
     entry_vce, entry_device = vce.vce_max(trace, parts, entry, release)
     wake_vce, wake_device = vce.vce_max(trace, parts, release, trace.time[-1])
     print(f"power-down entry and hold: largest vce {entry_vce:.3f} V at {entry_device}")
     print(f"release and wake: largest vce {wake_vce:.3f} V at {wake_device}")
+    for name, node, level in (("en", "xdut.en", vdd / 2), ("en_div", "xdut.en_div", vdd / 2),
+                              ("ana_ok", "ana_ok", vddl / 2)):
+        print(f"t_{name}_ns = {1e9 * (rise_time(trace, node, level, release) - release):.3f}")
+    settling, final = detector_settling(trace, release, stop)
+    print(f"detector inputs settle within 2 mV of {1e3 * final:+.2f} mV")
+    print(f"t_det_ns = {1e9 * settling:.2f}")
     seconds = wake.wake_time(trace.time, *outputs(trace), release, 2.0 / fin)
     print(f"t_valid_ns = {1e9 * seconds:.3f}")
     print(f"vce_max_v = {max(entry_vce, wake_vce):.4f}")

@@ -1,19 +1,18 @@
-selquad trim: quadrature error at the end codes and mid code
+selquad trim: quadrature error from code 0 to code 31 across the carries of the binary array
 .include benches/chip.spice
+.param t_first=22n t_far=9n t_near=6n
+.param c1=0 c2=7 c3=8 c4=15 c5=16 c6=23 c7=24 c8=31
+.param t2={t_first} t3={t2+t_far} t4={t3+t_near} t5={t4+t_far} t6={t5+t_near} t7={t6+t_far}
++ t8={t7+t_near}
 .csparam fin={fin}
-.csparam t_clock={t_clock}
+.csparam tstop={t8+t_far}
 
+* one run steps through the codes; each code's window ends where the next code starts
 .control
 set filetype=binary
-let period = 2 / fin
-let tstop = t_clock + 4n + 24 * period
 let tmax = 1 / (16 * fin)
 save v(i) v(ib) v(q) v(qb)
-foreach code 0 16 31
-  alterparam code = $code
-  reset
-  tran $&tmax $&tstop 0 $&tmax uic
-  write trim_code{$code}.raw
-end
+tran $&tmax $&tstop 0 $&tmax uic
+write trim.raw
 .endc
 .end

@@ -166,3 +166,33 @@ def least_swing(t, pairs, period, count=20):
         if least is None or value < least[0]:
             least = (value, name)
     return least
+
+
+class NotSettled(ValueError):
+    pass
+
+
+def settled_quadrature_deg(t, i, ib, q, qb, period, end=None, periods=8, tol_deg=0.05):
+    """Quadrature error over the last `periods` output periods before `end`, once settled.
+
+    The window before it is measured too, and a difference above tol_deg raises NotSettled.
+    Returns (error in the last window, change from the window before).
+    """
+    t, (i, ib, q, qb) = as_trace(t, i, ib, q, qb)
+    end = t[-1] if end is None else end
+    if end > t[-1] + 1e-9 * period or end <= t[0]:
+        raise ValueError(f"window end {end:.6g} s outside the record")
+    values = []
+    for k in (1, 0):
+        stop = end - k * periods * period
+        start = stop - (periods + 1) * period
+        if start < t[0]:
+            raise ValueError(f"record from {t[0]:.6g} s holds fewer than {2 * periods} periods before {end:.6g} s")
+        keep = (t >= start) & (t <= stop)
+        values.append(quadrature_error_deg(t[keep], i[keep], ib[keep], q[keep], qb[keep], period,
+                                           min_periods=periods - 1))
+    change = values[1] - values[0]
+    if abs(change) > tol_deg:
+        raise NotSettled(f"quadrature error moved {change:+.3f} deg between the last two windows "
+                         f"of {periods} periods before {end:.6g} s (at most {tol_deg} allowed)")
+    return values[1], change

@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.phases import crossings, good_periods, least_swing, quadrature_error_deg, swing_vppd
+from measure.phases import (NotSettled, crossings, good_periods, least_swing, quadrature_error_deg,
+                            settled_quadrature_deg, swing_vppd)
 from measure.raw import read
 from synthetic import PERIOD, four_phase, time_axis
 
@@ -197,3 +198,58 @@ def test_phases_from_an_ngspice_run():
     assert good_periods(t, i, q, ib, qb, PERIOD, count=8) == 8
     assert good_periods(t, q, i, qb, ib, PERIOD, count=8) == 0
     assert swing_vppd(t, i, ib, PERIOD, count=8) == pytest.approx(0.8, rel=5e-3)
+
+
+def drifting(t, start_deg, final_deg, tau):
+    # quadrature that settles exponentially, as after a power-up or a code step
+    skew = final_deg + (start_deg - final_deg) * np.exp(-t / tau)
+    theta = 2 * np.pi * t / PERIOD
+    lag = np.radians(90.0 + skew)
+    return np.sin(theta), -np.sin(theta), np.sin(theta - lag), -np.sin(theta - lag)
+
+
+@pytest.mark.parametrize("final", [2.5, -2.5])
+def test_settled_record_gives_its_skew(final):
+    t = time_axis(periods=40)
+    error, change = settled_quadrature_deg(t, *drifting(t, -8.0, final, 0.3e-9), PERIOD)
+    assert error == pytest.approx(final, abs=0.02)
+    assert abs(change) < 0.05
+
+
+@pytest.mark.parametrize("start", [-8.0, 8.0])
+def test_record_still_moving_fails(start):
+    t = time_axis(periods=40)
+    with pytest.raises(NotSettled):
+        settled_quadrature_deg(t, *drifting(t, start, 0.0, 1.5e-9), PERIOD)
+
+
+def test_settle_check_tells_a_slow_drift_of_twice_the_tolerance():
+    t = time_axis(periods=40)
+    # a linear drift of 0.1 deg over 8 periods
+    slope = 0.1 / (8 * PERIOD)
+    theta = 2 * np.pi * t / PERIOD
+    lag = np.radians(90.0 + slope * t)
+    signals = np.sin(theta), -np.sin(theta), np.sin(theta - lag), -np.sin(theta - lag)
+    with pytest.raises(NotSettled):
+        settled_quadrature_deg(t, *signals, PERIOD)
+    error, change = settled_quadrature_deg(t, *signals, PERIOD, tol_deg=0.2)
+    assert change == pytest.approx(0.1, abs=0.01)
+
+
+def test_settle_window_ends_where_asked():
+    t = time_axis(periods=60)
+    half = t[-1] / 2
+    skew = np.where(t < half, 4.0, -4.0)
+    theta = 2 * np.pi * t / PERIOD
+    lag = np.radians(90.0 + skew)
+    signals = np.sin(theta), -np.sin(theta), np.sin(theta - lag), -np.sin(theta - lag)
+    first, _ = settled_quadrature_deg(t, *signals, PERIOD, end=half - PERIOD)
+    last, _ = settled_quadrature_deg(t, *signals, PERIOD)
+    assert first == pytest.approx(4.0, abs=0.05)
+    assert last == pytest.approx(-4.0, abs=0.05)
+
+
+def test_settle_check_needs_two_windows():
+    t = time_axis(periods=12)
+    with pytest.raises(ValueError):
+        settled_quadrature_deg(t, *four_phase(t, 1.0), PERIOD)

@@ -41,6 +41,8 @@ icore xb.xcore.rail xb.xcore.rail_p3 dc 0 ac {acore}
 irep vbn xb.xcore.rep_b dc 0 ac {arep}
 .param acore=1 arep=0
 
+* the divider's reference diodes take their dac current only from a start near their levels
+.nodeset v(ref_m)=1.0 v(ref_s)=1.0 v(em)=0.2 v(es)=0.2 v(rg)=0.01 v(xdac.rail)=1.5
 .nodeset v(vbn)=1.0 v(vgp)=0.65 v(en)={vdd} v(en_div)={vdd} v(ana_ok)={vddl}
 .nodeset v(xb.xcore.vbg)=1.05 v(xb.xcore.rail)=1.29 v(xb.xcore.fol_b)=1.85 v(xb.xcore.rep_c)=1.05 v(xb.xcore.win)=2.49
 .nodeset v(xb.xcore.start)=0.1 v(xb.xcore.err)=1.29 v(xb.xcore.mir)=1.17 v(xb.ready)={vdd}

@@ -10,10 +10,16 @@ bias and sequencer: power-up from zero, power-down entry, hold, release and wake
 .csparam v_half={vdd/2}
 .csparam vl_half={vddl/2}
 
-* supplies from zero as the whole-circuit benches ramp them; the block has its own ammeters
-vcc vcc 0 pwl(0 0 2n {vdd})
-vddl vddl 0 pwl(0 0 1n {vddl})
-vlogic vlogic 0 pwl(0 0 1n {vddl})
+* supplies from zero along the raised cosine of the whole-circuit benches; the block has its own ammeters
+.param t_ramp=2n
+.func rise(x) {0.5 - 0.5*cos(3.14159265*x)}
+vcc vcc 0 pwl(0 0 {1*t_ramp/8} {vdd*rise(1/8)} {2*t_ramp/8} {vdd*rise(2/8)} {3*t_ramp/8} {vdd*rise(3/8)}
++ {4*t_ramp/8} {vdd*rise(4/8)} {5*t_ramp/8} {vdd*rise(5/8)} {6*t_ramp/8} {vdd*rise(6/8)}
++ {7*t_ramp/8} {vdd*rise(7/8)} {t_ramp} {vdd})
+vddl vddl 0 pwl(0 0 {1*t_ramp/4} {vddl*rise(1/4)} {2*t_ramp/4} {vddl*rise(2/4)}
++ {3*t_ramp/4} {vddl*rise(3/4)} {t_ramp} {vddl})
+vlogic vlogic 0 pwl(0 0 {1*t_ramp/4} {vddl*rise(1/4)} {2*t_ramp/4} {vddl*rise(2/4)}
++ {3*t_ramp/4} {vddl*rise(3/4)} {t_ramp} {vddl})
 vab vcc vcc_b 0
 vlb vddl vddl_b 0
 vpd pd_in 0 pwl(0 0 {t_pd} 0 {t_pd+50p} {vddl} {t_back} {vddl} {t_back+50p} 0)

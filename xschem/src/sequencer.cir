@@ -3,8 +3,8 @@
 * release: on_h, then en once the bias is ready, then en_div; entry in reverse
 XMI1N pdb_l pd gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum logic inverter on vddl
 XMI1P pdb_l pd vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum logic inverter on vddl
-XMLN1 lsb pd gnd gnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u ; wide, pulls against the weak pair at 1.08 V gate drive
-XMLN2 ls pdb_l gnd gnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u ; wide, pulls against the weak pair at 1.08 V gate drive
+XMLN1 lsb pd gnd gnd sg13_hv_nmos w=8u l=0.45u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u ; wide, pulls against the weak pair at 1.08 V gate drive
+XMLN2 ls pdb_l gnd gnd sg13_hv_nmos w=8u l=0.45u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u ; wide, pulls against the weak pair at 1.08 V gate drive
 XMLP1 lsb ls vcc vcc sg13_hv_pmos w=0.6u l=0.8u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; weak cross-coupled pair, no static current
 XMLP2 ls lsb vcc vcc sg13_hv_pmos w=0.6u l=0.8u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; weak cross-coupled pair, no static current
 XMON1 on_x ls on_n gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; bias stays on until en has fallen
@@ -35,10 +35,8 @@ XME3N en en_2 gnd gnd sg13_hv_nmos w=40u l=0.45u ng=8 as=9.52p ad=6.8p ps=59.36u
 XME3P en en_2 vcc vcc sg13_hv_pmos w=120u l=0.4u ng=12 as=27.2p ad=20.4p ps=163u pd=122.04u ; drives about 2 pF of footer gates
 XMD1N div_d1 en gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
 XMD1P div_d1 en vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
-XRD div_d1 div_d2 gnd rppd w=0.5u l=4u b=0 ; 2.1 kohm, en to en_div delay
-XCD div_d2 gnd cap_cmim w=6u l=6u ; 54 fF
-XMD3N div_d3 div_d2 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
-XMD3P div_d3 div_d2 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
+XMD3N div_d3 div_d1 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
+XMD3P div_d3 div_d1 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
 XMDBN1 div_b div_d3 div_n gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; near-minimum logic gate, ns timing only
 XMDBN2 div_n ok_h gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; near-minimum logic gate, ns timing only
 XMDBP1 div_b div_d3 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only

@@ -45,7 +45,7 @@ irep vbn xb.xcore.rep_b dc 0 ac {arep}
 .nodeset v(ref_m)=1.0 v(ref_s)=1.0 v(em)=0.2 v(es)=0.2 v(rg)=0.01 v(xdac.rail)=1.5
 .nodeset v(vbn)=1.0 v(vgp)=0.65 v(en)={vdd} v(en_div)={vdd} v(ana_ok)={vddl}
 .nodeset v(xb.xcore.vbg)=1.05 v(xb.xcore.rail)=1.29 v(xb.xcore.fol_b)=1.85 v(xb.xcore.rep_c)=1.05 v(xb.xcore.win)=2.49
-.nodeset v(xb.xcore.start)=0.1 v(xb.xcore.err)=1.29 v(xb.xcore.mir)=1.17 v(xb.ready)={vdd}
+.nodeset v(xb.start)=0.1 v(xb.xcore.err)=1.29 v(xb.xcore.mir)=1.17 v(xb.ready)={vdd}
 .nodeset v(xb.xseq.ok_h)={vdd} v(xb.xseq.ok_l)=0 v(xb.xcore.kick)=0 v(xb.on_h)={vdd} v(xb.pd_h)=0
 
 .control

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 -20 100 -20 100 120 -100 120 -100 -20 {}
+P 4 5 -100 -20 100 -20 100 140 -100 140 -100 -20 {}
 B 5 117.5 -2.5 122.5 2.5 {name=vcc dir=inout}
 L 4 120 0 100 0 {}
 T {vcc} 90 -6 0 1 0.2 0.2 {}
@@ -29,5 +29,8 @@ T {vgp} 90 54 0 1 0.2 0.2 {}
 B 5 117.5 77.5 122.5 82.5 {name=ready dir=out}
 L 4 120 80 100 80 {}
 T {ready} 90 74 0 1 0.2 0.2 {}
-T {@symname} -40 104 0 0 0.25 0.25 {}
+B 5 117.5 97.5 122.5 102.5 {name=start dir=out}
+L 4 120 100 100 100 {}
+T {start} 90 94 0 1 0.2 0.2 {}
+T {@symname} -40 124 0 0 0.25 0.25 {}
 T {@name} -40 -36 0 0 0.25 0.25 {}

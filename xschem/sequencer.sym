@@ -23,6 +23,9 @@ T {pd} -90 -6 0 0 0.2 0.2 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=ready dir=in}
 L 4 -120 20 -100 20 {}
 T {ready} -90 14 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=start dir=in}
+L 4 -120 40 -100 40 {}
+T {start} -90 34 0 0 0.2 0.2 {}
 B 5 117.5 57.5 122.5 62.5 {name=on_h dir=out}
 L 4 120 60 100 60 {}
 T {on_h} 90 54 0 1 0.2 0.2 {}

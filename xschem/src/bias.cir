@@ -1,5 +1,5 @@
-.subckt bias vcc gnd on_h pd_h vbn vgp ready
-*.pininfo vcc:b gnd:b on_h:i pd_h:i vbn:o vgp:o ready:o
+.subckt bias vcc gnd on_h pd_h vbn vgp ready start
+*.pininfo vcc:b gnd:b on_h:i pd_h:i vbn:o vgp:o ready:o start:o
 * vbg over r3 sets the unit current, the replica and follower copy it onto vbn
 * in power-down every node is pulled to vcc and the footers are open
 XMF gcore foot_g gnd gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=37.4p ad=34p ps=227.5u pd=206.8u ; core footer, about 5 mV at 1 mA

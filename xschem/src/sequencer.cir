@@ -1,5 +1,5 @@
-.subckt sequencer vcc vddl gnd pd ready on_h pd_h en en_div ana_ok
-*.pininfo vcc:b vddl:b gnd:b pd:i ready:i on_h:o pd_h:o en:o en_div:o ana_ok:o
+.subckt sequencer vcc vddl gnd pd ready start on_h pd_h en en_div ana_ok
+*.pininfo vcc:b vddl:b gnd:b pd:i ready:i start:i on_h:o pd_h:o en:o en_div:o ana_ok:o
 * release: on_h, then en once the bias is ready, then en_div; entry in reverse
 XMI1N pdb_l pd gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum logic inverter on vddl
 XMI1P pdb_l pd vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum logic inverter on vddl
@@ -16,6 +16,7 @@ XMPHP pd_h on_x vcc vcc sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.36p ps=17.36
 XMOHN on_h pd_h gnd gnd sg13_hv_nmos w=12u l=0.45u ng=4 as=3.06p ad=2.04p ps=18.52u pd=12.34u ; drives the bias footers and pull-ups
 XMOHP on_h pd_h vcc vcc sg13_hv_pmos w=24u l=0.4u ng=4 as=6.12p ad=4.08p ps=37.04u pd=24.68u ; drives the bias footers and pull-ups
 XMK1N ok_h ls gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; reset side of the ok latch
+XMK3N ok_h start gnd gnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u ; holds the latch reset until the start-up lets go, also through a slow vcc ramp
 XMK2N ok_h ok_l gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; reset side of the ok latch
 XMK1P ok_h ls okh_p vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weaker than ok_l, so the latch powers up reset
 XMK2P okh_p ok_l vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weaker than ok_l, so the latch powers up reset

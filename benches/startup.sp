@@ -4,7 +4,8 @@ bias start-up: slow vcc ramps against a fast start, and the start time after pow
 .include spice/wires.spice
 
 * one biasing with the part's own loads on vbn, vgp, en and en_div, and a probe unit sink
-.subckt rig vcc vddl gnd pd on vbn ana_ok en en_div probe
+* on the unswitched ground as in bias_wake: a probe footed on en stalled at its turn-on at slow_hot
+.subckt rig vcc vddl gnd pd vbn ana_ok en en_div probe
 xb vcc vddl gnd pd vbn vgp en en_div ana_ok biasing
 xw gnd vbn vgp en en_div wires_bias
 rclk gnd clk_in 50
@@ -23,29 +24,27 @@ xmd rg en_div gnd gnd sg13_hv_nmos w=300u l=0.45u ng=30 as=60p ad=57p ps=130u pd
 xpm ref_m en_div vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xps ref_s en_div vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xqp probe vbn pe gnd npn13G2 Nx=1
-xrp pe pf gnd rppd w=1u l=7.5u b=0
-xmp pf on gnd gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=8.2p ad=6.8p ps=24u pd=20u
+xrp pe gnd gnd rppd w=1u l=7.5u b=0
 .ends
 
 * fast start, then power-down from 3 us and release at 3.2 us
 vcf vccf 0 pwl(0 0 10n {vdd})
 vlf vddlf 0 pwl(0 0 10n {vddl})
 vpdf pdf 0 pwl(0 0 3u 0 3.001u {vddl} 3.2u {vddl} 3.201u 0)
-vonf onf 0 pwl(0 0 10n {vdd} 3u {vdd} 3.001u 0 3.2u 0 3.201u {vdd})
 vpf vccf pf_c 0
-xf vccf vddlf 0 pdf onf vbnf okf enf endivf pf_c rig
+xf vccf vddlf 0 pdf vbnf okf enf endivf pf_c rig
 
 * vcc and vddl ramp together over 10 us
 vcs vccs 0 pwl(0 0 10u {vdd})
 vls vddls 0 pwl(0 0 10u {vddl})
 vps vccs ps_c 0
-xs vccs vddls 0 0 vccs vbns oks ens endivs ps_c rig
+xs vccs vddls 0 0 vbns oks ens endivs ps_c rig
 
 * vddl first, vcc ramps over 10 us from 1 us
 vcl vccl 0 pwl(0 0 1u 0 11u {vdd})
 vll vddll 0 pwl(0 0 10n {vddl})
 vpl vccl pl_c 0
-xl vccl vddll 0 0 vccl vbnl okl enl endivl pl_c rig
+xl vccl vddll 0 0 vbnl okl enl endivl pl_c rig
 
 .control
 tran 50p 12u 0 5n uic

@@ -16,14 +16,14 @@ XMPHP pd_h on_x vcc vcc sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.36p ps=17.36
 XMOHN on_h pd_h gnd gnd sg13_hv_nmos w=12u l=0.45u ng=4 as=3.06p ad=2.04p ps=18.52u pd=12.34u ; drives the bias footers and pull-ups
 XMOHP on_h pd_h vcc vcc sg13_hv_pmos w=24u l=0.4u ng=4 as=6.12p ad=4.08p ps=37.04u pd=24.68u ; drives the bias footers and pull-ups
 XMK1N ok_h ls gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; reset side of the ok latch
-XMK3N ok_h start gnd gnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u ; holds the latch reset until the start-up lets go, also through a slow vcc ramp
+XMK3N ok_h start gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u ; holds the latch reset until the start-up lets go, also through a slow vcc ramp
 XMK2N ok_h ok_l gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; reset side of the ok latch
-XMK1P ok_h ls okh_p vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weaker than ok_l, so the latch powers up reset
-XMK2P okh_p ok_l vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weaker than ok_l, so the latch powers up reset
+XMK1P ok_h ls okh_p vcc sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; wide, sets ok_h quickly at wake
+XMK2P okh_p ok_l vcc vcc sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; wide, sets ok_h quickly at wake
 XML1N ok_l ready gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; set side of the ok latch
 XML2N ok_l ok_h gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; set side of the ok latch
-XML1P ok_l ready okl_p vcc sg13_hv_pmos w=12u l=0.4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; strong, ok_l wins at power-up
-XML2P okl_p ok_h vcc vcc sg13_hv_pmos w=12u l=0.4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; strong, ok_l wins at power-up
+XML1P ok_l ready okl_p vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; near-minimum logic gate, ns timing only
+XML2P okl_p ok_h vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; near-minimum logic gate, ns timing only
 XMEBN1 en_b ok_h gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; en stays on until en_div has fallen
 XMEBN2 en_b en_div gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; en stays on until en_div has fallen
 XMEBP1 en_b ok_h en_p vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; near-minimum logic gate, ns timing only

@@ -9,13 +9,17 @@ selquad func: the whole circuit dividing, at codes 0, 16 and 31 at 16 GHz, code 
 
 .control
 set filetype=binary
+* at most 4 ps a step: with 8 ps a sampler load's HBT stalls as it first turns on (fast_hot)
 let tmax = 1 / (16 * fin)
-if tmax > 8p
-  let tmax = 8p
+if tmax > 4p
+  let tmax = 4p
 end
-* every node and the end codes at 16 GHz, where swing and vce are worst; mid code alone below
+* every node and the end codes at 16 GHz, where swing and vce are worst; mid code alone below.
+* the record starts 3 ns before the first code's window ends, so the power-up is not written
+let tstart = 0
 if fin > 10e9
   let tstop = t_first + 2 * t_step
+  let tstart = t_first - 3e-9
   save all i(vcc) i(vddl)
 else
   alterparam c1 = 16
@@ -25,7 +29,7 @@ else
   let tstop = t_first + 40 / fin
   save v(i) v(ib) v(q) v(qb) i(vcc) i(vddl)
 end
-tran $&tmax $&tstop 0 $&tmax uic
+tran $&tmax $&tstop $&tstart $&tmax uic
 write func.raw
 .endc
 .end

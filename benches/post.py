@@ -83,7 +83,9 @@ def func():
         swings.append(phases.least_swing(t, {"i": (i, ib), "q": (q, qb)}, period, SETTLE_PERIODS)[0])
         print(f"code {code}: good_periods {good[-1]}, least swing {1e3 * swings[-1]:.1f} mVppd")
         if code == 16:
-            watts = supply_power(trace, folder, stop - SETTLE_PERIODS * period, stop)
+            # the record may end a rounding step short of its stop time
+            end = min(stop, trace.time[-1])
+            watts = supply_power(trace, folder, end - SETTLE_PERIODS * period, end)
         if fin > 10e9:
             value, device = vce.vce_max(trace, terminals(folder), stop - SETTLE_PERIODS * period, stop)
             vce_worst.append(value)

@@ -10,7 +10,11 @@ selquad trim: quadrature error from code 0 to code 31 across the carries of the 
 * one run steps through the codes; each code's window ends where the next code starts
 .control
 set filetype=binary
+* at most 4 ps a step: with 8 ps a sampler load's HBT stalls as it first turns on (fast_hot)
 let tmax = 1 / (16 * fin)
+if tmax > 4p
+  let tmax = 4p
+end
 save v(i) v(ib) v(q) v(qb)
 tran $&tmax $&tstop 0 $&tmax uic
 write trim.raw

@@ -3,6 +3,7 @@ selquad wake: power-down entered while running, held, then released
 .param pd_from=0 pd_to=1 t_pd=20n t_back=32n t_after=45n
 .csparam fin={fin}
 .csparam t_stop={t_back+t_after}
+.csparam t_save={t_pd-1n}
 
 * pd rises at t_pd and falls at t_back with the clock running throughout. the pull-ups lift the
 * bias lines and references within a few ns of entry; the slower drift of nodes held only by
@@ -10,9 +11,14 @@ selquad wake: power-down entered while running, held, then released
 
 .control
 set filetype=binary
+* at most 4 ps a step: with 8 ps a sampler load's HBT stalls as it first turns on (fast_hot)
 let tmax = 1 / (16 * fin)
+if tmax > 4p
+  let tmax = 4p
+end
 save all i(vcc) i(vddl)
-tran $&tmax $&t_stop 0 $&tmax uic
+* written from 1 ns before entry, since every figure lies after it
+tran $&tmax $&t_stop $&t_save $&tmax uic
 write wake.raw
 .endc
 .end

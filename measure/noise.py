@@ -31,3 +31,28 @@ def phase_noise_floor_dbc(jitter, f_out):
     if jitter <= 0 or f_out <= 0:
         raise ValueError("jitter and frequency must be positive")
     return float(10 * np.log10(2 * np.pi ** 2 * f_out * jitter ** 2))
+
+
+def crossing_slope(t, v, periods, period):
+    """Median magnitude of dv/dt where v crosses zero, over the last `periods` periods of v.
+
+    Both rising and falling crossings count, each from the two samples that straddle it.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 3:
+        raise ValueError("t and v must be 1-D arrays of one length, three points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("the record holds a non-finite value")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must rise")
+    start = t[-1] - periods * period
+    if start < t[0]:
+        raise ValueError(f"record shorter than {periods} periods")
+    keep = t >= start
+    t, v = t[keep], v[keep]
+    straddle = np.flatnonzero(np.signbit(v[:-1]) != np.signbit(v[1:]))
+    if len(straddle) < 2 * periods - 1:
+        raise ValueError(f"{len(straddle)} zero crossings in {periods} periods, {2 * periods} expected")
+    slopes = (v[straddle + 1] - v[straddle]) / (t[straddle + 1] - t[straddle])
+    return float(np.median(np.abs(slopes)))

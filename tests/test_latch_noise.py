@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.latch import hold_droop_pct
-from measure.noise import jitter_s, phase_noise_floor_dbc, rms_from_density
+from measure.noise import crossing_slope, jitter_s, phase_noise_floor_dbc, rms_from_density
 
 PERIOD_IN = 62.5e-12
 
@@ -65,3 +65,38 @@ def test_jitter_and_floor_known_answer():
     assert phase_noise_floor_dbc(2 * jitter, 8e9) == pytest.approx(-168.02 + 6.02, abs=0.01)
     with pytest.raises(ValueError):
         jitter_s(1e-6, 0.0)
+
+
+def test_crossing_slope_of_a_sine():
+    period = 125e-12
+    t = np.linspace(0, 20 * period, 20 * 400 + 1)
+    v = 0.3 * np.sin(2 * np.pi * t / period + 0.1)
+    expected = 0.3 * 2 * np.pi / period
+    assert crossing_slope(t, v, 10, period) == pytest.approx(expected, rel=1e-3)
+    assert crossing_slope(t, 2 * v, 10, period) == pytest.approx(2 * expected, rel=1e-3)
+    assert crossing_slope(t, -v, 10, period) == pytest.approx(expected, rel=1e-3)
+
+
+def test_crossing_slope_takes_both_edges():
+    period = 100e-12
+    t = np.linspace(0, 10 * period, 10 * 1000 + 1)
+    phase = (t / period) % 1.0
+    # rises at 4 V/period over the first quarter, falls at 4/3 V/period after
+    v = np.where(phase < 0.25, 4 * phase - 0.5, 0.5 - (4 / 3) * (phase - 0.25))
+    # eight crossings of each slope, so the median falls midway between them
+    assert crossing_slope(t, v, 8, period) == pytest.approx((4 + 4 / 3) / 2 / period, rel=1e-3)
+
+
+@pytest.mark.parametrize("bad", ["short", "flat", "nan"])
+def test_crossing_slope_refuses_bad_input(bad):
+    period = 125e-12
+    t = np.linspace(0, 10 * period, 4001)
+    v = np.sin(2 * np.pi * t / period)
+    if bad == "short":
+        t, v = t[:400], v[:400]
+    elif bad == "flat":
+        v = np.full_like(t, 0.2)
+    else:
+        v[100] = np.nan
+    with pytest.raises(ValueError):
+        crossing_slope(t, v, 8, period)

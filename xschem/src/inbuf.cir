@@ -3,22 +3,22 @@
 XCIN clk_in inp cap_cmim w=16.3u l=16.3u ; 400 fF, corner near 100 MHz with 4 kohm, 1.6 ns to wake
 XRINP vb1 inp gnd rppd w=0.5u l=7.51u b=0 ; 4 kohm dc feed
 XRINN vb1 inn gnd rppd w=0.5u l=7.51u b=0 ; equal base-current drop on both sides
-XCBYP inn gsw cap_cmim w=16.3u l=16.3u ; 400 fF, same time constant as the input side
+XCBYP inn gnd cap_cmim w=16.3u l=16.3u ; 400 fF, same time constant as the input side, unswitched so wake does not kick it
 XRTOP vcc vb1 gnd rppd w=0.5u l=9.46u b=0 ; 5 kohm, vb1 at 0.8 vcc keeps q1 under 1.5 V
 XRBOT vb1 gsw gnd rppd w=0.5u l=38.6u b=0 ; 20 kohm, 100 uA divider
-XCVB vb1 gsw cap_cmim w=14u l=14u ; 300 fF, quiet divider tap, 1.2 ns
+XCVB vb1 gnd cap_cmim w=14u l=14u ; 300 fF, quiet divider tap, unswitched so wake does not kick it
 XQ1 o1n inp t1 gnd npn13G2 Nx=2 ; 1 mA each at balance
 XQ2 o1p inn t1 gnd npn13G2 Nx=2 ; 1 mA each at balance
-XRL1N vcc o1n gnd rppd w=4u l=2.04u b=0 ; 150 ohm, 300 mV limited swing
-XRL1P vcc o1p gnd rppd w=4u l=2.04u b=0 ; 150 ohm, 300 mV limited swing
+XRL1N vcc o1n gnd rppd w=4u l=2.8u b=0 ; 200 ohm, 400 mV, switches the second stage fully
+XRL1P vcc o1p gnd rppd w=4u l=2.8u b=0 ; 200 ohm, 400 mV, switches the second stage fully
 XQS1A t1 vbn s1a gnd npn13G2 Nx=10 ; ten unit sinks, 1 mA
 XRS1A s1a gsw gnd rppd w=10u l=7.5u b=0 ; unit emitter resistor over ten
 XQS1B t1 vbn s1b gnd npn13G2 Nx=10 ; ten unit sinks, 1 mA
 XRS1B s1b gsw gnd rppd w=10u l=7.5u b=0 ; unit emitter resistor over ten
 XQ3 o2n o1p t2 gnd npn13G2 Nx=2 ; second limiter stage, dc coupled
 XQ4 o2p o1n t2 gnd npn13G2 Nx=2 ; second limiter stage, dc coupled
-XRL2N vcc o2n gnd rppd w=4u l=2.04u b=0 ; 150 ohm, 300 mV limited swing
-XRL2P vcc o2p gnd rppd w=4u l=2.04u b=0 ; 150 ohm, 300 mV limited swing
+XRL2N vcc o2n gnd rppd w=4u l=3.6u b=0 ; 250 ohm, 500 mV limited swing for the emitter drive
+XRL2P vcc o2p gnd rppd w=4u l=3.6u b=0 ; 250 ohm, 500 mV limited swing for the emitter drive
 XRT2 t2 t2s gnd rppd w=4u l=3.0u b=0 ; 200 ohm, drops 0.4 V so the sinks stay under 1.5 V at fast_hot
 XQS2A t2s vbn s2a gnd npn13G2 Nx=10 ; ten unit sinks, 1 mA
 XRS2A s2a gsw gnd rppd w=10u l=7.5u b=0 ; unit emitter resistor over ten
@@ -26,7 +26,7 @@ XQS2B t2s vbn s2b gnd npn13G2 Nx=10 ; ten unit sinks, 1 mA
 XRS2B s2b gsw gnd rppd w=10u l=7.5u b=0 ; unit emitter resistor over ten
 XQFP vcc o2p ck gnd npn13G2 Nx=2 ; follower into four coupling caps
 XQFN vcc o2n ckb gnd npn13G2 Nx=2 ; follower into four coupling caps
-XRFP ck gsw gnd rppd w=1u l=5.42u b=0 ; 1.47 kohm, 1 mA sink
-XRFN ckb gsw gnd rppd w=1u l=5.42u b=0 ; 1.47 kohm, 1 mA sink
+XRFP ck gsw gnd rppd w=2u l=5.42u b=0 ; 740 ohm, 2 mA sink slews the coupling caps at 16 GHz
+XRFN ckb gsw gnd rppd w=2u l=5.42u b=0 ; 740 ohm, 2 mA sink slews the coupling caps at 16 GHz
 XMF gsw en gnd gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=41p ad=38p ps=90u pd=84u ; about 8 ohm, 50 mV at 7 mA
 .ends

@@ -1,42 +1,49 @@
-selquad core: input buffer and divider with their loads, bias and references from the bench
+selquad core: bias, trim dac, input buffer and divider with their loads
+.include spice/biasing.spice
 .include spice/qdet.spice
 .include spice/wires.spice
-.param fin=16e9 vin=0.2 skew=0 iref=200u
-.param t_off=0 t_on=12n t_div=3n t_edge=300p
+
+* code = -1 runs the trim codes in turn; code >= 0 runs that code alone
+.param fin=16e9 vin=0.2 code=-1 run_code=16
+.param t_off=0 t_on=30n t_end=30n
 .csparam fin={fin}
+.csparam code={code}
 .csparam t_off={t_off}
 .csparam t_on={t_on}
+.csparam t_end={t_end}
 
-* each block on its own supply feed, so its current can be read
-vcc vcc 0 {vdd}
-vin_feed vcc_in 0 {vdd}
-vdiv_feed vcc_div 0 {vdd}
+* supplies from zero on a rounded ramp (a sharp corner stalls the bias at fast_hot), each block on its own feed so its current can be read
+vcc vcc 0 pwl(0 0 0.4n {0.05*vdd} 0.8n {0.2*vdd} 1.2n {0.5*vdd} 1.6n {0.8*vdd} 2n {0.95*vdd} 2.4n {vdd})
+vin_feed vcc_in 0 pwl(0 0 0.4n {0.05*vdd} 0.8n {0.2*vdd} 1.2n {0.5*vdd} 1.6n {0.8*vdd} 2n {0.95*vdd} 2.4n {vdd})
+vdiv_feed vcc_div 0 pwl(0 0 0.4n {0.05*vdd} 0.8n {0.2*vdd} 1.2n {0.5*vdd} 1.6n {0.8*vdd} 2n {0.95*vdd} 2.4n {vdd})
+vsampler vs 0 pwl(0 0 0.4n {0.05*vdd} 0.8n {0.2*vdd} 1.2n {0.5*vdd} 1.6n {0.8*vdd} 2n {0.95*vdd} 2.4n {vdd})
+vddl vddl 0 pwl(0 0 1n {vddl})
+vlogic vlogic 0 pwl(0 0 1n {vddl})
 
-* the bias cell's current is a flat voltage over an rppd, so every bench current follows rsense
-vsense sense 0 1.06
-xrsense sense 0 0 rppd w=1u l=41u b=0
+* power-down and code pins through the kit's buffers; with t_off above 0 the part enters
+* power-down at t_off and is released at t_on
+.param pd_hi={t_off > 0 ? vddl : 0}
+vpd pd_in 0 pwl(0 0 {t_off+1n} 0 {t_off+1n+50p} {pd_hi} {t_on} {pd_hi} {t_on+50p} 0)
+vcode0 code0_in 0 {vddl*(run_code - 2*floor(run_code/2))}
+vcode1 code1_in 0 {vddl*(floor(run_code/2) - 2*floor(run_code/4))}
+vcode2 code2_in 0 {vddl*(floor(run_code/4) - 2*floor(run_code/8))}
+vcode3 code3_in 0 {vddl*(floor(run_code/8) - 2*floor(run_code/16))}
+vcode4 code4_in 0 {vddl*floor(run_code/16)}
+vhalf half_in 0 0
+xbpd pd pd_in vlogic 0 sg13g2_buf_2
+xbcode0 code0 code0_in vlogic 0 sg13g2_buf_2
+xbcode1 code1 code1_in vlogic 0 sg13g2_buf_2
+xbcode2 code2 code2_in vlogic 0 sg13g2_buf_2
+xbcode3 code3 code3_in vlogic 0 sg13g2_buf_2
+xbcode4 code4 code4_in vlogic 0 sg13g2_buf_2
+xbhalf half half_in vlogic 0 sg13g2_buf_2
 
-* bias stand-in: a unit-sink replica behind a beta helper, as the bias cell's output stage
-fref vr vcc vsense 1
-xqr vr vbn er 0 npn13G2 Nx=1
-xrr er 0 0 rppd w=1u l=7.5u b=0
-xqh vcc vr vbn 0 npn13G2 Nx=1
-xrh vbn 0 0 rppd w=1u l=20u b=0
-
-* enables with the bias cell's edges; with t_off above 0 the part enters power-down at t_off
-* (en_div 1 ns first), stays off until t_on, and en_div follows en by t_div at the release
-.param t_stay={t_off > 0 ? t_on : 1} off={t_off > 0 ? 0 : vdd}
-ven en_src 0 pwl(0 {vdd} {t_off+1.5n} {vdd} {t_off+1.5n+t_edge} {off} {t_stay} {off} {t_stay+t_edge} {vdd})
-ren en_src en 100
-vdv div_src 0 pwl(0 {vdd} {t_off+0.5n} {vdd} {t_off+0.5n+t_edge} {off} {t_stay+t_div} {off} {t_stay+t_div+t_edge} {vdd})
-rdv div_src en_div 100
-
-* the bias cell lifts vbn in power-down and has it back before en rises
-xmu vbn en vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* master and slave references as the trim dac sources them
-fm ref_m vcc vsense {(iref+skew)/100u}
-fs ref_s vcc vsense {(iref-skew)/100u}
+* bias and trim as in the part; the references reach the divider through ammeters
+xbias vcc vddl 0 pd vbn vgp en en_div ana_ok biasing
+xdac vcc vddl 0 vgp en code0 code1 code2 code3 code4 half dac_m dac_s trimdac
+vrm dac_m ref_m 0
+vrs dac_s ref_s 0
+xloadok ana_ok_n ana_ok vlogic 0 sg13g2_inv_1
 
 * pll clock from 50 ohm
 vclk clk_src 0 dc 0 sin(0 {vin/2} {fin} 0)
@@ -47,14 +54,23 @@ xdiv vcc_div 0 ck ckb ref_m ref_s en_div il ilb ql qlb divider
 xouti vcc 0 en il ilb i ib outbuf
 xoutq vcc 0 en ql qlb q qb outbuf
 xdet vcc 0 en vbn il ilb ql qlb i ib q qb detp detn qdet
-xloadi vcc 0 en i ib sampler_load
-xloadq vcc 0 en q qb sampler_load
+xloadi vs 0 en i ib sampler_load
+xloadq vs 0 en q qb sampler_load
 
+xwbias 0 vbn vgp en en_div wires_bias
 xwdac 0 ref_m ref_s wires_trimdac
 xwin 0 ck ckb wires_inbuf
 xwdiv 0 il ilb ql qlb wires_divider
 xwout 0 i ib q qb wires_outbuf
 xwdet 0 detp detn wires_qdet
+
+* reset drops the saves of the control section, so they are cards
+.save i(vin_feed) i(vdiv_feed) i(vcc) i(vddl) i(vrm) i(vrs) v(pd) v(en) v(en_div) v(vbn)
++ v(vcc) v(vcc_in) v(vcc_div) v(ck) v(ckb) v(il) v(ilb) v(ql) v(qlb) v(i) v(ib) v(q) v(qb) v(ref_m) v(ref_s)
++ v(xin.uc) v(xin.ue) v(xin.pm) v(xin.ng) v(xin.inp) v(xin.inn) v(xin.vb1) v(xin.o1n) v(xin.o1p) v(xin.t1) v(xin.o2n) v(xin.o2p) v(xin.t2) v(xin.gsw)
++ v(xdiv.tm) v(xdiv.hm) v(xdiv.ts) v(xdiv.hs) v(xdiv.btm) v(xdiv.bhm) v(xdiv.bts) v(xdiv.bhs)
++ v(xdiv.emt) v(xdiv.emh) v(xdiv.est) v(xdiv.esh) v(xdiv.rm) v(xdiv.rs) v(xdiv.ret) v(xdiv.gsw)
++ @q.xdiv.xqdmt.qnpn13g2[ie] @q.xdiv.xqdmh.qnpn13g2[ie] @q.xdiv.xqdst.qnpn13g2[ie] @q.xdiv.xqdsh.qnpn13g2[ie]
 
 .control
 set filetype=binary
@@ -63,12 +79,23 @@ let tmax = 1 / (32 * fin)
 if tmax > 4p
   let tmax = 4p
 end
-let tstop = 6n + 30 * period
+let tstop = t_end + 40 * period
 if t_off > 0
-  let tstop = t_on + 16n
+  let tstop = t_on + 20n
 end
-save all i(vsense) i(vin_feed) i(vdiv_feed) i(vcc) @q.xdiv.xqdmt.qnpn13g2[ie] @q.xdiv.xqdmh.qnpn13g2[ie] @q.xdiv.xqdst.qnpn13g2[ie] @q.xdiv.xqdsh.qnpn13g2[ie]
-tran $&tmax $&tstop 0 $&tmax
-write core_blk.raw
+if code >= 0
+  set codes = ( $&code )
+else
+  set codes = ( 0 15 16 17 31 )
+end
+if t_off > 0
+  set codes = ( 16 )
+end
+foreach c $codes
+  alterparam run_code = $c
+  reset
+  tran $&tmax $&tstop 0 $&tmax uic
+  write core_blk_code{$c}.raw
+end
 .endc
 .end

@@ -4,10 +4,10 @@
 * each upper pair sits on its own voltage-driven common-emitter device with its own degeneration
 * the drive emitters return to ret, lifted about 0.5 V and held by 10 pF to ground, so an off
 * drive device never sees its collector against a grounded emitter (vce under 1.5 V at fast_hot)
-* track drive bases follow their own reference, hold drive bases the mean of both, so the
-* master-slave current skew moves each latch's switching threshold against the clock
-XRLM1 vcc i gnd rppd w=4u l=1u b=0 ; 82 ohm, 330 mV at 4 mA
-XRLM2 vcc ib gnd rppd w=4u l=1u b=0 ; 82 ohm, 330 mV at 4 mA
+* each latch's track drive follows its own reference and its hold drive the other latch's, so
+* the master-slave current skew moves each latch's switching threshold against the clock
+XRLM1 vcc i gnd rppd w=4u l=0.78u b=0 ; 68 ohm, 650 mVppd latch swing at tt
+XRLM2 vcc ib gnd rppd w=4u l=0.78u b=0 ; 68 ohm, 650 mVppd latch swing at tt
 XQTM1 ib qb tm gnd npn13G2 Nx=2 ; 2 mA per emitter near peak ft
 XQTM2 i q tm gnd npn13G2 Nx=2 ; 2 mA per emitter near peak ft
 XQHM1 ib i hm gnd npn13G2 Nx=2 ; same as track pair
@@ -19,9 +19,9 @@ XREMH emh ret gnd rppd w=6u l=0.5u b=0 ; 33 ohm own degeneration
 XCCMT ck btm cap_cmim w=25.8u l=25.8u ; 1 pF, 2 ns with the base feed
 XCCMH ckb bhm cap_cmim w=25.8u l=25.8u ; 1 pF, 2 ns with the base feed
 XRBMT ref_m btm gnd rppd w=0.5u l=3.67u b=0 ; 2 kohm, base current drop small against the 33 ohm degeneration
-XRBMH ref_c bhm gnd rppd w=0.5u l=3.67u b=0 ; 2 kohm, base current drop small against the 33 ohm degeneration
-XRLS1 vcc q gnd rppd w=4u l=1u b=0 ; 82 ohm, 330 mV at 4 mA
-XRLS2 vcc qb gnd rppd w=4u l=1u b=0 ; 82 ohm, 330 mV at 4 mA
+XRBMH ref_s bhm gnd rppd w=0.5u l=3.67u b=0 ; 2 kohm, base current drop small against the 33 ohm degeneration
+XRLS1 vcc q gnd rppd w=4u l=0.78u b=0 ; 68 ohm, 650 mVppd latch swing at tt
+XRLS2 vcc qb gnd rppd w=4u l=0.78u b=0 ; 68 ohm, 650 mVppd latch swing at tt
 XQTS1 qb i ts gnd npn13G2 Nx=2 ; 2 mA per emitter near peak ft
 XQTS2 q ib ts gnd npn13G2 Nx=2 ; 2 mA per emitter near peak ft
 XQHS1 qb q hs gnd npn13G2 Nx=2 ; same as track pair
@@ -33,9 +33,7 @@ XRESH esh ret gnd rppd w=6u l=0.5u b=0 ; 33 ohm own degeneration
 XCCST ckb bts cap_cmim w=25.8u l=25.8u ; 1 pF, 2 ns with the base feed
 XCCSH ck bhs cap_cmim w=25.8u l=25.8u ; 1 pF, 2 ns with the base feed
 XRBST ref_s bts gnd rppd w=0.5u l=3.67u b=0 ; 2 kohm, base current drop small against the 33 ohm degeneration
-XRBSH ref_c bhs gnd rppd w=0.5u l=3.67u b=0 ; 2 kohm, base current drop small against the 33 ohm degeneration
-XRCM ref_m ref_c gnd rppd w=1u l=7.5u b=0 ; 2 kohm, hold bases sit at the mean of both references
-XRCS ref_s ref_c gnd rppd w=1u l=7.5u b=0 ; 2 kohm, hold bases sit at the mean of both references
+XRBSH ref_m bhs gnd rppd w=0.5u l=3.67u b=0 ; 2 kohm, base current drop small against the 33 ohm degeneration
 XQRM ref_m ref_m rm gnd npn13G2 Nx=1 ; replica of the drive device
 XRRM rm ret gnd rppd w=0.5u l=0.7u b=0 ; 500 ohm, drive near fifteen times the reference
 XQRS ref_s ref_s rs gnd npn13G2 Nx=1 ; replica of the drive device

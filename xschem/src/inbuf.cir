@@ -11,22 +11,22 @@ XQ1 o1n inp t1 gnd npn13G2 Nx=2 ; 1 mA each at balance
 XQ2 o1p inn t1 gnd npn13G2 Nx=2 ; 1 mA each at balance
 XRL1N vcc o1n gnd rppd w=4u l=2.8u b=0 ; 200 ohm, 400 mV, switches the second stage fully
 XRL1P vcc o1p gnd rppd w=4u l=2.8u b=0 ; 200 ohm, 400 mV, switches the second stage fully
-XQS1A t1 vbn s1a gnd npn13G2 Nx=10 ; ten unit sinks, 1 mA
-XRS1A s1a gsw gnd rppd w=10u l=7.5u b=0 ; unit emitter resistor over ten
-XQS1B t1 vbn s1b gnd npn13G2 Nx=10 ; ten unit sinks, 1 mA
-XRS1B s1b gsw gnd rppd w=10u l=7.5u b=0 ; unit emitter resistor over ten
+XRT1 t1 gsw gnd rppd w=2u l=4.1u b=0 ; 550 ohm tail, 2 mA; a resistor because an hbt sink here sees 1.5 V at wake
 XQ3 o2n o1p t2 gnd npn13G2 Nx=2 ; second limiter stage, dc coupled
 XQ4 o2p o1n t2 gnd npn13G2 Nx=2 ; second limiter stage, dc coupled
 XRL2N vcc o2n gnd rppd w=4u l=3.6u b=0 ; 250 ohm, 500 mV limited swing for the emitter drive
 XRL2P vcc o2p gnd rppd w=4u l=3.6u b=0 ; 250 ohm, 500 mV limited swing for the emitter drive
-XRT2 t2 t2s gnd rppd w=4u l=3.0u b=0 ; 200 ohm, drops 0.4 V so the sinks stay under 1.5 V at fast_hot
-XQS2A t2s vbn s2a gnd npn13G2 Nx=10 ; ten unit sinks, 1 mA
-XRS2A s2a gsw gnd rppd w=10u l=7.5u b=0 ; unit emitter resistor over ten
-XQS2B t2s vbn s2b gnd npn13G2 Nx=10 ; ten unit sinks, 1 mA
-XRS2B s2b gsw gnd rppd w=10u l=7.5u b=0 ; unit emitter resistor over ten
+XNT2 t2 ng gnd gnd sg13_hv_nmos w=96u l=0.5u ng=12 as=19.0p ad=16.3p ps=116.8u pd=100.1u ; 24 units, 1.8 mA sets the limited swing; an nmos takes the 1.9 V that an hbt sink sees at wake
+XNTD ng ng gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; mirror diode, one unit, 75 uA at tt
+XPMD pm pm vcc vcc sg13_hv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; turns the unit sink current round
+XPMC ng pm vcc vcc sg13_hv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; turns the unit sink current round
+XRUC pm uc gnd rppd w=0.5u l=9.6u b=0 ; 5 kohm, keeps the unit sink under 1.5 V vce at fast_hot
+XQU uc vbn ue gnd npn13G2 Nx=1 ; unit sink, 75 uA at tt, flat times rppd from the bias
+XRU ue gsw gnd rppd w=1u l=7.5u b=0 ; 2 kohm, same as the bias cell's unit sink
 XQFP vcc o2p ck gnd npn13G2 Nx=2 ; follower into four coupling caps
 XQFN vcc o2n ckb gnd npn13G2 Nx=2 ; follower into four coupling caps
 XRFP ck gsw gnd rppd w=2u l=5.42u b=0 ; 740 ohm, 2 mA sink slews the coupling caps at 16 GHz
 XRFN ckb gsw gnd rppd w=2u l=5.42u b=0 ; 740 ohm, 2 mA sink slews the coupling caps at 16 GHz
-XMF gsw en gnd gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=41p ad=38p ps=90u pd=84u ; about 8 ohm, 50 mV at 7 mA
+XRG en eng gnd rppd w=0.5u l=9.6u b=0 ; 5 kohm, slows the footer edge so vbn and the tails follow gsw down
+XMF gsw eng gnd gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=41p ad=38p ps=90u pd=84u ; about 8 ohm, 50 mV at 7 mA
 .ends

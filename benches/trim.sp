@@ -1,13 +1,14 @@
 selquad trim: quadrature error from code 0 to code 31 across the carries of the binary array
 .include benches/chip.spice
-.param t_first=22n t_far=9n t_near=6n
+.param t_first=22n t_far=16n t_near=8n
 .param c1=0 c2=7 c3=8 c4=15 c5=16 c6=23 c7=24 c8=31
 .param t2={t_first} t3={t2+t_far} t4={t3+t_near} t5={t4+t_far} t6={t5+t_near} t7={t6+t_far}
 + t8={t7+t_near}
 .csparam fin={fin}
 .csparam tstop={t8+t_far}
 
-* one run steps through the codes; each code's window ends where the next code starts
+* one run steps through the codes; each code's window ends where the next code starts. the
+* references settle with a time constant of about 4 ns after a code step, so seven codes get 16 ns and one code 8 ns
 .control
 set filetype=binary
 * at most 4 ps a step: with 8 ps a sampler load's HBT stalls as it first turns on (fast_hot)

@@ -9,10 +9,14 @@ selquad func: the whole circuit dividing, at codes 0, 16 and 31 at 16 GHz, code 
 
 .control
 set filetype=binary
-* at most 4 ps a step: with 8 ps a sampler load's HBT stalls as it first turns on (fast_hot)
+* at most 2 ps a step below 16 GHz: with 4 or 8 ps a sampler load's HBT stalls as it first
+* turns on at fast_hot (8 GHz in, 7.5 ns)
 let tmax = 1 / (16 * fin)
-if tmax > 4p
-  let tmax = 4p
+if tmax > 2p
+  let tmax = 2p
+end
+if fin > 10e9
+  let tmax = 1 / (16 * fin)
 end
 * every node and the end codes at 16 GHz, where swing and vce are worst; mid code alone below.
 * the record starts 3 ns before the first code's window ends, so the power-up is not written

@@ -26,8 +26,8 @@ Plan review
      - high
      - A larger limited clock from the input buffer and small degeneration of each drive device, so
        each conducts about half a cycle (see R3.7 for the drive as built).
-     - func at 16 GHz prints ``hold_droop_pct`` (master latch, every corner); doc/failures.md
-       records the figures of the core bench at tt and fast_hot.
+     - func at 16 GHz prints ``hold_droop_pct`` (master latch, every corner): 2.55 % at tt with the
+       emitter drive (signoff sim of func at tt, 16 GHz).
    * - DR2
      - A PTAT bias over rppd loads makes the swing follow temperature by 1.41 times from -20 to 85 C.
      - high
@@ -73,8 +73,8 @@ Plan review
      - high
      - Measure degrees per uA on the working divider before sizing the DAC; each latch's drive
        thresholds follow the references so that the skew moves the switching instant.
-     - doc/failures.md (three recorded attempts on the first divider, and the figures of the
-       emitter-driven divider); trim in CI.
+     - doc/failures.md (three recorded attempts on the first divider); trim in CI. The degrees per
+       uA of the emitter-driven divider are not recorded yet (the core bench, benches/outside_ci.toml).
    * - DR10
      - VDDL and reset up before VCC: the search runs on a dead detector.
      - high
@@ -151,17 +151,17 @@ Review of the first landing
      - VCE over 1.5 V at the en edge: detfilt's tail device 2.2 to 2.45 V, the input buffer's sinks
        1.83 V, the bias replica 1.54 V.
      - high
-     - detfilt's tail is fed from vgp, the input buffer's tails are resistors, the bias replica's
-       collector sits one diode drop down.
-     - wake in CI (vce_max_wake) at every corner; the long hold at fast_hot is recorded in
-       doc/corners.md.
+     - The input buffer's tails are resistors and the bias replica's collector sits one diode drop
+       down. detfilt's tail device is not changed yet, so the row is still missed there (2.27 V at
+       tt), and the long hold at fast_hot has not been run.
+     - wake in CI (vce_max_wake) at every corner; listed in signoff/pending.
    * - R3.3
      - det_error -0.56 to -0.82 deg at three sigma: the kit draws one area factor a device whatever
        its Nx, and the Gilbert pairs and followers were single devices.
      - high
-     - Every matched HBT of the detector and the output followers is four or more unit instances;
-       det and deterr are biased from the bias cell.
-     - deterr in CI, 12 samples at every corner.
+     - Build every matched HBT of the detector and the output followers from four or more unit
+       instances, and bias det and deterr from the bias cell. Not done yet.
+     - deterr in CI, 12 samples at every corner; listed in signoff/pending.
    * - R3.4
      - The power-up stopped at 2.1 ns ("timestep too small" in the bias) at several inputs and
        corners, so swing went unmeasured.
@@ -173,9 +173,9 @@ Review of the first landing
    * - R3.5
      - Trim step 1.05 to 1.18 deg: half a step plus det_error plus the DNL allowance is 1.76 deg.
      - high
-     - Iu set from the emitter-driven divider's measured degrees per uA; the error budget per corner
-       is below.
-     - trim in CI prints lsb_deg and largest_step_deg at every corner.
+     - Set Iu from the emitter-driven divider's measured degrees per uA. Not done yet: the DAC
+       still has Iu = 4 uA.
+     - trim in CI prints lsb_deg and largest_step_deg at every corner; listed in signoff/pending.
    * - R3.6
      - Phase figures were read 24.5 to 27 ns after power-up, before the circuit had settled.
      - high
@@ -188,8 +188,8 @@ Review of the first landing
      - high
      - Each drive device has its own 33 ohm degeneration to a return node held by 9.6 pF, so its
        current follows its own base voltage (reference plus the limited clock).
-     - func and trim in CI; the core bench's sum-current ripple and hold droop in doc/failures.md;
-       the noise bench compares it with a tail-source latch.
+     - func and trim in CI; the noise bench compares it with a tail-source latch. The core bench
+       prints each latch's sum drive current over the cycle; its figures are not recorded yet.
    * - R3.8
      - bias_loop and startup loaded vbn with 320 unit sinks against the part's 61.
      - medium
@@ -198,8 +198,9 @@ Review of the first landing
    * - R3.9
      - After a wake the comparator inputs settled only 37 to 47 ns after release.
      - high
-     - The detector's filter node is charged faster after release (see doc/failures.md).
-     - wake in CI prints t_det_ns, the detector's settling after release, at every corner.
+     - Charge the detector's filter node faster after release. Not done yet.
+     - wake in CI prints t_det_ns, the detector's settling after release, at every corner (40 ns at
+       tt); listed in signoff/pending.
    * - R3.10
      - No bench gave the noise estimate of use case 4.
      - medium
@@ -211,5 +212,6 @@ Error budget after trim
 -----------------------
 
 The residual after the search is half a step, plus the largest step error, plus the detector and
-comparator error, against the specification's 1.5 deg. The figures below are filled from the trim
-and deterr benches of the CI run named in the README.
+comparator error, against the specification's 1.5 deg. The budget per corner is written once the
+DAC's unit current is set for the emitter-driven divider and the detector meets det_error; until then
+both stand in signoff/pending.

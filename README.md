@@ -6,13 +6,14 @@ phases at 8 GHz (I, Q, IB, QB). A 5-bit trim of the master-against-slave referen
 the quadrature error, and a StrongARM comparator behind a swapped-port Gilbert detector tells the
 calibration logic which way to move. The analog part powers down while the logic keeps the code.
 
-The divider's latches have no tail current source. Each latch's track and hold pairs sit on
-common-emitter devices whose bases are driven by the clock through coupling capacitors and whose
-shared emitter resistor sets the current, following the emitter drive of "A low phase noise and
-wide-bandwidth BiCMOS SiGe:C 0.25 um digital frequency divider for an on-chip phase-noise measurement
-circuit" (Godet et al., section III). The track drive bases follow the latch's own reference and the
-hold drive bases the mean of both references, so the trim moves each latch's switching instant on
-the clock slope.
+The divider's latches have no tail current source and no shared tail element. Each latch's track
+and hold pairs sit on their own common-emitter drive devices, whose bases are driven by the limited
+clock through coupling capacitors and whose own 33 ohm degeneration returns to a node held by
+9.6 pF, following the emitter drive of "A low phase noise and wide-bandwidth BiCMOS SiGe:C 0.25 um
+digital frequency divider for an on-chip phase-noise measurement circuit" (Godet et al., section
+III). Each latch's track drive follows its own reference and its hold drive the other latch's, so
+the trim moves each latch's switching instant on the clock slope. A sequencer cell releases the
+bias, then the buffers (en), then the divider (en_div), and raises ana_ok on the VDDL side.
 
 ```
  clk_in -> [inbuf] -- ck/ckb --> [divider] -- il ilb ql qlb --> [outbuf] x2 -> i ib q qb -> CDR sampler

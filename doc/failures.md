@@ -55,8 +55,12 @@ reltol, method=trap, KLU, optran with several ramps, and a DC sweep of VCC, whic
 0.2 V. The same netlist converged with the HBTs' self-heating turned off (selft=0, a scratch copy
 only), so the cause is the kit's self-heating network at near-zero current. The designs keep
 self-heating. Every bench now powers the part up from zero instead (tran uic, supplies ramped in
-2 ns, the clock from 20 ns), which converges. The cost is about 20 ns of simulated time a run. The
-.noise estimate, which needs an operating point, is therefore not run yet.
+2 ns, the clock from 20 ns), which converges. The cost is about 20 ns of simulated time a run.
+
+The noise bench needs an operating point of the input buffer, divider, output buffers and bias. It
+failed in the same way ("timestep too small" on the bias core's xq1) until the deck gave starting
+guesses (.nodeset) for the bias core, the sequencer's latch and the trim references, taken from the
+bias_loop bench, and for the latch outputs at their balanced level. It then converges at once.
 
 ## Bias cell
 
@@ -79,8 +83,26 @@ self-heating. Every bench now powers the part up from zero instead (tran uic, su
   error, not the cell.
 - The DAC rail pull-up fought the mirror until en rose. It was made weak.
 
-The bias still starts in 8.6 to 12.4 ns against a target of 5 ns (all rails start at vcc, and vbn
-undershoots when en switches 320 sinks on), so en_div rises 11.8 to 16.8 ns after pd falls.
+The bias first started in 8.6 to 12.4 ns against a target of 5 ns, so en_div rose 11.8 to 16.8 ns
+after pd fell. With the sequencing moved into its own cell (below), en rises 2.95 to 4.33 ns and
+en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the pd source).
+
+## Sequencer
+
+- en_div came 6.41 ns after pd fell at slow_hot. The level shifter's 4 um pull-downs had only
+  1.08 V of gate drive against the cross-coupled pair, an RC delay sat between en and en_div, and
+  the ok latch's stack was slow. The pull-downs are now 8 um, en_div follows en through gates alone,
+  and ok_h has an 8 um pull-up (4.33 and 5.27 ns at slow_hot).
+- In the startup bench's late case (VDDL first, VCC ramped over 10 us) at tt, ana_ok read 1.2 V while
+  VCC was about 0.87 V. Near threshold the ok latch resolved set, because ready floats high at low VCC
+  and the power-up reset relied on a ratio of device sizes. A reset device now holds the latch reset
+  while the bias start-up node is high (0.2 to 0.3 mV on ana_ok at every corner).
+- bias_loop had no operating point once the divider's reference diodes were fed by the trim DAC.
+  Starting guesses on the references and the DAC rail fixed it.
+- startup stopped at slow_hot with "timestep too small" in the bench's footed probe HBT as it turned
+  on from zero current. The probe now sits on the unswitched ground, as in bias_wake.
+- The bias core's xq1 reaches 1.53 V at tt and 1.62 V at slow_cold during the power-up ramp, because
+  the start-up follower pushes the error node into its clamp. It is listed in signoff/pending.
 
 ## Quadrature detector
 
@@ -96,3 +118,26 @@ undershoots when en switches 320 sinks on), so en_div rises 11.8 to 16.8 ns afte
 - det_error misses at every corner (deterr, 12 samples). About half of the spread is the top quads
   loading the divider's 82 ohm outputs unevenly, which moves the real output phase where the detector
   cannot see it. A lower-impedance latch output is the nearest fix.
+
+## Whole-circuit benches
+
+- With the ramp's kink removed, the power-up at fast_hot with a 2 or 8 GHz input stopped at 7.6 to
+  7.9 ns with "timestep too small" in a sampler load's HBT, which is nearly off until the outputs'
+  first edges and stalls as it turns on (the self-heating stall at zero current). With an 8 ps
+  step bound it stops, with 4 ps it runs on, so every whole-circuit bench now bounds its step to
+  4 ps. func at fast_hot with 2 GHz in then finished with 20 good periods and 637 mVppd.
+- After the emitter drive was merged, the trim bench failed its settling check at tt: code 7 still
+  moved 0.157 deg between its last two 1 ns windows, 9 ns after the step from code 0. The references
+  reach the drive bases through 2 kohm and 1 pF and settle with a time constant of about 4 ns, so a
+  step of seven codes now gets 16 ns and a step of one code 8 ns.
+- The power figure failed at 8 GHz with "window lies outside the record": the record ended a rounding
+  step before its stop time. The window now ends at the record's last point.
+
+## Noise estimate
+
+The first estimate at tt (noise bench, this divider with its emitter drive) reads a floor of
+-162.5 dBc/Hz and 18.9 fs, against -164.4 dBc/Hz and 15.2 fs for the same latches on a clock pair and
+tail current source. So the estimate does not show the emitter drive's lower noise. The tail-source
+copy is DC-coupled to the buffer's followers and its crossing slope is 53 V/ns against 48 V/ns for
+the emitter-driven latch, and both are read at one balanced operating point, which leaves out the
+noise that the drive devices add while they switch. The cause has not been found yet.

@@ -41,8 +41,8 @@ def power_down(folder, text, parts, vdd):
         rises = rises[rises > t_on]
         if len(rises):
             print(f"{name} up {1e9 * (rises[0] - t_on):.2f} ns after the release")
-    settled = wake.wake_time(t, v["i"], v["ib"], v["q"], v["qb"], t_on, 2.0 / fin)
-    print(f"wake_ns = {1e9 * (settled - t_on):.2f}")
+    delay = wake.wake_time(t, v["i"], v["ib"], v["q"], v["qb"], t_on, 2.0 / fin)
+    print(f"wake_ns = {1e9 * delay:.2f}")
 
 
 def one_code(trace, fin, vdd, vddl, parts):

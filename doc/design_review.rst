@@ -145,8 +145,9 @@ Review of the first landing
      - high
      - Both capacitors go to the unswitched ground. The sequencing moved out of the bias into its own
        leaf cell, which raises en within 5 ns and en_div within 6 ns of pd falling at every corner.
-     - wake in CI prints t_en_ns, t_en_div_ns, t_ana_ok_ns and t_valid_ns at every corner;
-       bias_wake prints the sequencer's edges.
+     - wake in CI prints t_en_ns, t_en_div_ns, t_ana_ok_ns and t_valid_ns at every corner (valid
+       phases 5.45 to 7.46 ns after release, CI run of 97dcbc8); bias_wake prints the sequencer's
+       edges.
    * - R3.2
      - VCE over 1.5 V at the en edge: detfilt's tail device 2.2 to 2.45 V, the input buffer's sinks
        1.83 V, the bias replica 1.54 V.
@@ -167,9 +168,9 @@ Review of the first landing
        corners, so swing went unmeasured.
      - high
      - The supplies rise along a raised cosine, the sequencer holds the bias's ok latch reset
-       through start-up, and every whole-circuit bench bounds its step to 4 ps, since with 8 ps a
-       sampler load's HBT stalled as it first turned on at fast_hot.
-     - func at 2, 8 and 16 GHz at every corner in CI.
+       through start-up, and every whole-circuit bench bounds its step (2 ps below 16 GHz), since
+       with 4 or 8 ps a sampler load's HBT stalled as it first turned on at fast_hot.
+     - func at 2, 8 and 16 GHz at every corner in CI: every run finished (CI run of 97dcbc8).
    * - R3.5
      - Trim step 1.05 to 1.18 deg: half a step plus det_error plus the DNL allowance is 1.76 deg.
      - high
@@ -199,8 +200,8 @@ Review of the first landing
      - After a wake the comparator inputs settled only 37 to 47 ns after release.
      - high
      - Charge the detector's filter node faster after release. Not done yet.
-     - wake in CI prints t_det_ns, the detector's settling after release, at every corner (40 ns at
-       tt); listed in signoff/pending.
+     - wake in CI prints t_det_ns, the detector's settling after release, at every corner (38 to 41 ns);
+       listed in signoff/pending.
    * - R3.10
      - No bench gave the noise estimate of use case 4.
      - medium

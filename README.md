@@ -25,34 +25,47 @@ bias, then the buffers (en), then the divider (en_div), and raises ana_ok on the
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (signoff run of signoff/selquad.toml) on the
-schematic netlists of commit 5531f16, with estimated wire loads and no extracted layout. None comes
-from a model, since the model is not built yet. Rows not met are listed in signoff/pending.
+The figures below come from one clean-clone run of `.ci/run` (signoff run of signoff/selquad.toml)
+on the schematic netlists of commit 97dcbc8, with estimated wire loads and no extracted layout. None
+comes from a model, since the model is not built yet. That run ended SIGNOFF FAIL, because pd_current
+missed its limit at fast_hot and was not yet on the pending list; every row not met is now listed in
+signoff/pending, and CI has not been run again since.
 
 | row | figure | tt | slow_cold | slow_hot | fast_hot | limit |
 |---|---|---|---|---|---|---|
 | divide_tt, divide | good periods of 20, 16 GHz in | 20 | 20 | 20 | 20 | 20 |
-| swing | least output swing, 16 GHz in, codes 0, 16, 31 (mVppd) | 591 | 562 | 487 | 615 | >= 400 |
-| swing | 8 GHz in, code 16 (mVppd) | 631 | 597 | 547 | no value | >= 400 |
-| swing | 2 GHz in, code 16 (mVppd) | no value | 592 | 518 | no value | >= 400 |
-| power | both supplies, 16 GHz in, detector on (mW) | 73.5 | | | | <= 100 |
-| vce_max | largest HBT VCE while dividing (V) | 1.41 | 1.49 | 1.41 | 1.35 | <= 1.5 |
-| wake | pd release to valid phases (ns) | 24.1 | 27.7 | 27.4 | 20.1 | <= 20 |
-| vce_max_wake | largest HBT VCE over entry, hold, release, wake (V) | 2.35 | 2.23 | 2.21 | 2.45 | <= 1.5 |
-| pd_current | both supplies in power-down, cal_clk running (uA) | 0.76 | 1.43 | 1.54 | 3.28 | <= 20 |
-| trim_down | correction from code 16 to code 0 (deg) | 17.4 | 17.3 | 19.0 | 18.8 | >= 8 |
-| trim_up | correction from code 16 to code 31 (deg) | 15.9 | 15.4 | 17.3 | 17.7 | >= 8 |
-| (no row) | mean degrees per code, codes 0 to 31 | 1.08 | 1.05 | 1.17 | 1.18 | |
-| det_gain | detector gain at the comparator input (mV/deg) | 34.6 | 44.2 | 33.4 | 26.2 | >= 10 |
-| bias_pm | bias loop phase margin (deg) | 65.0 | 67.1 | 66.8 | 64.6 | >= 45 |
-| startup | reference current after a 10 us ramp over a fast start | 1.000 | 1.000 | 1.000 | 1.000 | 0.9 to 1.1 |
+| swing | least output swing, 16 GHz in, codes 0, 16, 31 (mVppd) | 678 | 579 | 504 | 735 | >= 400 |
+| swing | 8 GHz in, code 16 (mVppd) | 677 | 585 | 566 | 731 | >= 400 |
+| swing | 2 GHz in, code 16 (mVppd) | 688 | 598 | 568 | 729 | >= 400 |
+| power | both supplies, 16 GHz in, detector on (mW) | 83.9 | | | | <= 100 |
+| vce_max | largest HBT VCE while dividing (V) | 1.37 | 1.42 | 1.32 | 1.33 | <= 1.5 |
+| (no row) | master latch hold droop at code 16, 16 GHz in (%) | 2.61 | 0.47 | 1.81 | 4.16 | |
+| wake | pd release to valid phases (ns) | 5.95 | 6.77 | 7.46 | 5.45 | <= 20 |
+| vce_max_wake | largest HBT VCE over entry, hold, release, wake (V) | 2.27 | 2.16 | 2.02 | 2.35 | <= 1.5 |
+| pd_current | both supplies in power-down, cal_clk running (uA) | 12.0 | 11.5 | 18.0 | 21.1 | <= 20 |
 
-"No value" marks a run that ngspice stopped during the power-up transient ("timestep too small" in
-the bias cell). The power-down current does not yet include the SAR logic, which is not built. The
-divider's hold keeps its swing: the master latch loses 2.0 % of its swing over the hold half-cycle at
-tt and 4.9 % at fast_hot (func bench, `hold_droop_pct`). The detector error (deterr, 12 mismatch
-samples a corner) reaches -0.56 to -0.82 deg at three sigma against 0.5 deg. doc/failures.md gives
-the trim authority measured on the divider (DR9).
+The input buffer's first stage and the divider's power-down path were changed in this commit, and
+the power-down current at fast_hot rose from 3.3 to 21.1 uA; its cause has not been found yet. The
+untrimmed quadrature error at code 16 (untrim, 20 mismatch samples at tt) gave 18 values, mean
++0.34 deg and sigma 1.35 deg; two samples failed the settling check at 26 ns. The detector and
+comparator cells are unchanged, and det_error is still missed (signoff/pending). The comparator
+inputs settle 38 to 41 ns after pd falls (wake, t_det_ns). The trim, det, deterr, noise and bias
+benches of that run had not finished when this was written, so their figures are not in the table;
+the trim unit current of 3.5 uA moved 0.59 deg a code at tt and 0.57 at fast_hot in the core bench
+(benches/outside_ci.toml, run outside CI).
+
+### Noise estimate
+
+The noise bench runs .noise from the operating point of the bias, trim DAC, input buffer, divider,
+output buffers and sampler loads, with the latches at their balanced point, integrates the latch's
+output noise from 1 MHz to 64 GHz and divides it by the latch's crossing slope from a transient that
+starts from the same operating point. At tt (`signoff sim signoff/selquad.toml noise --corner tt`,
+commit 053ac52) it estimates a floor of -162.5 dBc/Hz and 18.9 fs rms. The same latches on a
+classical clock pair and tail current source, with the same buffer, bias and loads, give -164.4
+dBc/Hz and 15.2 fs. The estimate is from one operating point, so it leaves out the noise that the
+drive devices add while they switch, its folding by the clock, flicker noise upconverted by the
+switching, supply noise, and the detector's load on the latches. Each poly resistor's noise is
+checked in the same run (1.03 times 4kTR for two rppd in series).
 
 ![outputs at tt](doc/func_tt.png)
 

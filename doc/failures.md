@@ -124,8 +124,9 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
 - With the ramp's kink removed, the power-up at fast_hot with a 2 or 8 GHz input stopped at 7.6 to
   7.9 ns with "timestep too small" in a sampler load's HBT, which is nearly off until the outputs'
   first edges and stalls as it turns on (the self-heating stall at zero current). With an 8 ps
-  step bound it stops, with 4 ps it runs on, so every whole-circuit bench now bounds its step to
-  4 ps. func at fast_hot with 2 GHz in then finished with 20 good periods and 637 mVppd.
+  step bound it stopped; with 4 ps the 2 GHz run finished but the 8 GHz run stopped at 7.5 ns in
+  the same device. A copy with 2 ps ran past 10 ns, so func now bounds its step to 2 ps below
+  16 GHz, and every func run at 2, 8 and 16 GHz finished at every corner (CI run of 97dcbc8).
 - After the emitter drive was merged, the trim bench failed its settling check at tt: code 7 still
   moved 0.157 deg between its last two 1 ns windows, 9 ns after the step from code 0. The references
   reach the drive bases through 2 kohm and 1 pF and settle with a time constant of about 4 ns, so a
@@ -141,3 +142,10 @@ tail current source. So the estimate does not show the emitter drive's lower noi
 copy is DC-coupled to the buffer's followers and its crossing slope is 53 V/ns against 48 V/ns for
 the emitter-driven latch, and both are read at one balanced operating point, which leaves out the
 noise that the drive devices add while they switch. The cause has not been found yet.
+
+## Power-down current
+
+With the emitter-driven divider, the input buffer's referenced second-stage tail and the sequencer
+merged, the power-down current rose from 0.76 to 12.0 uA at tt and from 3.3 to 21.1 uA at fast_hot
+(pd bench, CI run of 97dcbc8), over the 20 uA limit at fast_hot. The cause has not been found yet. It
+is listed in signoff/pending.

@@ -43,14 +43,17 @@ signoff/pending, and CI has not been run again since.
 | wake | pd release to valid phases (ns) | 5.95 | 6.77 | 7.46 | 5.45 | <= 20 |
 | vce_max_wake | largest HBT VCE over entry, hold, release, wake (V) | 2.27 | 2.16 | 2.02 | 2.35 | <= 1.5 |
 | pd_current | both supplies in power-down, cal_clk running (uA) | 12.0 | 11.5 | 18.0 | 21.1 | <= 20 |
+| det_gain | detector gain at the comparator input (mV/deg) | 34.6 | 44.2 | 33.4 | 26.2 | >= 10 |
+| bias_pm | bias loop phase margin (deg) | 73.9 | 78.3 | 75.4 | 68.3 | >= 45 |
+| startup | reference current after a 10 us ramp over a fast start | 1.000 | 1.000 | 1.000 | 1.000 | 0.9 to 1.1 |
 
 The input buffer's first stage and the divider's power-down path were changed in this commit, and
 the power-down current at fast_hot rose from 3.3 to 21.1 uA; its cause has not been found yet. The
 untrimmed quadrature error at code 16 (untrim, 20 mismatch samples at tt) gave 18 values, mean
 +0.34 deg and sigma 1.35 deg; two samples failed the settling check at 26 ns. The detector and
 comparator cells are unchanged, and det_error is still missed (signoff/pending). The comparator
-inputs settle 38 to 41 ns after pd falls (wake, t_det_ns). The trim, det, deterr, noise and bias
-benches of that run had not finished when this was written, so their figures are not in the table;
+inputs settle 38 to 41 ns after pd falls (wake, t_det_ns). The trim, deterr and noise benches of that
+run had not finished when this was written, so their figures are not in the table;
 the trim unit current of 3.5 uA moved 0.59 deg a code at tt and 0.57 at fast_hot in the core bench
 (benches/outside_ci.toml, run outside CI).
 

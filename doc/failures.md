@@ -130,7 +130,9 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
 - After the emitter drive was merged, the trim bench failed its settling check at tt: code 7 still
   moved 0.157 deg between its last two 1 ns windows, 9 ns after the step from code 0. The references
   reach the drive bases through 2 kohm and 1 pF and settle with a time constant of about 4 ns, so a
-  step of seven codes now gets 16 ns and a step of one code 8 ns.
+  step of seven codes now gets 16 ns and a step of one code 8 ns. In the CI run of 97dcbc8 code 8 still moved 0.115 deg (tt)
+  and 0.059 deg (slow_hot) between its last two windows 8 ns after the step from code 7, so the
+  single-code steps need longer still; the trim rows are listed in signoff/pending.
 - The power figure failed at 8 GHz with "window lies outside the record": the record ended a rounding
   step before its stop time. The window now ends at the record's last point.
 

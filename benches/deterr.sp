@@ -7,14 +7,12 @@ qdet and comparator error in degrees
 
 vcc vcc 0 {vdd}
 vl vddl 0 {vddl}
-ven en 0 {vdd}
 
-* bias stand-in, a unit-sink replica behind a beta helper
-iref vcc vr 100u
-xqr vr vbn er 0 npn13G2 Nx=1
-xrr er 0 0 rppd w=1u l=7.5u b=0
-xqh vcc vr vbn 0 npn13G2 Nx=1
-xrh vbn 0 0 rppd w=1u l=20u b=0
+* bias cell, pd low from a vddl gate
+vpd pds 0 0
+xrpd pds pd 0 rppd w=1u l=3u b=0
+xbias vcc vddl 0 pd vbn vgp en en_div ana_ok bias
+xwb 0 vbn vgp en en_div wires_bias
 
 * latch-level phases behind the divider's 82 ohm loads
 * the sources start at mid swing so that no device heats in the operating point
@@ -33,7 +31,7 @@ xoq vcc 0 en ql qlb qe qeb outbuf
 xsi vcc 0 en ie ieb sampler_load
 xsq vcc 0 en qe qeb sampler_load
 
-xdut vcc 0 en vbn il ilb ql qlb ie ieb qe qeb outp outn qdet
+xdut vcc 0 en vbn vgp il ilb ql qlb ie ieb qe qeb outp outn qdet
 xwl 0 il ilb ql qlb wires_divider
 xwf 0 ie ieb qe qeb wires_outbuf
 xwd 0 outp outn wires_qdet
@@ -43,7 +41,7 @@ xcmp vddl 0 outp outn 0 0 cmp strongarm
 .param vcm={vdd-0.38} vdif=0
 vsp fsp 0 {vcm+vdif/2}
 vsn fsn 0 {vcm-vdif/2}
-xfs vcc 0 en vbn fsp fsn fop fon detfilt
+xfs vcc 0 en vgp fsp fsn fop fon detfilt
 vck ckin 0 pulse(0 {vddl} 1n 50p 50p 5n 10n)
 xrck ckin calclk 0 rppd w=2u l=2u b=0
 xcs vddl 0 fop fon calclk vddl scmp strongarm

@@ -1,5 +1,5 @@
-.subckt detfilt vcc gnd en vbn inp inn outp outn
-*.pininfo vcc:b gnd:b en:i vbn:i inp:b inn:b outp:o outn:o
+.subckt detfilt vcc gnd en vgp inp inn outp outn
+*.pininfo vcc:b gnd:b en:i vgp:i inp:b inn:b outp:o outn:o
 XRLP vcc inp gnd rppd w=36u l=55u b=0 ; 400 ohm, 2000 um2 for 0.035 % matching
 XRLN vcc inn gnd rppd w=36u l=55u b=0 ; 400 ohm, 2000 um2 for 0.035 % matching
 XCRP inp vcc cap_cmim w=18u l=18u ; 0.5 pF keeps the 16 GHz ripple near 100 mVpp
@@ -17,11 +17,16 @@ XMPN outp sn pt pt sg13_hv_pmos w=640u l=4u ng=64 as=112.2p ad=108.8p ps=682.4u 
 * the output loads return to gnd, so the comparator inputs sit at 0 V in power-down
 XROP outp gnd gnd rppd w=4u l=104u b=0 ; 6.8 kohm, 0.65 V at 95 uA, 400 um2 for matching
 XRON outn gnd gnd rppd w=4u l=104u b=0 ; 6.8 kohm, 0.65 V at 95 uA, 400 um2 for matching
-XMT1 pt pg vcc vcc sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u ; tail, twice the mirror input
-XMT2 pt pg vcc vcc sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u ; tail, twice the mirror input
-XMD pg pg vcc vcc sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u ; mirror input, wide for a low vsg
-XQB pg vbn eb gnd npn13G2 Nx=1 ; one unit sink, 100 uA
-XRB eb lg gnd rppd w=1u l=7.5u b=0 ; unit emitter resistor
-XMU pg en vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the mirror off in power-down
-XMF lg en gnd gnd sg13_hv_nmos w=120u l=0.45u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u ; about 13 ohm, 7 mV at 0.5 mA
+* the tail mirrors the bias cell's pmos line, which is at vcc in power-down, so no hbt holds vcc here
+XMT0 pt vgp vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail unit, 20 uA, same as the vgp replica unit
+XMT1 pt vgp vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail unit
+XMT2 pt vgp vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail unit
+XMT3 pt vgp vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail unit
+XMT4 pt vgp vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail unit
+XMT5 pt vgp vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail unit
+XMT6 pt vgp vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail unit
+XMT7 pt vgp vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail unit
+XMT8 pt vgp vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail unit
+XMT9 pt vgp vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail unit
+XMF lg en gnd gnd sg13_hv_nmos w=120u l=0.45u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u ; about 13 ohm, 5 mV at 0.4 mA
 .ends

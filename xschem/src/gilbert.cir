@@ -1,11 +1,30 @@
 .subckt gilbert vcc gnd gsw vbn tp tn bp bn outp outn
 *.pininfo vcc:b gnd:b gsw:b vbn:i tp:i tn:i bp:i bn:i outp:o outn:o
-XQ1 outp tp e1 gnd npn13G2 Nx=1 ; 1 mA when on, one emitter keeps e1 and e2 light
-XQ2 outn tn e1 gnd npn13G2 Nx=1 ; same as q1
-XQ3 outn tp e2 gnd npn13G2 Nx=1 ; same as q1
-XQ4 outp tn e2 gnd npn13G2 Nx=1 ; same as q1
-XQ5 e1 bp tail gnd npn13G2 Nx=1 ; one emitter, less delay from bp to the output
-XQ6 e2 bn tail gnd npn13G2 Nx=1 ; same as q5
+* each switching device is four unit instances, since the kit draws one area factor per instance
+XQ1A outp tp e1 gnd npn13G2 Nx=1 ; unit of four, 125 uA each when on
+XQ1B outp tp e1 gnd npn13G2 Nx=1 ; unit of four
+XQ1C outp tp e1 gnd npn13G2 Nx=1 ; unit of four
+XQ1D outp tp e1 gnd npn13G2 Nx=1 ; unit of four
+XQ2A outn tn e1 gnd npn13G2 Nx=1 ; same as q1
+XQ2B outn tn e1 gnd npn13G2 Nx=1 ; unit of four
+XQ2C outn tn e1 gnd npn13G2 Nx=1 ; unit of four
+XQ2D outn tn e1 gnd npn13G2 Nx=1 ; unit of four
+XQ3A outn tp e2 gnd npn13G2 Nx=1 ; same as q1
+XQ3B outn tp e2 gnd npn13G2 Nx=1 ; unit of four
+XQ3C outn tp e2 gnd npn13G2 Nx=1 ; unit of four
+XQ3D outn tp e2 gnd npn13G2 Nx=1 ; unit of four
+XQ4A outp tn e2 gnd npn13G2 Nx=1 ; same as q1
+XQ4B outp tn e2 gnd npn13G2 Nx=1 ; unit of four
+XQ4C outp tn e2 gnd npn13G2 Nx=1 ; unit of four
+XQ4D outp tn e2 gnd npn13G2 Nx=1 ; unit of four
+XQ5A e1 bp tail gnd npn13G2 Nx=1 ; unit of four, 250 uA each
+XQ5B e1 bp tail gnd npn13G2 Nx=1 ; unit of four
+XQ5C e1 bp tail gnd npn13G2 Nx=1 ; unit of four
+XQ5D e1 bp tail gnd npn13G2 Nx=1 ; unit of four
+XQ6A e2 bn tail gnd npn13G2 Nx=1 ; same as q5
+XQ6B e2 bn tail gnd npn13G2 Nx=1 ; unit of four
+XQ6C e2 bn tail gnd npn13G2 Nx=1 ; unit of four
+XQ6D e2 bn tail gnd npn13G2 Nx=1 ; unit of four
 * the ten sinks are drawn apart so the two cells match in current, since each cell's port
 * skew cancels in the sum only in proportion to that match
 XQS0 tail vbn es0 gnd npn13G2 Nx=1 ; unit sink

@@ -17,9 +17,6 @@ T {gnd} 90 14 0 1 0.2 0.2 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=en dir=in}
 L 4 -120 0 -100 0 {}
 T {en} -90 -6 0 0 0.2 0.2 {}
-B 5 -122.5 17.5 -117.5 22.5 {name=vgp dir=in}
-L 4 -120 20 -100 20 {}
-T {vgp} -90 14 0 0 0.2 0.2 {}
 B 5 117.5 37.5 122.5 42.5 {name=inp dir=inout}
 L 4 120 40 100 40 {}
 T {inp} 90 34 0 1 0.2 0.2 {}

@@ -1,32 +1,26 @@
-.subckt detfilt vcc gnd en vgp inp inn outp outn
-*.pininfo vcc:b gnd:b en:i vgp:i inp:b inn:b outp:o outn:o
+.subckt detfilt vcc gnd en inp inn outp outn
+*.pininfo vcc:b gnd:b en:i inp:b inn:b outp:o outn:o
 XRLP vcc inp gnd rppd w=36u l=55u b=0 ; 400 ohm, 2000 um2 for 0.035 % matching
 XRLN vcc inn gnd rppd w=36u l=55u b=0 ; 400 ohm, 2000 um2 for 0.035 % matching
 XCRP inp vcc cap_cmim w=18u l=18u ; 0.5 pF keeps the 16 GHz ripple near 100 mVpp
 XCRN inn vcc cap_cmim w=18u l=18u ; 0.5 pF keeps the 16 GHz ripple near 100 mVpp
-XRFP inp fp gnd rppd w=1u l=8.4u b=0 ; 2.2 kohm filter resistor, no dc current
-XRFN inn fn gnd rppd w=1u l=8.4u b=0 ; 2.2 kohm filter resistor, no dc current
-XCFP fp vcc cap_cmim w=18u l=18u ; 0.5 pF, the follower gate adds about 3 pF
-XCFN fn vcc cap_cmim w=18u l=18u ; 0.5 pF, the follower gate adds about 3 pF
-XMSP vcc fp sp gnd sg13_hv_nmos w=400u l=8u ng=40 as=71.4p ad=68p ps=434.3u pd=413.6u ; 3200 um2 and long, 0.12 mV vth sigma and 0.04 % length spread
-XMSN vcc fn sn gnd sg13_hv_nmos w=400u l=8u ng=40 as=71.4p ad=68p ps=434.3u pd=413.6u ; 3200 um2 and long, 0.12 mV vth sigma and 0.04 % length spread
-XRSP sp lg gnd rppd w=8u l=124u b=0 ; 4 kohm sink, 200 uA, matched to 0.05 %
-XRSN sn lg gnd rppd w=8u l=124u b=0 ; 4 kohm sink, 200 uA, matched to 0.05 %
-XMPP outn sp pt pt sg13_hv_pmos w=640u l=4u ng=64 as=112.2p ad=108.8p ps=682.4u pd=661.8u ; wide for gm over i near 7, long for 0.08 % length spread
-XMPN outp sn pt pt sg13_hv_pmos w=640u l=4u ng=64 as=112.2p ad=108.8p ps=682.4u pd=661.8u ; wide for gm over i near 7, long for 0.08 % length spread
+XRFP inp fp gnd rppd w=1u l=3.8u b=0 ; 1 kohm filter resistor, no dc current, 2 ns with the follower gate
+XRFN inn fn gnd rppd w=1u l=3.8u b=0 ; 1 kohm filter resistor, no dc current, 2 ns with the follower gate
+XCFP fp vcc cap_cmim w=18u l=18u ; 0.5 pF
+XCFN fn vcc cap_cmim w=18u l=18u ; 0.5 pF
+XMSP vcc fp sp gnd sg13_hv_nmos w=200u l=8u ng=20 as=37.4p ad=34p ps=227.5u pd=206.8u ; 1600 um2, 0.18 mV vth sigma; long for 0.04 % length spread; its gate sets the wake
+XMSN vcc fn sn gnd sg13_hv_nmos w=200u l=8u ng=20 as=37.4p ad=34p ps=227.5u pd=206.8u ; 1600 um2, 0.18 mV vth sigma; long for 0.04 % length spread; its gate sets the wake
+XRSP sp lg gnd rppd w=8u l=83u b=0 ; 2.7 kohm sink, 370 uA, fast pull-down of the pair gates at wake
+XRSN sn lg gnd rppd w=8u l=83u b=0 ; 2.7 kohm sink, 370 uA, fast pull-down of the pair gates at wake
+* the pair's wells sit on vcc: on its tail node they would add 20 pF to recharge at every wake
+XMPP outn sp pt vcc sg13_hv_pmos w=320u l=4u ng=32 as=57.8p ad=54.4p ps=351.6u pd=330.9u ; 1280 um2, 0.13 mV vth sigma; long for 0.08 % length spread
+XMPN outp sn pt vcc sg13_hv_pmos w=320u l=4u ng=32 as=57.8p ad=54.4p ps=351.6u pd=330.9u ; 1280 um2, 0.13 mV vth sigma; long for 0.08 % length spread
+XRT vcc pt gnd rppd w=2u l=8.2u b=0 ; 1.1 kohm tail, 400 uA; no bias line, so nothing waits for one at wake
 * the output loads return to gnd, so the comparator inputs sit at 0 V in power-down
-XROP outp gnd gnd rppd w=4u l=104u b=0 ; 6.8 kohm, 0.65 V at 95 uA, 400 um2 for matching
-XRON outn gnd gnd rppd w=4u l=104u b=0 ; 6.8 kohm, 0.65 V at 95 uA, 400 um2 for matching
-* the tail mirrors the bias cell's pmos line, which is at vcc in power-down, so no hbt holds vcc here
-XMT0 pt vgp vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail unit, 20 uA, same as the vgp replica unit
-XMT1 pt vgp vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail unit
-XMT2 pt vgp vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail unit
-XMT3 pt vgp vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail unit
-XMT4 pt vgp vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail unit
-XMT5 pt vgp vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail unit
-XMT6 pt vgp vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail unit
-XMT7 pt vgp vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail unit
-XMT8 pt vgp vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail unit
-XMT9 pt vgp vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail unit
-XMF lg en gnd gnd sg13_hv_nmos w=120u l=0.45u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u ; about 13 ohm, 5 mV at 0.4 mA
+XROP outp gnd gnd rppd w=4u l=50u b=0 ; 3.3 kohm, 0.65 V at 200 uA, 200 um2 for matching
+XRON outn gnd gnd rppd w=4u l=50u b=0 ; 3.3 kohm, 0.65 V at 200 uA, 200 um2 for matching
+* power-down: the follower outputs are held at vcc, which turns the pair off and leaves no path
+XMUP sp en vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; power-down pull-up, lifts the pair gates in a few ns
+XMUN sn en vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; power-down pull-up, lifts the pair gates in a few ns
+XMF lg en gnd gnd sg13_hv_nmos w=120u l=0.45u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u ; about 13 ohm, 7 mV at 0.5 mA
 .ends

@@ -36,9 +36,17 @@ xcs vddl 0 fop fon calclk vddl scmp strongarm
 .save v(xdut.sp) v(xdut.sn) v(ie) v(ieb) v(qe) v(qeb) v(scmp)
 
 .control
+* every vector used across runs is made before the first run, so that it outlives each run's plot
 let sums = vector(2)
 let cms = vector(2)
 let k = 0
+let gsum = 0
+let vdet = 0
+let vcm = 0
+let lo = 0
+let hi = 0
+let mid = 0
+let vtrip = 0
 let phout = 0
 
 * detector: gilbert average over 32 periods from 16 ns after the phases start, at 90 and 92 degrees

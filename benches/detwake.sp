@@ -1,0 +1,36 @@
+qdet wake: power-up, power-down entered, held and released through the biasing cell
+.include spice/biasing.spice
+.include spice/qdet.spice
+.include spice/wires.spice
+.param step=3 theta=93 per=125p tr=10p sw=0.33
+.param tq={per*theta/360} h={tr/2}
+.param t_clock=10n t_pd=45n t_back=65n t_stop=105n
+.csparam t_pd={t_pd}
+.csparam t_back={t_back}
+.csparam t_stop={t_stop}
+
+* supplies from zero as the whole-circuit benches ramp them
+vcc vcc 0 pwl(0 0 2n {vdd})
+vl vddl 0 pwl(0 0 1n {vddl})
+vlogic vlogic 0 pwl(0 0 1n {vddl})
+
+* pd from a logic buffer on vddl
+vpd pd_in 0 pwl(0 0 {t_pd} 0 {t_pd+50p} {vddl} {t_back} {vddl} {t_back+50p} 0)
+xbpd pd pd_in vlogic 0 sg13g2_buf_2
+
+.include benches/detrig.spice
+xcmp vddl 0 outp outn 0 0 cmp strongarm
+
+* saved in the netlist, since reset drops a save list
+.save v(outp) v(outn) v(en) v(pd) v(vbn) v(vgp) v(vcc) v(xdut.xf.pt) v(xdut.xf.fp) v(xdut.xf.fn)
+.save v(xdut.sp) v(xdut.sn) v(xdut.xf.sp) v(xdut.xf.sn) v(xdut.lg) v(ie) v(ieb) v(qe) v(qeb) v(il) v(ilb) v(ql) v(qlb)
+.save v(xdut.xa.e1) v(xdut.xa.e2) v(xdut.xa.tail) v(xdut.xb.e1) v(xdut.xb.e2) v(xdut.xb.tail) v(xoi.gsw) v(xoq.gsw)
+.save v(xdut.xa.es0) v(xdut.xa.es1) v(xdut.xa.es2) v(xdut.xa.es3) v(xdut.xa.es4) v(xdut.xa.es5) v(xdut.xa.es6) v(xdut.xa.es7) v(xdut.xa.es8) v(xdut.xa.es9)
+.save v(xdut.xb.es0) v(xdut.xb.es1) v(xdut.xb.es2) v(xdut.xb.es3) v(xdut.xb.es4) v(xdut.xb.es5) v(xdut.xb.es6) v(xdut.xb.es7) v(xdut.xb.es8) v(xdut.xb.es9)
+
+.control
+set filetype=binary
+tran 2p $&t_stop 0 2p uic
+write detwake.raw
+.endc
+.end

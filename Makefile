@@ -18,13 +18,17 @@ xschem/%.sch: xschem/src/%.cir xschem/make_schematic.py
 	$(PYTHON) xschem/make_schematic.py $<
 
 # one xschem at a time: parallel starts can exit 1 with no netlist
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/benches/part_saves.spice
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $*.sch
 	@grep -q '^\.ends' $@ || { echo "$@: netlist cut off"; rm -f $@; exit 1; }
+
+# the HBT terminals that the whole-circuit benches save for their largest-VCE figure
+build/benches/part_saves.spice: benches/chip.spice benches/hbt_saves.py measure/netlist.py $(NETLISTS) $(wildcard spice/*.spice)
+	$(PYTHON) benches/hbt_saves.py benches/chip.spice $@
 
 .NOTPARALLEL:
 

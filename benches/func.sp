@@ -7,6 +7,11 @@ selquad func: the whole circuit dividing, at codes 0, 16 and 31 at 16 GHz, code 
 .csparam t_first={t_first}
 .csparam t_step={t_step}
 
+* saved as cards, since reset drops the saves of the control section: the outputs, the supply
+* currents, the clock and a latch for hold droop, and every HBT terminal for the largest vce
+.save v(i) v(ib) v(q) v(qb) i(vcc) i(vddl) v(xdut.ck) v(xdut.ckb) v(xdut.il) v(xdut.ilb)
+.include build/benches/part_saves.spice
+
 .control
 set filetype=binary
 * at most 2 ps a step below 16 GHz: with 4 or 8 ps a sampler load's HBT stalls as it first
@@ -18,20 +23,18 @@ end
 if fin > 10e9
   let tmax = 1 / (16 * fin)
 end
-* every node and the end codes at 16 GHz, where swing and vce are worst; mid code alone below.
+* the end codes at 16 GHz, where swing and vce are worst; mid code alone below.
 * the record starts 3 ns before the first code's window ends, so the power-up is not written
 let tstart = 0
 if fin > 10e9
   let tstop = t_first + 2 * t_step
   let tstart = t_first - 3e-9
-  save all i(vcc) i(vddl)
 else
   alterparam c1 = 16
   alterparam c2 = 16
   alterparam c3 = 16
   reset
   let tstop = t_first + 40 / fin
-  save v(i) v(ib) v(q) v(qb) i(vcc) i(vddl)
 end
 tran $&tmax $&tstop $&tstart $&tmax uic
 write func.raw

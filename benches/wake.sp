@@ -5,6 +5,10 @@ selquad wake: power-down entered while running, held, then released
 .csparam t_stop={t_back+t_after}
 .csparam t_save={t_pd-1n}
 
+* the outputs, supply currents, enables, comparator inputs and every HBT terminal
+.save v(i) v(ib) v(q) v(qb) i(vcc) i(vddl) v(xdut.en) v(xdut.en_div) v(ana_ok) v(xdut.detp) v(xdut.detn)
+.include build/benches/part_saves.spice
+
 * pd rises at t_pd and falls at t_back with the clock running throughout. the pull-ups lift the
 * bias lines and references within a few ns of entry; the slower drift of nodes held only by
 * leakage is a longer run outside this bench
@@ -16,7 +20,6 @@ let tmax = 1 / (16 * fin)
 if tmax > 4p
   let tmax = 4p
 end
-save all i(vcc) i(vddl)
 * written from 1 ns before entry, since every figure lies after it
 tran $&tmax $&t_stop $&t_save $&tmax uic
 write wake.raw

@@ -38,6 +38,16 @@ The second stage's tail sits at VCC - 0.15 V - VBE, which is 1.68 V at fast_hot.
 below it would have seen about 1.48 V. A 200 ohm resistor between the tail and the sinks now drops
 0.4 V at 2 mA. A current source does not mind it, and the sinks keep 0.7 V at slow_cold.
 
+A power-down held for 3 us at fast_hot (hold bench, benches/outside_ci.toml, `signoff sim
+benches/outside_ci.toml hold --corner fast_hot --at fin=16e9`, commit 7c82d16) stays at or below
+1.27 V during entry and hold (the bias core's xq2a), but at the release the input buffer's unit sink
+xqu reaches 2.03 V, against 1.64 V after the wake bench's short hold at tt. In the hold the bias holds
+vbn at VCC, xqu's emitter floats up with the switched ground (2.62 V) and its collector sits at 2.48
+to 2.53 V on the pMOS mirror diode. At the release vbn falls first, then the footer pulls the emitter
+to 0.34 V while the collector is still at 2.40 V (4.1 ns after the release), since only xqu's own
+current pulls the mirror diode's node down. The phases were valid 6.0 ns after the release, and the
+comparator inputs settled within 20.0 ns. The fix is open, and the row vce_max_wake stays in signoff/pending.
+
 ## Benches
 
 - The largest-VCE figure first counted the sampler loads, which belong to the bench (1.82 V on the

@@ -26,8 +26,10 @@ Plan review
      - high
      - A larger limited clock from the input buffer and small degeneration of each drive device, so
        each conducts about half a cycle (see R3.7 for the drive as built).
-     - func at 16 GHz prints ``hold_droop_pct`` (master latch, every corner): 2.55 % at tt with the
-       emitter drive (signoff sim of func at tt, 16 GHz).
+     - func at 16 GHz prints ``hold_droop_pct`` (master latch, code 16, every corner). The core bench
+       (commit 7c82d16) reads 0.9 to 5 % at codes 15 to 17 but 24 to 28 % at codes 0 and 31 at tt
+       and fast_hot, so the sag returns at the ends of the trim range; listed in signoff/pending
+       (hold_droop_end_codes).
    * - DR2
      - A PTAT bias over rppd loads makes the swing follow temperature by 1.41 times from -20 to 85 C.
      - high
@@ -73,8 +75,10 @@ Plan review
      - high
      - Measure degrees per uA on the working divider before sizing the DAC; each latch's drive
        thresholds follow the references so that the skew moves the switching instant.
-     - doc/failures.md (three recorded attempts on the first divider); trim in CI. The degrees per
-       uA of the emitter-driven divider are not recorded yet (the core bench, benches/outside_ci.toml).
+     - doc/failures.md (three recorded attempts on the first divider); trim in CI. The emitter-driven
+       divider moves 0.0899 deg per uA of I_m - I_s at tt and 0.078 at fast_hot, 0.64 and 0.62 deg a
+       code, reaching -10.2/+9.6 and -9.9/+9.2 deg (core bench, benches/outside_ci.toml, commit
+       7c82d16).
    * - DR10
      - VDDL and reset up before VCC: the search runs on a dead detector.
      - high
@@ -190,7 +194,9 @@ Review of the first landing
      - Each drive device has its own 33 ohm degeneration to a return node held by 9.6 pF, so its
        current follows its own base voltage (reference plus the limited clock).
      - func and trim in CI; the noise bench compares it with a tail-source latch. The core bench
-       prints each latch's sum drive current over the cycle; its figures are not recorded yet.
+       (commit 7c82d16) reads each latch's drive sum swinging by 30 to 33 % of its mean over the
+       cycle at codes 15 to 17 (tt and fast_hot), against 6 % with the shared resistor
+       (doc/failures.md).
    * - R3.8
      - bias_loop and startup loaded vbn with 320 unit sinks against the part's 61.
      - medium

@@ -28,6 +28,30 @@ over the corners). The trim bench of the whole run measures 1.05 to 1.18 degrees
 is ample, but the step is coarser than the error budget assumes, and it stays listed until the DAC's
 unit count is changed.
 
+### With each drive device on its own emitter resistor (R3.7)
+
+The core bench (benches/core_blk.sp, benches/outside_ci.toml; `signoff sim benches/outside_ci.toml
+core_blk --corner tt` and `--corner fast_hot`, commit 7c82d16, 16 GHz in, codes 0, 15, 16, 17 and 31)
+reads each latch's drive current over 20 output periods, the master latch's hold droop and the
+phase at each code:
+
+| figure | tt | fast_hot |
+|---|---|---|
+| drive sum over the cycle, peak to peak over mean, codes 15 to 17 (%) | 30.7 to 32.6 | 30.3 to 32.6 |
+| the same at codes 0 and 31 (%) | 47.4, 49.3 | 48.0, 50.1 |
+| master hold droop, codes 15, 16, 17 (%) | -0.88, 0.88, 2.68 | 1.73, 3.35, 5.14 |
+| master hold droop, codes 0 and 31 (%) | 23.85, 25.10 | 26.97, 28.14 |
+| degrees per uA of I_m - I_s | 0.0899 | 0.078 |
+| degrees per code, largest step between codes 15 to 17 | 0.6415, 0.6457 | 0.6162, 0.6284 |
+| reach at code 0 and code 31 (deg from code 16) | -10.24, +9.65 | -9.86, +9.25 |
+
+The drive sum now swings by a third of its mean over the cycle, against 6 % with the shared emitter
+resistor, so each drive device follows its own base. At mid code the hold droops by 0.9 to 5 %. At the
+end codes one latch's references are 146 and 257 uA, its hold drive carries less, and the hold droops
+by a quarter of the swing (24 to 28 %); the latches still divide there (20 good periods, least swing
+721 mVppd at code 0, tt). This is the DR1 failure mode coming back at the ends of the trim range; it
+has no row of its own, and it is listed in signoff/pending (hold_droop_end_codes) until a fix is run.
+
 ## Input buffer collector-emitter voltage
 
 The first input pair had its bases at 0.68 VCC. Q1's emitter then sat at 0.85 V while its collector

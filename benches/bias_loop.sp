@@ -41,6 +41,10 @@ icore xb.xcore.rail xb.xcore.rail_p3 dc 0 ac {acore}
 irep vbn xb.xcore.rep_b dc 0 ac {arep}
 .param acore=1 arep=0
 
+* 10 gohm from every node to ground: with none, the operating point at passive_bcs (res and cap
+* bcs, hbt wcs, mos ss) ran into a NaN in the hbts' self-heating and did not converge; 0.1 nA/V moves
+* no bias current
+.option rshunt=1e10
 * the divider's reference diodes take their dac current only from a start near their levels
 .nodeset v(ref_m)=1.0 v(ref_s)=1.0 v(em)=0.2 v(es)=0.2 v(rg)=0.01 v(xdac.rail)=1.5
 .nodeset v(vbn)=1.0 v(vgp)=0.65 v(en)={vdd} v(en_div)={vdd} v(ana_ok)={vddl}

@@ -14,6 +14,10 @@ all: netlist
 
 schematics: $(SCHEMATICS)
 
+# the trim DAC's regular array is typed out by a script, committed beside its output
+xschem/src/trimdac.cir: xschem/src/make_trimdac.py
+	$(PYTHON) $<
+
 xschem/%.sch: xschem/src/%.cir xschem/make_schematic.py
 	$(PYTHON) xschem/make_schematic.py $<
 

@@ -8,7 +8,8 @@ selquad trim: quadrature error from code 0 to code 31 across the carries of the 
 .csparam tstop={t8+t_far}
 
 * one run steps through the codes; each code's window ends where the next code starts. the
-* references settle with a time constant of about 4 ns after a code step, so seven codes get 16 ns and one code 8 ns
+* drive bases settle with a time constant of about 1.7 ns after a code step (2 kohm feed, 0.5 pF),
+* so seven codes get 16 ns and one code 8 ns
 .control
 set filetype=binary
 * at most 4 ps a step: with 8 ps a sampler load's HBT stalls as it first turns on (fast_hot)

@@ -16,8 +16,8 @@ XQDMT tm btm emt gnd npn13G2 Nx=3 ; 1.5 mA per emitter at the clock peak
 XQDMH hm bhm emh gnd npn13G2 Nx=3 ; matches its track partner
 XREMT emt ret gnd rppd w=6u l=0.5u b=0 ; 33 ohm own degeneration
 XREMH emh ret gnd rppd w=6u l=0.5u b=0 ; 33 ohm own degeneration
-XCCMT ck btm cap_cmim w=25.8u l=25.8u ; 1 pF, 2 ns with the base feed
-XCCMH ckb bhm cap_cmim w=25.8u l=25.8u ; 1 pF, 2 ns with the base feed
+XCCMT ck btm cap_cmim w=18.2u l=18.2u ; 0.5 pF: with the 2 kohm feed and the reference diode a code step settles with about 1.7 ns
+XCCMH ckb bhm cap_cmim w=18.2u l=18.2u ; 0.5 pF: with the 2 kohm feed and the reference diode a code step settles with about 1.7 ns
 XRBMT ref_m btm gnd rppd w=0.5u l=3.67u b=0 ; 2 kohm, base current drop small against the 33 ohm degeneration
 XRBMH ref_s bhm gnd rppd w=0.5u l=3.67u b=0 ; 2 kohm, base current drop small against the 33 ohm degeneration
 XRLS1 vcc q gnd rppd w=4u l=0.78u b=0 ; 68 ohm, 650 mVppd latch swing at tt
@@ -30,8 +30,8 @@ XQDST ts bts est gnd npn13G2 Nx=3 ; 1.5 mA per emitter at the clock peak
 XQDSH hs bhs esh gnd npn13G2 Nx=3 ; matches its track partner
 XREST est ret gnd rppd w=6u l=0.5u b=0 ; 33 ohm own degeneration
 XRESH esh ret gnd rppd w=6u l=0.5u b=0 ; 33 ohm own degeneration
-XCCST ckb bts cap_cmim w=25.8u l=25.8u ; 1 pF, 2 ns with the base feed
-XCCSH ck bhs cap_cmim w=25.8u l=25.8u ; 1 pF, 2 ns with the base feed
+XCCST ckb bts cap_cmim w=18.2u l=18.2u ; 0.5 pF: with the 2 kohm feed and the reference diode a code step settles with about 1.7 ns
+XCCSH ck bhs cap_cmim w=18.2u l=18.2u ; 0.5 pF: with the 2 kohm feed and the reference diode a code step settles with about 1.7 ns
 XRBST ref_s bts gnd rppd w=0.5u l=3.67u b=0 ; 2 kohm, base current drop small against the 33 ohm degeneration
 XRBSH ref_m bhs gnd rppd w=0.5u l=3.67u b=0 ; 2 kohm, base current drop small against the 33 ohm degeneration
 XQRM ref_m ref_m rm gnd npn13G2 Nx=1 ; replica of the drive device

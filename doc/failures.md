@@ -133,6 +133,40 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
   step of seven codes now gets 16 ns and a step of one code 8 ns. In the CI run of 97dcbc8 code 8 still moved 0.115 deg (tt)
   and 0.059 deg (slow_hot) between its last two windows 8 ns after the step from code 7, so the
   single-code steps need longer still; the trim rows are listed in signoff/pending.
+- Trim settling after a carry. A trim run at tt with the references, drive bases and DAC nodes saved
+  (working tree of branch helper-trim on 7c82d16) showed that the step from 15 to 16 first moved the
+  quadrature the wrong way (by -0.52 deg 2 ns after the step, against +0.47 deg for the whole step),
+  and code 16 still moved about 0.12 deg a ns 6 ns after the step. A deck of the trim DAC alone on
+  the divider's reference load (replica diodes, 500 ohm, 2 kohm and 1 pF to each drive base, no
+  clock; outside CI) gave the cause: every bit had the same small level shifter (2 um pull-downs)
+  whatever the size of its switch (1 to 16 um), so at a carry the small bits handed their current to
+  the other side about 0.35 ns before the large bit took its current back. The carry from 15 to 16
+  put -34 fC of difference current into the references, as much as 4.7 ns of the whole step, and this
+  charge leaked out with the references' time constant. Scaling each shifter with its switch left
+  -36 fC, because the larger pin load then slowed the larger bits. Now every bit has the same shifter
+  (8 um pull-downs) and drives the same gate area, since dummy gates bring each smaller switch up to
+  16 um. The same deck then gives +0.7 fC (15 to 16) and -0.5 fC (16 to 15). With this DAC (commit
+  d924ab9), code 16 settled, but code 24 still moved 0.073 deg (tt) and 0.056 deg (slow_hot) between
+  its last two windows. The step itself settles with the time constant of the drive bases' feed, about
+  3.2 ns (after the step from 0 to 7 at tt, the remaining error fell to 0.73 of itself each ns), and
+  8 ns is only 2.5 time constants. A 1 kohm feed (1 pF) settled at tt, but it raised the phase a code
+  moves from 0.65 to 0.71 deg at tt, because the base current's drop across the feed no longer works
+  against the code. That came too near 0.8 deg at slow_hot, so it was not kept. The coupling
+  capacitors are now 0.5 pF with the 2 kohm feed (commit d3b3c1a). In the trim bench the steps then
+  settle with about 1.7 ns: every code's last two windows agree within 0.016 deg at tt and 0.03 deg
+  at slow_hot, except where the edges jitter (below). A code moves 0.655 deg (tt) and 0.787 deg
+  (slow_hot), against 0.647 and 0.771 deg with 1 pF (d924ab9), read as (code 31 - code 0)/31.
+- Whole-circuit runs at 16 GHz show bursts of edge-time jitter that the circuit does not explain. The
+  edges of one kind jump by 0.2 to 0.5 deg (70 to 170 fs) from one output period to the next and stay
+  there, while the other kind does not move. Examples are code 16 at 65 to 68 ns (trim, tt, commit
+  d3b3c1a), code 24 at 91.3 and 92.1 ns (trim, tt, the 1 kohm copy), code 0 at 17 to 22 ns (trim,
+  slow_hot, d924ab9 and d3b3c1a), and untrim sample 11 at 24 to 26 ns (tt, d3b3c1a), which had
+  agreed within 0.005 deg from 23 to 25 ns. A cubic fit through the same points gives the same
+  jumps, so they are in the simulated waveform, not in the interpolation of the crossings. They can move a 1 ns window
+  by 0.07 to 0.14 deg, which is more than the settling check allows. With commit d3b3c1a this is what
+  is left failing: code 16 at tt (+0.066 deg), code 0 at slow_hot (+0.141 deg, with the power-up not
+  quite over) and untrim sample 11 (-0.080 deg). A tighter step bound would cost CPU time that CI
+  does not have.
 - The power figure failed at 8 GHz with "window lies outside the record": the record ended a rounding
   step before its stop time. The window now ends at the record's last point.
 

@@ -165,7 +165,8 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
   jumps, so they are in the simulated waveform, not in the interpolation of the crossings. They can move a 1 ns window
   by 0.07 to 0.14 deg, which is more than the settling check allows. With commit d3b3c1a this is what
   is left failing: code 16 at tt (+0.066 deg), code 0 at slow_hot (+0.141 deg, with the power-up not
-  quite over) and untrim sample 11 (-0.080 deg). A tighter step bound would cost CPU time that CI
+  quite over), code 7 at fast_hot (+0.055 deg, where 1 ns windows wander by about 0.1 deg) and untrim
+  sample 11 (-0.080 deg); slow_cold passes (11.566 deg down, 10.83 deg up). A tighter step bound would cost CPU time that CI
   does not have.
 - The power figure failed at 8 GHz with "window lies outside the record": the record ended a rounding
   step before its stop time. The window now ends at the record's last point.

@@ -156,10 +156,14 @@ Review of the first landing
      - VCE over 1.5 V at the en edge: detfilt's tail device 2.2 to 2.45 V, the input buffer's sinks
        1.83 V, the bias replica 1.54 V.
      - high
-     - The input buffer's tails are resistors and the bias replica's collector sits one diode drop
-       down. detfilt's tail device is not changed yet, so the row is still missed there (2.27 V at
-       tt), and the long hold at fast_hot has not been run.
-     - wake in CI (vce_max_wake) at every corner; listed in signoff/pending.
+     - The input buffer's tails are resistors, the bias replica's collector sits one diode drop
+       down, and detfilt's tail is a resistor from VCC with no HBT (commit 8c7f92e). The input
+       buffer's devices are then the worst: xqfp 1.54 V during entry and xqu 1.64 V at the release
+       at tt (wake, commit 7c82d16). A 3 us hold at fast_hot (hold bench, outside CI) lifts xqu to
+       2.03 V at the release, since its collector drifts up on the pMOS mirror diode while its
+       emitter is pulled down by the footer (doc/failures.md).
+     - wake in CI (vce_max_wake) at every corner; the hold bench in benches/outside_ci.toml; listed
+       in signoff/pending until every corner is under 1.5 V.
    * - R3.3
      - det_error -0.56 to -0.82 deg at three sigma: the kit draws one area factor a device whatever
        its Nx, and the Gilbert pairs and followers were single devices.

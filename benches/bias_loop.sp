@@ -12,10 +12,10 @@ vpd pd 0 0
 xb vcc vddl 0 pd vbn vgp en en_div ana_ok biasing
 xw 0 vbn vgp en en_div wires_bias
 
-* the part's loads on vbn: the input buffer and the detector, with the output buffers on en
+* the part's loads: the detector on vbn, the input buffer on vgp, the output buffers on en
 vclk clk_src 0 0
 rclk clk_src clk_in 50
-xin vcc 0 vbn en clk_in ck ckb inbuf
+xin vcc 0 vgp en clk_in ck ckb inbuf
 xdet vcc 0 en vbn th th th th i ib q qb detp detn qdet
 xouti vcc 0 en th th i ib outbuf
 xoutq vcc 0 en th th q qb outbuf

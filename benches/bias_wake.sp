@@ -28,10 +28,10 @@ xbpd pd pd_in vlogic 0 sg13g2_buf_2
 xb vcc_b vddl_b 0 pd vbn vgp en en_div ana_ok biasing
 xw 0 vbn vgp en en_div wires_bias
 
-* the part's loads on vbn: the input buffer (no clock) and the detector
+* the part's loads on vbn and vgp: the detector, the input buffer (no clock)
 vclk clk_src 0 0
 rclk clk_src clk_in 50
-xin vcc 0 vbn en clk_in ck ckb inbuf
+xin vcc 0 vgp en clk_in ck ckb inbuf
 xdet vcc 0 en vbn th th th th i ib q qb detp detn qdet
 xouti vcc 0 en th th i ib outbuf
 xoutq vcc 0 en th th q qb outbuf

@@ -49,7 +49,7 @@ xloadok ana_ok_n ana_ok vlogic 0 sg13g2_inv_1
 vclk clk_src 0 dc 0 sin(0 {vin/2} {fin} 0)
 rclk clk_src clk_in 50
 
-xin vcc_in 0 vbn en clk_in ck ckb inbuf
+xin vcc_in 0 vgp en clk_in ck ckb inbuf
 xdiv vcc_div 0 ck ckb ref_m ref_s en_div il ilb ql qlb divider
 xouti vcc 0 en il ilb i ib outbuf
 xoutq vcc 0 en ql qlb q qb outbuf
@@ -67,7 +67,7 @@ xwdet 0 detp detn wires_qdet
 * reset drops the saves of the control section, so they are cards
 .save i(vin_feed) i(vdiv_feed) i(vcc) i(vddl) i(vrm) i(vrs) v(pd) v(en) v(en_div) v(vbn)
 + v(vcc) v(vcc_in) v(vcc_div) v(ck) v(ckb) v(il) v(ilb) v(ql) v(qlb) v(i) v(ib) v(q) v(qb) v(ref_m) v(ref_s)
-+ v(xin.uc) v(xin.ue) v(xin.pm) v(xin.ng) v(xin.inp) v(xin.inn) v(xin.vb1) v(xin.o1n) v(xin.o1p) v(xin.t1) v(xin.o2n) v(xin.o2p) v(xin.t2) v(xin.gsw)
++ v(xin.ng) v(xin.inp) v(xin.inn) v(xin.vb1) v(xin.o1n) v(xin.o1p) v(xin.t1) v(xin.o2n) v(xin.o2p) v(xin.t2) v(xin.gsw)
 + v(xdiv.tm) v(xdiv.hm) v(xdiv.ts) v(xdiv.hs) v(xdiv.btm) v(xdiv.bhm) v(xdiv.bts) v(xdiv.bhs)
 + v(xdiv.emt) v(xdiv.emh) v(xdiv.est) v(xdiv.esh) v(xdiv.rm) v(xdiv.rs) v(xdiv.ret) v(xdiv.gsw)
 + @q.xdiv.xqdmt.qnpn13g2[ie] @q.xdiv.xqdmh.qnpn13g2[ie] @q.xdiv.xqdst.qnpn13g2[ie] @q.xdiv.xqdsh.qnpn13g2[ie]

@@ -8,7 +8,7 @@ xwb 0 vbn vgp en en_div wires_bias
 
 * the part's other loads on vbn and vgp: the input buffer with no clock, the trim dac at code 16
 rclk clk_in 0 50
-xin vcc 0 vbn en clk_in ck ckb inbuf
+xin vcc 0 vgp en clk_in ck ckb inbuf
 xdac vcc vddl 0 vgp en 0 0 0 0 vddl 0 ref_m ref_s trimdac
 xwdac 0 ref_m ref_s wires_trimdac
 xqm ref_m ref_m em 0 npn13G2 Nx=1

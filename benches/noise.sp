@@ -33,7 +33,7 @@ rclk_t clk_src clk_in_t 50
 * the part's clock path with its own bias, trim references and loads
 xbias vcc vddl 0 pd vbn vgp en en_div ana_ok biasing
 xdac vcc vddl 0 vgp en code0 code1 code2 code3 code4 half ref_m ref_s trimdac
-xin vcc 0 vbn en clk_in ck ckb inbuf
+xin vcc 0 vgp en clk_in ck ckb inbuf
 xdiv vcc 0 ck ckb ref_m ref_s en_div il ilb ql qlb divider
 xouti vcc 0 en il ilb i ib outbuf
 xoutq vcc 0 en ql qlb q qb outbuf
@@ -47,7 +47,7 @@ xwout 0 i ib q qb wires_outbuf
 
 * the same latches on a clock pair and tail current source, with the same buffer, bias and loads
 xbias_t vcc vddl 0 pd vbn_t vgp_t en_t en_div_t ana_ok_t biasing
-xin_t vcc 0 vbn_t en_t clk_in_t ck_t ckb_t inbuf
+xin_t vcc 0 vgp_t en_t clk_in_t ck_t ckb_t inbuf
 xdiv_t vcc 0 ck_t ckb_t vbn_t il_t ilb_t ql_t qlb_t divider_tail
 xouti_t vcc 0 en_t il_t ilb_t i_t ib_t outbuf
 xoutq_t vcc 0 en_t ql_t qlb_t q_t qb_t outbuf

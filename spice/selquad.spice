@@ -10,7 +10,7 @@ xbias vcc vddl gnd pd vbn vgp en en_div ana_ok biasing
 xdac vcc vddl gnd vgp en code0 code1 code2 code3 code4 half ref_m ref_s trimdac
 
 * clock path
-xin vcc gnd vbn en clk_in ck ckb inbuf
+xin vcc gnd vgp en clk_in ck ckb inbuf
 xdiv vcc gnd ck ckb ref_m ref_s en_div il ilb ql qlb divider
 xouti vcc gnd en il ilb i ib outbuf
 xoutq vcc gnd en ql qlb q qb outbuf

@@ -14,9 +14,9 @@ T {vcc} 90 -6 0 1 0.2 0.2 {}
 B 5 117.5 17.5 122.5 22.5 {name=gnd dir=inout}
 L 4 120 20 100 20 {}
 T {gnd} 90 14 0 1 0.2 0.2 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=vbn dir=in}
+B 5 -122.5 -2.5 -117.5 2.5 {name=vgp dir=in}
 L 4 -120 0 -100 0 {}
-T {vbn} -90 -6 0 0 0.2 0.2 {}
+T {vgp} -90 -6 0 0 0.2 0.2 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=en dir=in}
 L 4 -120 20 -100 20 {}
 T {en} -90 14 0 0 0.2 0.2 {}

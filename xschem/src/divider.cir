@@ -44,6 +44,7 @@ XCR2 ret gnd cap_cmim w=40u l=40u ; 2.4 pF, ret stiff at 8 to 32 GHz
 XCR3 ret gnd cap_cmim w=40u l=40u ; 2.4 pF, ret stiff at 8 to 32 GHz
 XCR4 ret gnd cap_cmim w=40u l=40u ; 2.4 pF, ret stiff at 8 to 32 GHz
 XMF gsw en_div gnd gnd sg13_hv_nmos w=300u l=0.45u ng=30 as=60p ad=57p ps=130u pd=122u ; about 5 ohm, 40 mV at 8.4 mA
+XMPR gsw en_div vcc vcc sg13_hv_pmos w=16u l=0.45u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u ; lifts gsw, and ret through 60 ohm, to vcc in power-down, about 0.5 kohm on 9.6 pF; left to the drive diodes ret creeps up for microseconds
 XMPM ref_m en_div vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; lifts the drive bases in power-down
 XMPS ref_s en_div vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; lifts the drive bases in power-down
 .ends

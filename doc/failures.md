@@ -149,5 +149,43 @@ noise that the drive devices add while they switch. The cause has not been found
 
 With the emitter-driven divider, the input buffer's referenced second-stage tail and the sequencer
 merged, the power-down current rose from 0.76 to 12.0 uA at tt and from 3.3 to 21.1 uA at fast_hot
-(pd bench, CI run of 97dcbc8), over the 20 uA limit at fast_hot. The cause has not been found yet. It
-is listed in signoff/pending.
+(pd bench, CI run of 97dcbc8), over the 20 uA limit at fast_hot. On 7c82d16 the pd bench read
+13.5 uA (tt) and 15.5 uA (fast_hot). A copy of the pd deck with an ammeter in each block's vcc,
+run to 300 ns at fast_hot, put 12.8 uA of it in the input buffer and 1.8 uA in the divider over the
+bench's window (40 to 70 ns after entry), falling to 1.8 and 0.5 uA at 240 to 270 ns. Two causes:
+
+- The second stage's tail nMOS (24 units, on the unswitched ground) kept its gate at 0.41 V at
+  100 ns and 0.35 V at 300 ns. Its reference, an HBT sink on vbn into a pMOS mirror, sat on the
+  open footer's node gsw, and with vbn pulled to vcc that sink went on charging gsw as a follower;
+  the mirror copied its current into the tail, 24 times, through the second stage from vcc.
+- gsw of the input buffer and ret of the divider (9.6 pF) were left to float up through resistors
+  and the drive diodes, so they were still charging 40 ns after entry (gsw 2.42 V at 50 ns, 2.61 V
+  at 300 ns at fast_hot).
+
+The tail's mirror is now fed by a pMOS on the bias cell's vgp line, which is at vcc in power-down,
+and a small nMOS on gsw grounds the mirror gate while the footer is open. A pMOS lifts the input
+buffer's gsw to vcc in power-down, and one on the divider's gsw lifts ret through 60 ohm. The pd
+bench then reads 0.90 uA (tt), 2.09 uA (slow_cold), 4.50 uA (slow_hot) and 0.82 uA (fast_hot)
+(working tree of branch helper-inbuf). At the slow corners the window still holds the last of the
+entry's settling: at slow_hot the ammeter copy puts 3.5 uA in the input buffer over the window and
+5 nA at 240 to 270 ns after entry.
+
+## Power-down entry and wake
+
+- On 7c82d16 the input buffer's sink reference HBT (xqu) reached 1.64 V at tt just after the
+  footer closed at wake (wake bench; 1.647 V with the two pull-ups and the mirror-gate switch
+  added): its emitter fell with gsw within a nanosecond while its collector, under the pMOS mirror
+  diode, was still near vcc - Vth, and even along a slow edge the device passes 1.6 V at a
+  microamp, where the diode's drop is only a threshold. The reference HBT and its mirror are gone:
+  the tail's nMOS mirror diode is fed by a pMOS on vgp (eight 2u/2u units, 1.82 mA in the tail at
+  tt against 1.81 mA before, func bench), so no HBT stands in the reference path.
+- On entry the input buffer's followers (xqfp, xqfn) reached 1.53 V at tt (same runs): the bias
+  pulled vbn to vcc before the footer had opened (vbn 0.98 to 1.65 V while gsw still sat low), so
+  the reference sink's current rose, the mirror raised the tail current and pulled both limiter
+  outputs and the followers' emitters down (o2p 2.06 to 1.75 V, ck 1.18 to 0.98 V). With the
+  reference on vgp the current falls instead when the bias lines are pulled up, and no HBT passes
+  its running level on entry.
+
+With both, the wake bench's largest VCE over entry, hold, release and wake is 1.425 V (tt), 1.408 V
+(slow_cold) and 1.339 V (fast_hot), with t_valid 6.33, 7.65 and 5.64 ns (working tree of branch
+helper-inbuf). At tt and slow_cold the largest is now the bias core's xq1 just after release.

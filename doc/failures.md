@@ -135,6 +135,13 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
   single-code steps need longer still; the trim rows are listed in signoff/pending.
 - The power figure failed at 8 GHz with "window lies outside the record": the record ended a rounding
   step before its stop time. The window now ends at the record's last point.
+- The func bench reads swing and power 22 to 42 ns after power-up, while the divider's references
+  still settle: on 7c82d16 at tt ref_m rose from 1.511 to 1.605 V between 19 and 41 ns. On branch
+  helper-inbuf the references lag further (52 mV lower at 19 ns, 10 mV at 39 ns; the cause is not
+  traced), and the bench read 625.5 mVppd and 84.25 mW against 638.6 mVppd and 84.81 mW.
+  A copy of the deck holding code 16 from power-up to 82 ns reads 649.8 mVppd and 85.21 mW against
+  647.5 mVppd and 85.11 mW (working tree of branch helper-inbuf against 7c82d16), so the settled
+  swing and power are unchanged and the bench's figures depend on how far the power-up has settled.
 
 ## Noise estimate
 

@@ -19,7 +19,16 @@ vlogic vlogic 0 pwl(0 0 1n {vddl})
 vpd pd_in 0 0
 xbpd pd pd_in vlogic 0 sg13g2_buf_2
 
+* latch-level phases behind the divider's 82 ohm loads, hung from vcc as the latch loads are
+* each source is the drop below vcc, so the phases follow the supply ramp; they sit at mid swing
+* until t_clock, as the divider's outputs do until the clock and en_div arrive
+vi vcc si pwl(0 {sw/2} {h} {sw} {per/2-h} {sw} {per/2+h} 0 {per-h} 0 {per+h} {sw}) r={h} td={t_clock}
+vib vcc sib pwl(0 {sw/2} {h} 0 {per/2-h} 0 {per/2+h} {sw} {per-h} {sw} {per+h} 0) r={h} td={t_clock}
+vq vcc sq pwl(0 {sw/2} {h} {sw} {per/2-h} {sw} {per/2+h} 0 {per-h} 0 {per+h} {sw}) r={h} td={t_clock+tq}
+vqb vcc sqb pwl(0 {sw/2} {h} 0 {per/2-h} 0 {per/2+h} {sw} {per-h} {sw} {per+h} 0) r={h} td={t_clock+tq}
+
 .include benches/detrig.spice
+.include benches/detloads.spice
 xcmp vddl 0 outp outn 0 0 cmp strongarm
 
 * saved in the netlist, since reset drops a save list

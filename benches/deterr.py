@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+"""Figures of the detector error bench: where the comparator trips, as a phase at the output buffers.
+
+The deck moves the q phase (node th, in degrees) against each comparator decision. Each decision
+brackets the trip: a 1 at th_k puts the trip below th_k, a 0 above it. The trip is taken at the
+middle of the tightest bracket (from the first step after which no decision contradicts another), and moved to the output buffers by the difference between the
+output phase (measure.phases, as the whole-circuit benches read it) and th after the last step.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import deck, phases, raw  # noqa: E402
+
+PERIOD = 125e-12
+DECIDED = 1.5e-9     # after the strobe: the comparator has decided (0.6 to 1.0 ns) and th not moved (2 ns)
+SETTLED = 3e-9       # after the last strobe: th has made its last move, 0.5 ns long, from 2 ns
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    text = (folder / "run.sp").read_text()
+    first = deck.parameter(text, "t_first")
+    step = deck.parameter(text, "t_step")
+    count = int(round(deck.parameter(text, "n_step")))
+    vddl = deck.parameter(text, "vddl")
+    last = first + (count - 1) * step
+
+    trace = raw.read(folder / "deterr.raw")
+    trace.require_end(last + SETTLED + 16 * PERIOD)
+    t = trace.time
+    th = trace.vector("v(th)")
+    cmp = trace.vector("v(cmp)")
+
+    decisions = []
+    for k in range(count):
+        strobe = first + k * step
+        phase = float(np.interp(strobe, t, th))
+        above = float(np.interp(strobe + DECIDED, t, cmp)) > vddl / 2
+        print(f"step {k}: th {phase:.4f} deg, cmp {int(above)}")
+        decisions.append((phase, above))
+    # an early decision taken while the detector still lagged a large step may contradict the later
+    # ones (the search's redundancy undoes it); the bracket then starts after it
+    for start in range(count):
+        low = max([phase for phase, above in decisions[start:] if not above], default=-np.inf)
+        high = min([phase for phase, above in decisions[start:] if above], default=np.inf)
+        if low < high:
+            break
+    if not np.isfinite(low) or not np.isfinite(high):
+        raise SystemExit(f"the decisions from step {start} do not bracket the trip")
+    print(f"bracket_from_step = {start}")
+    trip = (low + high) / 2
+
+    window = t >= last + SETTLED
+    error = phases.quadrature_error_deg(t[window], trace.vector("v(ie)")[window],
+                                        trace.vector("v(ieb)")[window], trace.vector("v(qe)")[window],
+                                        trace.vector("v(qeb)")[window], PERIOD)
+    source = float(np.mean(th[window]))
+    shift = 90.0 + error - source
+
+    print(f"bracket_deg = {(high - low) / 2:.4f}")
+    print(f"source_deg = {trip:.4f}")
+    print(f"buffer_shift_deg = {shift:.4f}")
+    print(f"offset_deg = {trip - 90.0 + shift:.4f}")
+
+
+if __name__ == "__main__":
+    main()

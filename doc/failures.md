@@ -118,6 +118,26 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
 - det_error misses at every corner (deterr, 12 samples). About half of the spread is the top quads
   loading the divider's 82 ohm outputs unevenly, which moves the real output phase where the detector
   cannot see it. A lower-impedance latch output is the nearest fix.
+- The first one-run deterr (a bench search of the q phase against the comparator, 3 ns a step, in
+  place of ten transients that each powered the bias up) took 420 s of CPU a sample at tt, 220 s
+  without the bias lines' other loads, and was not settled: on one mismatch sample (tt) it ended at a source
+  phase of 90.258 deg, and 90.297 deg with 6 ns steps. Three causes, each read from that run's
+  waveforms: the comparator's strobe kicks the detector outputs by 0.3 V in common mode and 15 to
+  23 mV differentially, and the differential kick, which follows the decision, still reads 1.5 mV
+  6 ns after the strobe and 0.09 mV after 10 ns (tt, no mismatch); the detector moves only 64 % of
+  a phase step in 10 ns (two poles near 3.3 ns, the filter node and the follower output, plus the
+  HBTs' self-heating); and the phase moved 0.3 to 0.8 ns after the strobe, before the comparator
+  had decided (0.6 to 1.0 ns), so each move used the previous decision. The search now takes one
+  decision every 10 ns and moves the phase 2 ns after the strobe.
+- A free time step (trtol 1) during the phases read the detector's gain 5 % low and the output phase at
+  91 deg 0.07 deg off, and 4 ps steps read that phase 0.1 deg off against 2 ps (tt, no mismatch),
+  so deterr keeps 2 ps from time zero.
+- deterr's offsets came in steps of 0.072 deg (0.144, -0.36, 0.36, 0.216 deg for the first four
+  samples at tt with 10 ns steps) and moved by 0.07 deg between 10 and 20 ns steps on one sample
+  whose search ended 0.02 deg apart: ngspice keeps a .meas time to seven digits, 0.1 ps or 0.29 deg
+  at 140 ns. The output phase is now read from the record by benches/deterr.py with
+  measure.phases, as the whole-circuit benches read it, and the trip is taken at the middle of the
+  tightest bracket of the decisions rather than at the last phase of the search.
 
 ## Whole-circuit benches
 

@@ -140,7 +140,7 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
   tightest bracket of the decisions rather than at the last phase of the search.
 - With a decision every 10 ns, sample 1 at tt put the trip at 90.066 +- 0.010 deg, and at
   90.090 +- 0.007 deg with 20 ns: 0.024 deg apart, so 10 ns is not yet a settled decision to
-  0.02 deg; in 11 of the 12 samples at tt an early decision contradicted a later one (the bracket
+  0.02 deg; in all 12 samples at tt an early decision contradicted a later one (the bracket
   starts at step 1 to 9). The detector's two poles near 3.3 ns set this: a 1 kohm filter resistor
   (detfilt XRFP, XRFN) against about 3 pF of follower gate, and the follower's output against the
   pMOS pair's gate. With 100 ohm there (AC analysis of detfilt alone, tt) the -3 dB point moves from

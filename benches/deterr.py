@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from measure import deck, phases, raw  # noqa: E402
 
 PERIOD = 125e-12
-DECIDED = 1.5e-9     # after the strobe: the comparator has decided (0.6 to 1.0 ns) and th not moved (2 ns)
+DECIDED = 2.25e-9    # after the strobe: mid-way through the phase move, which follows the latched decision
 SETTLED = 3e-9       # after the last strobe: th has made its last move, 0.5 ns long, from 2 ns
 
 

@@ -159,17 +159,24 @@ Review of the first landing
      - The input buffer's tails are resistors, the bias replica's collector sits one diode drop
        down, and detfilt's tail is a resistor from VCC with no HBT (commit 8c7f92e). The input
        buffer's devices are then the worst: xqfp 1.54 V during entry and xqu 1.64 V at the release
-       at tt (wake, commit 7c82d16). A 3 us hold at fast_hot (hold bench, outside CI) lifts xqu to
+       at tt (wake, commit 7c82d16). A 3 us hold at fast_hot (hold bench, outside CI) lifted xqu to
        2.03 V at the release, since its collector drifts up on the pMOS mirror diode while its
-       emitter is pulled down by the footer (doc/failures.md).
-     - wake in CI (vce_max_wake) at every corner; the hold bench in benches/outside_ci.toml; listed
-       in signoff/pending until every corner is under 1.5 V.
+       emitter is pulled down by the footer (doc/failures.md). The second stage's tail mirror is now
+       fed by a pMOS on vgp, with no HBT in the reference path, and the footer nodes are lifted to
+       VCC in power-down (merge 2d8c9fc): 1.305 to 1.425 V at the four corners (wake, branch
+       helper-inbuf), the worst now the bias core's xq1 just after release.
+     - wake in CI (vce_max_wake) at every corner; the hold bench in benches/outside_ci.toml, not
+       run again since the input buffer changed.
    * - R3.3
      - det_error -0.56 to -0.82 deg at three sigma: the kit draws one area factor a device whatever
        its Nx, and the Gilbert pairs and followers were single devices.
      - high
-     - Build every matched HBT of the detector and the output followers from four or more unit
-       instances, and bias det and deterr from the bias cell. Not done yet.
+     - Every matched HBT of the detector and the output followers is four or more unit instances,
+       and det and deterr are biased by the bias cell (commit 8c7f92e). deterr runs one transient
+       whose search moves the q phase against the comparator's decisions (merge 7fed06f). At tt it
+       reads 0.82 deg at three sigma (12 samples, mean +0.157, sigma 0.222 deg, branch helper-det):
+       the detector's trip and the output buffers' shift from the latch-level phase each have a
+       sigma of 0.27 deg. Still missed.
      - deterr in CI, 12 samples at every corner; listed in signoff/pending.
    * - R3.4
      - The power-up stopped at 2.1 ns ("timestep too small" in the bias) at several inputs and
@@ -182,8 +189,10 @@ Review of the first landing
    * - R3.5
      - Trim step 1.05 to 1.18 deg: half a step plus det_error plus the DNL allowance is 1.76 deg.
      - high
-     - Set Iu from the emitter-driven divider's measured degrees per uA. Not done yet: the DAC
-       still has Iu = 4 uA.
+     - Iu = 3.5 uA from the emitter-driven divider's degrees per uA; the DAC's bits hand their
+       current over without a carry glitch and the drive coupling is 0.5 pF (merge 0597c53). A code
+       moves 0.655 (tt), 0.7225 (slow_cold), 0.787 (slow_hot) and 0.648 deg (fast_hot), read from
+       trim runs of commit d3b3c1a; at three corners the bench's settling check stopped the post.
      - trim in CI prints lsb_deg and largest_step_deg at every corner; listed in signoff/pending.
    * - R3.6
      - Phase figures were read 24.5 to 27 ns after power-up, before the circuit had settled.
@@ -209,7 +218,8 @@ Review of the first landing
    * - R3.9
      - After a wake the comparator inputs settled only 37 to 47 ns after release.
      - high
-     - Charge the detector's filter node faster after release. Not done yet.
+     - Charge the detector's filter node faster after release. Not done yet: 26 ns at tt (wake,
+       commit 7c82d16) and 19 ns at fast_hot after a 3 us hold (hold bench).
      - wake in CI prints t_det_ns, the detector's settling after release, at every corner (38 to 41 ns);
        listed in signoff/pending.
    * - R3.10

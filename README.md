@@ -25,45 +25,49 @@ bias, then the buffers (en), then the divider (en_div), and raises ana_ok on the
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` (signoff run of signoff/selquad.toml)
-on the schematic netlists of commit 97dcbc8, with estimated wire loads and no extracted layout. None
-comes from a model, since the model is not built yet. That run ended SIGNOFF FAIL, because pd_current
-missed its limit at fast_hot and was not yet on the pending list; every row not met is now listed in
-signoff/pending, and CI has not been run again since.
+The figures below come from one clean-clone run of `.ci/run` (signoff run of signoff/selquad.toml,
+empty HOME) on the schematic netlists of commit 4c0969e, with estimated wire loads and no extracted
+layout. None comes from a model, since the model is not built yet. That run took about 92 minutes
+(5471 s in the spec group), far over the 24 minutes that CI is meant to take (signoff/pending,
+ci_time), and ended SIGNOFF FAIL: the startup bench stopped at slow_cold ("timestep too small" at
+6.3 us in the bias core's xqk1), a row that was not on the pending list. Every other failure was
+listed.
 
 | row | figure | tt | slow_cold | slow_hot | fast_hot | limit |
 |---|---|---|---|---|---|---|
 | divide_tt, divide | good periods of 20, 16 GHz in | 20 | 20 | 20 | 20 | 20 |
-| swing | least output swing, 16 GHz in, codes 0, 16, 31 (mVppd) | 678 | 579 | 504 | 735 | >= 400 |
-| swing | 8 GHz in, code 16 (mVppd) | 677 | 585 | 566 | 731 | >= 400 |
-| swing | 2 GHz in, code 16 (mVppd) | 688 | 598 | 568 | 729 | >= 400 |
-| power | both supplies, 16 GHz in, detector on (mW) | 83.9 | | | | <= 100 |
-| vce_max | largest HBT VCE while dividing (V) | 1.37 | 1.42 | 1.32 | 1.33 | <= 1.5 |
-| (no row) | master latch hold droop at code 16, 16 GHz in (%) | 2.61 | 0.47 | 1.81 | 4.16 | |
-| wake | pd release to valid phases (ns) | 5.95 | 6.77 | 7.46 | 5.45 | <= 20 |
-| vce_max_wake | largest HBT VCE over entry, hold, release, wake (V) | 2.27 | 2.16 | 2.02 | 2.35 | <= 1.5 |
-| pd_current | both supplies in power-down, cal_clk running (uA) | 12.0 | 11.5 | 18.0 | 21.1 | <= 20 |
-| det_gain | detector gain at the comparator input (mV/deg) | 34.6 | 44.2 | 33.4 | 26.2 | >= 10 |
+| swing | least output swing, 16 GHz in, codes 0, 16, 31 (mVppd) | 638.0 | 575.9 | 469.7 | 705.8 | >= 400 |
+| swing | 8 GHz in, code 16 (mVppd) | 666.8 | 613.8 | 543.0 | 720.9 | >= 400 |
+| swing | 2 GHz in, code 16 (mVppd) | 695.7 | 639.4 | 559.3 | 750.3 | >= 400 |
+| power | both supplies, 16 GHz in, detector on (mW) | 84.87 | | | | <= 100 |
+| vce_max | largest HBT VCE while dividing (V) | 1.380 | 1.412 | 1.304 | 1.338 | <= 1.5 |
+| (no row) | master latch hold droop at code 16, 16 GHz in (%) | 1.15 | -4.19 | -4.77 | 3.85 | |
+| wake | pd release to valid phases (ns) | 6.33 | 8.46 | 7.71 | 5.58 | <= 20 |
+| vce_max_wake | largest HBT VCE over entry, hold, release, wake (V) | 1.425 | 1.408 | 1.305 | 1.340 | <= 1.5 |
+| (no row) | comparator inputs settled after release (ns) | 18 | 23 | 24 | 14 | (logic waits 20) |
+| pd_current | both supplies in power-down, cal_clk running (uA) | 0.87 | 2.01 | 4.35 | 0.83 | <= 20 |
+| det_gain | detector gain at the comparator input (mV/deg) | 14.9 | 16.4 | 13.3 | 13.5 | >= 10 |
+| det_error | mean and sigma of the detector's error, 12 samples (deg) | -0.082, 0.321 (11) | -0.111, 0.429 (9) | -0.012, 0.382 (11) | -0.026, 0.281 | 3 sigma within 0.5 |
 | bias_pm | bias loop phase margin (deg) | 73.9 | 78.3 | 75.4 | 68.3 | >= 45 |
-| startup | reference current after a 10 us ramp over a fast start | 1.000 | 1.000 | 1.000 | 1.000 | 0.9 to 1.1 |
+| startup | reference current after a 10 us ramp over a fast start | 1.000 | stopped | 1.000 | 1.000 | 0.9 to 1.1 |
+| noise_floor | latch noise floor estimate (dBc/Hz), stretch | -162.81 | -161.26 | -150.53 | -163.45 | <= -155 |
+| jitter_estimate | rms jitter estimate (fs), stretch | 18.21 | 21.76 | 74.87 | 16.91 | |
 
-The input buffer's first stage and the divider's power-down path were changed in this commit, and
-the power-down current at fast_hot rose from 3.3 to 21.1 uA; its cause has not been found yet. The
-untrimmed quadrature error at code 16 (untrim, 20 mismatch samples at tt) gave 18 values, mean
-+0.34 deg and sigma 1.35 deg; two samples failed the settling check at 26 ns. The detector and
-comparator cells are unchanged, and det_error is still missed (signoff/pending). The comparator
-inputs settle 38 to 41 ns after pd falls (wake, t_det_ns). The trim, deterr and noise benches of that
-run had not finished when this was written, so their figures are not in the table;
-the trim unit current of 3.5 uA moved 0.59 deg a code at tt and 0.57 at fast_hot in the core bench
-(benches/outside_ci.toml, run outside CI).
+det_error is missed at every corner: three sigma about the mean reaches 0.88 to 1.40 deg, and 5 of
+the 48 samples gave no value, because the search's late decisions did not bracket the trip. The trim
+bench gave no value at any corner: its settling check stopped the post (code 0 at tt moved 0.051
+deg between its last two windows). The untrimmed quadrature error at code 16 (untrim, 20 samples at
+tt) gave 18 values, mean -0.094 deg and sigma 1.57 deg; samples 2 and 19 failed the settling check
+at 26 ns. The noise estimate at slow_hot, -150.5 dBc/Hz and 74.9 fs, misses the stretch row's -155
+dBc/Hz; its cause has not been looked into yet.
 
 ### Noise estimate
 
 The noise bench runs .noise from the operating point of the bias, trim DAC, input buffer, divider,
 output buffers and sampler loads, with the latches at their balanced point, integrates the latch's
 output noise from 1 MHz to 64 GHz and divides it by the latch's crossing slope from a transient that
-starts from the same operating point. At tt (`signoff sim signoff/selquad.toml noise --corner tt`,
-commit 053ac52) it estimates a floor of -162.5 dBc/Hz and 18.9 fs rms. The same latches on a
+starts from the same operating point. At tt (CI run of
+4c0969e) it estimates a floor of -162.8 dBc/Hz and 18.2 fs rms. The same latches on a
 classical clock pair and tail current source, with the same buffer, bias and loads, give -164.4
 dBc/Hz and 15.2 fs. The estimate is from one operating point, so it leaves out the noise that the
 drive devices add while they switch, its folding by the clock, flicker noise upconverted by the
@@ -85,11 +89,11 @@ signoff/pending, which CI prints.
 
 | folder | contents |
 |---|---|
-| xschem/src | leaf cells as device lists, one block a file, each size with its reason |
+| xschem/src | leaf cells as device lists, one block a file, each size with its reason; trimdac.cir is typed out by make_trimdac.py (its regular array) |
 | xschem | the schematics and symbols typed out from them by make_schematic.py (generated, committed) |
 | spice | hand-written levels above the leaf cells: selquad.spice (top), qdet.spice, wire-load estimates |
-| benches | ngspice decks of the transistor benches, the part in its application (chip.spice) and post.py |
+| benches | ngspice decks of the transistor benches, the part in its application (chip.spice), post scripts; outside_ci.toml holds the runs made outside CI (core, hold, detector wake, crossings) |
 | measure | the measurement package (raw files, crossings, phase order, swing, quadrature error, wake time, VCE, power, noise) |
 | tests | pytest tests of the measurement package; tests/cases holds the inputs the project writes |
 | signoff | the sign-off configuration, the copy of the locked limits, and the pending list |
-| doc | review table, failures, second review (design_review.rst), plots |
+| doc | the review table (design_review.rst), failures, the crossings (corners.md), plots |

@@ -179,6 +179,11 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
   (detfilt XRFP, XRFN) against about 3 pF of follower gate, and the follower's output against the
   pMOS pair's gate. With 100 ohm there (AC analysis of detfilt alone, tt) the -3 dB point moves from
   32 to 50 MHz and the 16 GHz attenuation from 16000 to 2200; not yet simulated in deterr.
+- In the clean-clone CI run of 4c0969e, sample 9 of 12 at tt gave no value: the search's decisions
+  from step 10 on (89.846, 89.819 and 89.800 deg, each read above the trip) do not bracket it with
+  step 9 (89.807 deg, read below), so benches/deterr.py stopped: 89.800 read above and 89.807 below,
+  a contradiction of 0.007 deg, under the 0.024 deg by which a 10 ns decision is not yet settled.
+  The sample stays in as a listed miss (det_error in signoff/pending).
 
 ## Whole-circuit benches
 

@@ -31,7 +31,8 @@ layout. None comes from a model, since the model is not built yet. That run took
 (5471 s in the spec group), far over the 24 minutes that CI is meant to take (signoff/pending,
 ci_time), and ended SIGNOFF FAIL: the startup bench stopped at slow_cold ("timestep too small" at
 6.3 us in the bias core's xqk1), a row that was not on the pending list. Every other failure was
-listed.
+listed. The startup bench now bounds its step to 2 ns and finishes at all four corners (signoff sim
+of startup at each corner, commit after 4c0969e); CI has not been run again since.
 
 | row | figure | tt | slow_cold | slow_hot | fast_hot | limit |
 |---|---|---|---|---|---|---|

@@ -193,6 +193,11 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
   step bound it stopped; with 4 ps the 2 GHz run finished but the 8 GHz run stopped at 7.5 ns in
   the same device. A copy with 2 ps ran past 10 ns, so func now bounds its step to 2 ps below
   16 GHz, and every func run at 2, 8 and 16 GHz finished at every corner (CI run of 97dcbc8).
+- In the CI run of 4c0969e the startup bench stopped at slow_cold with "timestep too small" at
+  6.318 us in the bias core's xqk1 (a self-heating stall as it turns on from zero current); it had
+  not been run there since the input buffer moved from vbn to vgp. With a 4 ns step bound it stopped
+  at 9.4 us; with 2 ns it finished (ratio 1.000, start 6.12 ns; signoff sim at slow_cold on
+  4c0969e with the bound changed), and the bench now bounds its step to 2 ns.
 - After the emitter drive was merged, the trim bench failed its settling check at tt: code 7 still
   moved 0.157 deg between its last two 1 ns windows, 9 ns after the step from code 0. The references
   reach the drive bases through 2 kohm and 1 pF and settle with a time constant of about 4 ns, so a

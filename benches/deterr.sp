@@ -42,7 +42,8 @@ bqb vcc sqb v={sw/2}*(1 - min(max((time-{t_clock})/0.5n, 0), 1)*tanh({edge}*sin(
 
 * the detector and its bias; the other loads on the bias lines (benches/detloads.spice) are left
 * out: with and without them vbn and the detector nodes agree to 0.1 mV through the whole
-* power-up (tt), and they cost half the time of each step
+* power-up (tt, with the input buffer then on vbn; it is now on vgp, which the detector does not
+* use), and they cost half the time of each step
 .include benches/detrig.spice
 
 * the comparator on the detector outputs, strobed for 1 ns from a logic buffer at each step

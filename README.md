@@ -32,7 +32,7 @@ layout. None comes from a model, since the model is not built yet. That run took
 ci_time), and ended SIGNOFF FAIL: the startup bench stopped at slow_cold ("timestep too small" at
 6.3 us in the bias core's xqk1), a row that was not on the pending list. Every other failure was
 listed. The startup bench now bounds its step to 2 ns and finishes at all four corners (signoff sim
-of startup at each corner, commit after 4c0969e); CI has not been run again since.
+of startup at each corner, commit 30426ec); CI has not been run again since.
 
 | row | figure | tt | slow_cold | slow_hot | fast_hot | limit |
 |---|---|---|---|---|---|---|

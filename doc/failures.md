@@ -198,6 +198,11 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
   not been run there since the input buffer moved from vbn to vgp. With a 4 ns step bound it stopped
   at 9.4 us; with 2 ns it finished (ratio 1.000, start 6.12 ns; signoff sim at slow_cold on
   4c0969e with the bound changed), and the bench now bounds its step to 2 ns.
+- bias_loop had no operating point at the crossing passive_bcs (MOS ss, res and cap bcs, HBT wcs):
+  a NaN in the HBTs' self-heating on the way, then "timestep too small" in the transient operating
+  point (commit 7c82d16). Nodesets following vdd did not help; 10 Gohm shunts on every node
+  (`.option rshunt=1e10`, commit c033100) let it converge at all eight corners, with the margins at
+  the other seven within 0.001 deg.
 - After the emitter drive was merged, the trim bench failed its settling check at tt: code 7 still
   moved 0.157 deg between its last two 1 ns windows, 9 ns after the step from code 0. The references
   reach the drive bases through 2 kohm and 1 pF and settle with a time constant of about 4 ns, so a

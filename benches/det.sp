@@ -28,11 +28,24 @@ vq vcc sq pwl(0 {sw/2} {h} {sw} {per/2-h} {sw} {per/2+h} 0 {per-h} 0 {per+h} {sw
 vqb vcc sqb pwl(0 {sw/2} {h} 0 {per/2-h} 0 {per/2+h} {sw} {per-h} {sw} {per+h} 0) r={h} td={t_clock+tq}
 
 .include benches/detrig.spice
-.include benches/detloads.spice
+* the part's other loads on the bias lines (benches/detloads.spice: the input buffer and the trim
+* dac on vgp, the divider's references on en_div) are left out, as in deterr: the detector uses
+* neither line; without and with them this deck read gain 14.880 and 14.879 mV/deg, drift -0.383
+* and -0.372 %, sum gain 8.0196 and output common mode 0.62521 V in both (tt, signoff sim det,
+* working tree of branch helper-a-2 and commit 4456639), while they cost half the time of each step
 xcmp vddl 0 outp outn 0 0 cmp strongarm
 
 * saved in the netlist, since reset drops a save list
 .save v(xdut.sp) v(xdut.sn) v(outp) v(outn)
+
+* Newton tolerance 1e-3 on the bounded 2 ps step: 11 % fewer iterations a step (2.9 against 3.25
+* over the first 14 ns of deterr, tt). At tt this deck read gain 14.877, early gain 14.934, drift
+* -0.380 %, sum gain 8.0186 mV/deg and output common mode 0.62522 V in 481 s of CPU; with the loads
+* and reltol 1e-4 (commit 4456639) it read 14.879, 14.934, -0.372 %, 8.0196 and 0.62521 in about
+* 840 s (signoff sim det --corner tt, one core each, working tree of branch helper-a-2).
+* Both runs still settle from power-up: the gain moves 0.38 % between the two 4 ns windows, so
+* t_meas stays at 50 ns; KLU in place of Sparse gave no gain (80 % of the time is device load).
+.option reltol=1e-3
 
 .control
 * 88 and 92 degrees, each read over 32 periods from t_meas; the window before it shows the drift

@@ -12,11 +12,12 @@ selquad trim: quadrature error from code 0 to code 31 across the carries of the 
 * so seven codes get 16 ns and one code 8 ns
 .control
 set filetype=binary
-* at most 4 ps a step: with 8 ps a sampler load's HBT stalls as it first turns on (fast_hot)
-let tmax = 1 / (16 * fin)
-if tmax > 4p
-  let tmax = 4p
-end
+* trapezoidal steps of at most 2 ps: the quadrature error of one untrim sample at tt read in 2 ns
+* windows was -0.336 deg with these (reltol 1e-3), -0.338 deg with gear at 1 ps, -0.42 deg with gear
+* at 2 ps and -0.39 deg with trapezoidal at 3.9 ps (helper-b-2 notes in doc/failures.md). gear at
+* 3.9 ps and reltol 1e-4 rejected steps on the edges and read windows 0.03 to 0.06 deg apart
+option klu method=trap reltol=1e-3
+let tmax = 2p
 save v(i) v(ib) v(q) v(qb)
 tran $&tmax $&tstop 0 $&tmax uic
 write trim.raw

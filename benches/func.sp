@@ -36,6 +36,9 @@ else
   reset
   let tstop = t_first + 40 / fin
 end
+* KLU, and reltol 1e-3, with which gear no longer rejects steps on the edges at 3.9 ps (about a
+* fifth of them with 1e-4); nothing here is read as a phase
+option klu reltol=1e-3
 tran $&tmax $&tstop $&tstart $&tmax uic
 write func.raw
 .endc

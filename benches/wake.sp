@@ -20,6 +20,9 @@ let tmax = 1 / (16 * fin)
 if tmax > 4p
   let tmax = 4p
 end
+* KLU, and reltol 1e-3, with which gear no longer rejects steps on the edges at 3.9 ps (about a
+* fifth of them with 1e-4); the phases are read only to 1 deg
+option klu reltol=1e-3
 * written from 1 ns before entry, since every figure lies after it
 tran $&tmax $&t_stop $&t_save $&tmax uic
 write wake.raw

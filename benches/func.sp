@@ -1,6 +1,10 @@
 selquad func: the whole circuit dividing, at codes 0, 16 and 31 at 16 GHz, code 16 below
 .include benches/chip.spice
-.param t_first=22n t_step=10n
+* each code's figures are read over the 20 output periods before the next code starts. at 16 GHz
+* 8 ns a code reads swing, power and vce within 0.6 % of 10 ns at the four corners (records of
+* the CI run of 4c0969e, read in 1 ns steps). t_first stays 22 ns: swing and power still move as
+* the power-up settles (doc/failures.md)
+.param t_first=22n t_step=8n
 .param c1=0 c2=16 c3=31 c4=31 c5=31 c6=31 c7=31 c8=31
 .param t2={t_first} t3={t_first+t_step} t4=1 t5=2 t6=3 t7=4 t8=5
 .csparam fin={fin}
@@ -14,18 +18,19 @@ selquad func: the whole circuit dividing, at codes 0, 16 and 31 at 16 GHz, code 
 
 .control
 set filetype=binary
-* at most 2 ps a step below 16 GHz: with 4 or 8 ps a sampler load's HBT stalls as it first
-* turns on at fast_hot (8 GHz in, 7.5 ns)
-let tmax = 1 / (16 * fin)
-if tmax > 2p
+* at most 4 ps a step at 2 GHz in and 2 ps at 8 GHz in: a sampler load's HBT stalls as it first
+* turns on at fast_hot (7.5 ns) with 8 ps at 2 GHz in and with 4 ps at 8 GHz in
+let tmax = 4p
+if fin > 4e9
   let tmax = 2p
 end
 if fin > 10e9
   let tmax = 1 / (16 * fin)
 end
 * the end codes at 16 GHz, where swing and vce are worst; mid code alone below.
-* the record starts 3 ns before the first code's window ends, so the power-up is not written
-let tstart = 0
+* the record starts 3 ns before the first code's window ends at 16 GHz and 2 ns before the
+* window at 2 and 8 GHz, so the power-up is not written
+let tstart = t_first - 2e-9
 if fin > 10e9
   let tstop = t_first + 2 * t_step
   let tstart = t_first - 3e-9

@@ -244,6 +244,25 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
   quite over), code 7 at fast_hot (+0.055 deg, where 1 ns windows wander by about 0.1 deg) and untrim
   sample 11 (-0.080 deg); slow_cold passes (11.566 deg down, 10.83 deg up). A tighter step bound would cost CPU time that CI
   does not have.
+- Cause of the jitter bursts: the step control. With gear, reltol 1e-4 and the 3.9 ps bound, ngspice
+  rejected 2399 of 10982 steps of one untrim sample (tt, seed 1, commit 4456639), most of them on
+  the output edges, so the pattern of steps, and with it gear's phase error, changed from one
+  output period to the next. Read in 2 ns windows from 18 to 26 ns, that sample gave -0.234 to
+  -0.297 deg so; gear at 2 ps (reltol 1e-4 or 1e-3, no step rejected) -0.417 to -0.423 deg; gear at
+  1 ps -0.335 to -0.340 deg (345 s); trapezoidal with reltol 1e-3 -0.388 to -0.398 deg at 3.9 ps,
+  -0.364 to -0.372 deg at 2.6 ps and -0.332 to -0.338 deg at 2 ps (171 s). Gear's error falls with
+  the square of the step (0.27 deg from 3.9 to 2 ps, 0.08 deg from 2 to 1 ps), which puts its
+  limit near -0.31 deg; trapezoidal at 2 ps reads within 0.003 deg of gear at 1 ps for half the
+  CPU. trim and untrim now take trapezoidal steps of at most 2 ps with reltol 1e-3 and KLU (KLU
+  gives the same windows to 0.0001 deg, 158 s against 171 s). With these, every code of the trim
+  bench passes the settling check at the four corners and untrim samples 2 and 19 settle (+0.002
+  and -0.000 deg between their last two windows; hand runs of the decks of branch helper-b-2 on
+  4456639). The largest change left is code 0's: +0.023 deg at tt and +0.039 deg at slow_cold,
+  where code 0 still drifts by about 0.04 deg a ns from 17 to 22 ns as the power-up settles, so
+  down_deg at slow_cold holds that drift.
+- The trim bench's code windows are not longer than they need be: at slow_hot a single-code step
+  still moves 0.01 to 0.02 deg a ns at the end of its 8 ns (codes 8 and 24), and a seven-code step
+  0.004 deg a ns at the end of its 16 ns (code 31), read in 1 ns windows of the same runs.
 - The power figure failed at 8 GHz with "window lies outside the record": the record ended a rounding
   step before its stop time. The window now ends at the record's last point.
 - The func bench reads swing and power 22 to 42 ns after power-up, while the divider's references

@@ -263,6 +263,38 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
 - The trim bench's code windows are not longer than they need be: at slow_hot a single-code step
   still moves 0.01 to 0.02 deg a ns at the end of its 8 ns (codes 8 and 24), and a seven-code step
   0.004 deg a ns at the end of its 16 ns (code 31), read in 1 ns windows of the same runs.
+- trim with trapezoidal steps at the 3.9 ps bound (tmax 1/(16 fin)) settles too, for half the CPU
+  (382 s at tt, 334 s at slow_hot), but reads down_deg 10.387 and 12.424 against 10.080 and 12.217
+  with 2 ps, and lsb_deg 0.6440 and 0.7776 against 0.6244 and 0.7624: the step's phase error grows
+  with the code, so it does not cancel in the differences, and trim stays at 2 ps. Scaled with the
+  square of the step, the 2 ps figures may still lie about 0.1 deg (1 %) above the limit of a
+  vanishing step; this has not been run.
+- Cost of func, trim, untrim and wake (hand runs of the decks of branch helper-b-2 on 4456639, CPU
+  seconds of one ngspice thread, against the 2 ps trapezoidal reference runs and the CI run of
+  4c0969e, whose cells are the same). Most of a run goes to loading the devices (595 of 754 s in
+  the trim run at tt) and the rest to the matrix: KLU takes factor and solve from 131 s to 99 s in
+  a trim run and reads the same windows to 0.0001 deg. With reltol 1e-3 gear rejects no step at
+  the 3.9 ps bound (2399 of 10982 were rejected with 1e-4 in untrim). The whole circuit has no
+  operating point with self-heating on, so every run still powers up from zero, and the records
+  set what is left: func at 16 GHz reads each code 8 ns after its step (within 0.6 % of 10 ns,
+  records of the CI run); wake keeps 45 ns after release, because the detector inputs still drift
+  by 0.3 to 1.1 mV from 30 to 45 ns and t_det_ns moved by up to 3 ns with a shorter record; trim
+  keeps its windows (above); untrim reads at 24 ns (within 0.005 deg of 26 ns in samples 1, 2 and
+  19). func at 2 GHz takes a 4 ps bound, with which fast_hot finished.
+  func at 16 GHz: swing 572.2, 468.1, 710.2 mVppd, power 67.67, 66.28, 105.40 mW, vce 1.4094,
+  1.3025, 1.3386 V at slow_cold, slow_hot, fast_hot (CI 575.9, 469.7, 705.8; 67.80, 66.27,
+  105.44; 1.4117, 1.3039, 1.3384), 116 to 148 s; at tt 636.3 mVppd, 84.75 mW, 1.3772 V, 117 s
+  (638.5, 84.84, 1.3772 with 10 ns a code) against the 2 ps reference's 638.0, 84.96, 1.3833. 8 GHz (2 ps): the CI's
+  swing and power to 0.1 mVppd and 0.01 mW at the four corners, 124 to 163 s. 2 GHz (4 ps): 699.2,
+  642.5, 560.2, 752.3 mVppd against 695.7, 639.4, 559.3, 750.3 at 2 ps, 90 to 126 s.
+  wake: vce_max_v 1.4247, 1.4050, 1.3047, 1.3401 (CI 1.4247, 1.4080, 1.3047, 1.3404), t_valid_ns
+  6.268, 8.462, 7.648, 5.640 (CI 6.331, 8.462, 7.711, 5.577; 6.330 in the 2 ps reference at tt),
+  218 to 320 s against 579 s for the reference; t_valid moves by half an output period (62 ps,
+  1 %) with the step method. trim 751 to 905 s, untrim 126 s a sample (sample 2, 24 ns).
+  Two figures that no row reads move more than that: hold_droop_pct at code 16 reads 1.29 at tt
+  (1.68 with 10 ns a code) against 0.57 in the 2 ps reference (1.15 in CI), and -5.07, -6.56 and
+  5.64 at slow_cold, slow_hot and fast_hot against -4.19, -4.77 and 3.85 in CI, since the droop is a small difference of two readings of the
+  latch; t_det_ns reads 20, 22, 23, 13 (20 in the 2 ps reference at tt; CI 18, 23, 24, 14).
 - The power figure failed at 8 GHz with "window lies outside the record": the record ended a rounding
   step before its stop time. The window now ends at the record's last point.
 - The func bench reads swing and power 22 to 42 ns after power-up, while the divider's references

@@ -41,8 +41,8 @@ else
   reset
   let tstop = t_first + 40 / fin
 end
-* KLU, and reltol 1e-3, with which gear no longer rejects steps on the edges at 3.9 ps (about a
-* fifth of them with 1e-4); nothing here is read as a phase
+* KLU, and reltol 1e-3, with which gear rejects no step on the edges at the 3.9 ps bound (with
+* 1e-4 it rejected 2399 of 10982 in an untrim run); nothing here is read as a phase
 option klu reltol=1e-3
 tran $&tmax $&tstop $&tstart $&tmax uic
 write func.raw

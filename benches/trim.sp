@@ -14,7 +14,7 @@ selquad trim: quadrature error from code 0 to code 31 across the carries of the 
 set filetype=binary
 * trapezoidal steps of at most 2 ps: the quadrature error of one untrim sample at tt read in 2 ns
 * windows was -0.336 deg with these (reltol 1e-3), -0.338 deg with gear at 1 ps, -0.42 deg with gear
-* at 2 ps and -0.39 deg with trapezoidal at 3.9 ps (helper-b-2 notes in doc/failures.md). gear at
+* at 2 ps and -0.39 deg with trapezoidal at 3.9 ps (doc/failures.md, whole-circuit benches). gear at
 * 3.9 ps and reltol 1e-4 rejected steps on the edges and read windows 0.03 to 0.06 deg apart
 option klu method=trap reltol=1e-3
 let tmax = 2p

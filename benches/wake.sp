@@ -20,8 +20,8 @@ let tmax = 1 / (16 * fin)
 if tmax > 4p
   let tmax = 4p
 end
-* KLU, and reltol 1e-3, with which gear no longer rejects steps on the edges at 3.9 ps (about a
-* fifth of them with 1e-4); the phases are read only to 1 deg
+* KLU, and reltol 1e-3, with which gear rejects no step on the edges at the 3.9 ps bound (with
+* 1e-4 it rejected 2399 of 10982 in an untrim run); the phases are read only to 1 deg
 option klu reltol=1e-3
 * written from 1 ns before entry, since every figure lies after it
 tran $&tmax $&t_stop $&t_save $&tmax uic

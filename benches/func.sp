@@ -18,12 +18,10 @@ selquad func: the whole circuit dividing, at codes 0, 16 and 31 at 16 GHz, code 
 
 .control
 set filetype=binary
-* at most 4 ps a step at 2 GHz in and 2 ps at 8 GHz in: a sampler load's HBT stalls as it first
-* turns on at fast_hot (7.5 ns) with 8 ps at 2 GHz in and with 4 ps at 8 GHz in
-let tmax = 4p
-if fin > 4e9
-  let tmax = 2p
-end
+* at most 2 ps a step below 16 GHz: with 4 or 8 ps a sampler load's HBT stalls as it first
+* turns on at fast_hot (8 GHz in, 7.5 ns), and with 4 ps at 2 GHz in a detector HBT (xdet.xa.xq4a)
+* stopped the run at tt at 32 ns ("timestep too small"; signoff sim of this deck, branch helper-b-2)
+let tmax = 2p
 if fin > 10e9
   let tmax = 1 / (16 * fin)
 end

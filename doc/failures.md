@@ -280,13 +280,16 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
   records of the CI run); wake keeps 45 ns after release, because the detector inputs still drift
   by 0.3 to 1.1 mV from 30 to 45 ns and t_det_ns moved by up to 3 ns with a shorter record; trim
   keeps its windows (above); untrim reads at 24 ns (within 0.005 deg of 26 ns in samples 1, 2 and
-  19). func at 2 GHz takes a 4 ps bound, with which fast_hot finished.
+  19). func at 2 GHz keeps its 2 ps bound: with 4 ps the hand runs with 10 ns a code finished
+  at the four corners (699.2, 642.5, 560.2, 752.3 mVppd at tt, slow_cold, slow_hot, fast_hot
+  against 695.7, 639.4, 559.3, 750.3 at 2 ps, 90 to 126 s), but a signoff sim of the deck with
+  8 ns a code stopped at tt at 32 ns with "timestep too small" in the detector's xdet.xa.xq4a.
+  With 2 ps, the signoff sim at tt reads 695.7 mVppd and 85.37 mW, as CI, in 202 s.
   func at 16 GHz: swing 572.2, 468.1, 710.2 mVppd, power 67.67, 66.28, 105.40 mW, vce 1.4094,
   1.3025, 1.3386 V at slow_cold, slow_hot, fast_hot (CI 575.9, 469.7, 705.8; 67.80, 66.27,
   105.44; 1.4117, 1.3039, 1.3384), 116 to 148 s; at tt 636.3 mVppd, 84.75 mW, 1.3772 V, 117 s
   (638.5, 84.84, 1.3772 with 10 ns a code) against the 2 ps reference's 638.0, 84.96, 1.3833. 8 GHz (2 ps): the CI's
-  swing and power to 0.1 mVppd and 0.01 mW at the four corners, 124 to 163 s. 2 GHz (4 ps): 699.2,
-  642.5, 560.2, 752.3 mVppd against 695.7, 639.4, 559.3, 750.3 at 2 ps, 90 to 126 s.
+  swing and power to 0.1 mVppd and 0.01 mW at the four corners, 124 to 163 s.
   wake: vce_max_v 1.4247, 1.4050, 1.3047, 1.3401 (CI 1.4247, 1.4080, 1.3047, 1.3404), t_valid_ns
   6.268, 8.462, 7.648, 5.640 (CI 6.331, 8.462, 7.711, 5.577; 6.330 in the 2 ps reference at tt),
   218 to 320 s against 579 s for the reference; t_valid moves by half an output period (62 ps,

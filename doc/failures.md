@@ -271,7 +271,8 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
   vanishing step; this has not been run.
 - Cost of func, trim, untrim and wake (hand runs of the decks of branch helper-b-2 on 4456639, CPU
   seconds of one ngspice thread, against the 2 ps trapezoidal reference runs and the CI run of
-  4c0969e, whose cells are the same). Most of a run goes to loading the devices (595 of 754 s in
+  4c0969e, whose cells are the same). The decks of 4456639 took 274 s (func, tt, 16 GHz; 5570
+  steps rejected) and 468 s (wake, tt; 7245 rejected) in the same way. Most of a run goes to loading the devices (595 of 754 s in
   the trim run at tt) and the rest to the matrix: KLU takes factor and solve from 131 s to 99 s in
   a trim run and reads the same windows to 0.0001 deg. With reltol 1e-3 gear rejects no step at
   the 3.9 ps bound (2399 of 10982 were rejected with 1e-4 in untrim). The whole circuit has no

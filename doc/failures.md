@@ -184,6 +184,23 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
   step 9 (89.807 deg, read below), so benches/deterr.py stopped: 89.800 read above and 89.807 below,
   a contradiction of 0.007 deg, under the 0.024 deg by which a 10 ns decision is not yet settled.
   The sample stays in as a listed miss (det_error in signoff/pending).
+- The comparator inputs settled 26.8 ns after pd fell at tt (detwake, signoff sim of benches/outside_ci.toml,
+  commit 4456639; 14 min CPU), against the 20 ns the logic waits (R3.9). detfilt alone (ideal
+  Gilbert currents with a 16 GHz ripple, the comparator as load, tt) showed where the time went: the
+  follower output against the pMOS pair's 4.1 pF of gate (0.54 kohm, follower 1.2 mS) set most of it,
+  the 1 kohm filter resistor the rest; a step reached 97 % in 18.9 ns. The 16 GHz ripple at the
+  comparator scales with the load capacitor times the filter resistor (each a shunt at 16 GHz), so
+  100 ohm alone gave 6 times the ripple. Now the load capacitors are 2 pF and the filter resistors
+  about 270 ohm (same product), the followers W/L 100 at the same 1600 um2 (3 mS), the pMOS pair
+  896 um2 at W/L 114, the follower sinks 1.8 kohm (510 uA). detfilt alone: 97 % in 11.0 ns after a
+  step and 11.7 ns after en, gain +25 %, and the MOS mismatch at the comparator input, referred to
+  the detector's input, 0.72 against 0.66 uA of differential current (sigma of the same 40 draws,
+  within the 11 % uncertainty of a sigma from 40 draws). detwake (working tree
+  of branch helper-c-2): 17.9 ns at tt, 16.6 ns at slow_cold (16 and 17 min CPU); the 16 GHz
+  component of outp - outn 0.092 mV at tt against 0.097 mV before, 0.067 mV at slow_cold. What is
+  left is the Gilbert cells' current: their sum node dips to 2.075 V 9 ns after pd falls and comes
+  back to 2.140 V with about 4 ns, which lifts the detector's gain by 3 % at 17 ns. detfilt now takes
+  1.4 mA from VCC against 1.0 mA before.
 
 ## Whole-circuit benches
 

@@ -200,7 +200,9 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
   component of outp - outn 0.092 mV at tt against 0.097 mV before, 0.067 mV at slow_cold. What is
   left is the Gilbert cells' current: their sum node dips to 2.075 V 9 ns after pd falls and comes
   back to 2.140 V with about 4 ns, which lifts the detector's gain by 3 % at 17 ns. detfilt now takes
-  1.4 mA from VCC against 1.0 mA before.
+  1.4 mA from VCC against 1.0 mA before. det at tt (commit e16caf8, 12 min CPU): 18.48 mV/deg at
+  the comparator (14.9 in the CI run of 4c0969e), 8.0 mV/deg at the sum node, output common mode
+  0.576 V, drift between the two windows -0.003 %.
 
 ## Whole-circuit benches
 

@@ -203,6 +203,28 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
   1.4 mA from VCC against 1.0 mA before. det at tt (commit e16caf8, 12 min CPU): 18.48 mV/deg at
   the comparator (14.9 in the CI run of 4c0969e), 8.0 mV/deg at the sum node, output common mode
   0.576 V, drift between the two windows -0.003 %.
+- det_error at tt with the faster detfilt (deterr, --samples 4 --seed 1, commit e16caf8, 38.5 min
+  CPU): offsets 0.212, -0.430, 0.393, 0.076 deg, mean 0.063, sigma 0.353 (trip sigma 0.242, output
+  buffers' shift sigma 0.193). Split by device type: copies of sample 10001's folder, one kit
+  section's mismatch at a time (HBT mismatch also only in the Gilbert cells or only in the output
+  buffers, through the kit's mm_ok=0 on the other HBTs), the q phase held at 90 deg and no strobe,
+  32 ns, ngspice by hand (80 to 120 s CPU each); the detector's part is -(outp - outn)/18.48 mV/deg
+  over 26 to 32 ns, the shift is read as deterr.py reads it. With all mismatch, seed 10001 gave
+  trip +0.156 and shift +0.131 deg against deterr's +0.090 and +0.122: the shift agrees, and the
+  trip differs by the comparator's own offset, which the held phase leaves out. rms over seeds
+  10001 to 10003 (trip, shift, sum in deg): Gilbert HBTs 0.244, 0.225, 0.361; all HBTs 0.222,
+  0.103, 0.293; output buffer HBTs 0.008, 0.027, 0.035; MOS 0.020, 0.005, 0.015; resistors (10001,
+  10002) 0.079, 0.045, 0.040; none 0.000, 0.005. So the Gilbert cells' HBTs set nearly all of it,
+  and about half of that is the output phase that their mismatch moves through the latch outputs.
+- Eight unit instances for each Gilbert switching device in place of four (same currents, so
+  the same swing and power) did not help: deterr at tt, --samples 4 --seed 1 (working tree of
+  branch helper-c-2 with that change, 32 min CPU) gave 0.576, -0.290, 0.383, 0.382 deg, mean 0.263,
+  sigma 0.379 (trip 0.36, shift 0.27) against 0.353 (0.24, 0.19). The seeds draw the Gilbert units
+  anew, so the samples are not the same devices, and four samples leave a sigma uncertain by about
+  35 %; still, no gain shows. A likely cause: eight units halve the spread of each pair's
+  threshold but carry twice the junction capacitance on the 82 ohm latch outputs, and the part of
+  the error that moves the output phase grows with the absolute mismatch of that load. The change
+  was not kept; the next try is on the load the top quads put on the latch outputs.
 
 ## Whole-circuit benches
 

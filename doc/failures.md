@@ -212,10 +212,11 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
   over 26 to 32 ns, the shift is read as deterr.py reads it. With all mismatch, seed 10001 gave
   trip +0.156 and shift +0.131 deg against deterr's +0.090 and +0.122: the shift agrees, and the
   trip differs by the comparator's own offset, which the held phase leaves out. rms over seeds
-  10001 to 10003 (trip, shift, sum in deg): Gilbert HBTs 0.244, 0.225, 0.361; all HBTs 0.222,
-  0.103, 0.293; output buffer HBTs 0.008, 0.027, 0.035; MOS 0.020, 0.005, 0.015; resistors (10001,
-  10002) 0.079, 0.045, 0.040; none 0.000, 0.005. So the Gilbert cells' HBTs set nearly all of it,
-  and about half of that is the output phase that their mismatch moves through the latch outputs.
+  10001 to 10004 (trip, shift, sum in deg): Gilbert HBTs 0.224, 0.197, 0.316; all HBTs 0.235,
+  0.091, 0.299; output buffer HBTs 0.008, 0.033, 0.040; MOS 0.035, 0.005, 0.031; resistors 0.125,
+  0.139, 0.037 (the rig's 82 ohm latch loads move the latch phase, which the detector sees, so trip
+  and shift cancel); none 0.000, 0.005. So the Gilbert cells' HBTs set nearly all of it, and about
+  half of that is the output phase that their mismatch moves through the latch outputs.
 - Eight unit instances for each Gilbert switching device in place of four (same currents, so
   the same swing and power) did not help: deterr at tt, --samples 4 --seed 1 (working tree of
   branch helper-c-2 with that change, 32 min CPU) gave 0.576, -0.290, 0.383, 0.382 deg, mean 0.263,

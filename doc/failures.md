@@ -184,6 +184,48 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
   step 9 (89.807 deg, read below), so benches/deterr.py stopped: 89.800 read above and 89.807 below,
   a contradiction of 0.007 deg, under the 0.024 deg by which a 10 ns decision is not yet settled.
   The sample stays in as a listed miss (det_error in signoff/pending).
+- The comparator inputs settled 26.8 ns after pd fell at tt (detwake, signoff sim of benches/outside_ci.toml,
+  commit 4456639; 14 min CPU), against the 20 ns the logic waits (R3.9). detfilt alone (ideal
+  Gilbert currents with a 16 GHz ripple, the comparator as load, tt) showed where the time went: the
+  follower output against the pMOS pair's 4.1 pF of gate (0.54 kohm, follower 1.2 mS) set most of it,
+  the 1 kohm filter resistor the rest; a step reached 97 % in 18.9 ns. The 16 GHz ripple at the
+  comparator scales with the load capacitor times the filter resistor (each a shunt at 16 GHz), so
+  100 ohm alone gave 6 times the ripple. Now the load capacitors are 2 pF and the filter resistors
+  about 270 ohm (same product), the followers W/L 100 at the same 1600 um2 (3 mS), the pMOS pair
+  896 um2 at W/L 114, the follower sinks 1.8 kohm (510 uA). detfilt alone: 97 % in 11.0 ns after a
+  step and 11.7 ns after en, gain +25 %, and the MOS mismatch at the comparator input, referred to
+  the detector's input, 0.72 against 0.66 uA of differential current (sigma of the same 40 draws,
+  within the 11 % uncertainty of a sigma from 40 draws). detwake (working tree
+  of branch helper-c-2): 17.9 ns at tt, 16.6 ns at slow_cold (16 and 17 min CPU); the 16 GHz
+  component of outp - outn 0.092 mV at tt against 0.097 mV before, 0.067 mV at slow_cold. What is
+  left is the Gilbert cells' current: their sum node dips to 2.075 V 9 ns after pd falls and comes
+  back to 2.140 V with about 4 ns, which lifts the detector's gain by 3 % at 17 ns. detfilt now takes
+  1.4 mA from VCC against 1.0 mA before. det at tt (commit e16caf8, 12 min CPU): 18.48 mV/deg at
+  the comparator (14.9 in the CI run of 4c0969e), 8.0 mV/deg at the sum node, output common mode
+  0.576 V, drift between the two windows -0.003 %.
+- det_error at tt with the faster detfilt (deterr, --samples 4 --seed 1, commit e16caf8, 38.5 min
+  CPU): offsets 0.212, -0.430, 0.393, 0.076 deg, mean 0.063, sigma 0.353 (trip sigma 0.242, output
+  buffers' shift sigma 0.193). Split by device type: copies of sample 10001's folder, one kit
+  section's mismatch at a time (HBT mismatch also only in the Gilbert cells or only in the output
+  buffers, through the kit's mm_ok=0 on the other HBTs), the q phase held at 90 deg and no strobe,
+  32 ns, ngspice by hand (80 to 120 s CPU each); the detector's part is -(outp - outn)/18.48 mV/deg
+  over 26 to 32 ns, the shift is read as deterr.py reads it. With all mismatch, seed 10001 gave
+  trip +0.156 and shift +0.131 deg against deterr's +0.090 and +0.122: the shift agrees, and the
+  trip differs by the comparator's own offset, which the held phase leaves out. rms over seeds
+  10001 to 10004 (trip, shift, sum in deg): Gilbert HBTs 0.224, 0.197, 0.316; all HBTs 0.235,
+  0.091, 0.299; output buffer HBTs 0.008, 0.033, 0.040; MOS 0.035, 0.005, 0.031; resistors 0.125,
+  0.139, 0.037 (the rig's 82 ohm latch loads move the latch phase, which the detector sees, so trip
+  and shift cancel); none 0.000, 0.005. So the Gilbert cells' HBTs set nearly all of it, and about
+  half of that is the output phase that their mismatch moves through the latch outputs.
+- Eight unit instances for each Gilbert switching device in place of four (same currents, so
+  the same swing and power) did not help: deterr at tt, --samples 4 --seed 1 (working tree of
+  branch helper-c-2 with that change, 32 min CPU) gave 0.576, -0.290, 0.383, 0.382 deg, mean 0.263,
+  sigma 0.379 (trip 0.36, shift 0.27) against 0.353 (0.24, 0.19). The seeds draw the Gilbert units
+  anew, so the samples are not the same devices, and four samples leave a sigma uncertain by about
+  35 %; still, no gain shows. A likely cause: eight units halve the spread of each pair's
+  threshold but carry twice the junction capacitance on the 82 ohm latch outputs, and the part of
+  the error that moves the output phase grows with the absolute mismatch of that load. The change
+  was not kept; the next try is on the load the top quads put on the latch outputs.
 
 ## Whole-circuit benches
 

@@ -38,6 +38,8 @@ xcmp vddl 0 outp outn 0 0 cmp strongarm
 * saved in the netlist, since reset drops a save list
 .save v(xdut.sp) v(xdut.sn) v(outp) v(outn)
 
+* (the figures below are of the detector of commit 4456639, before the faster filter of merge
+* d4beab4; with that filter this deck's predecessor read 18.48 mV/deg at tt, doc/failures.md)
 * Newton tolerance 1e-3 on the bounded 2 ps step: 11 % fewer iterations a step (2.9 against 3.25
 * over the first 14 ns of deterr, tt). At tt this deck read gain 14.877, early gain 14.934, drift
 * -0.380 %, sum gain 8.0186 mV/deg and output common mode 0.62522 V in 481 s of CPU; with the loads

@@ -3,6 +3,8 @@ qdet and comparator error in degrees: a search of the q phase against the compar
 .include spice/qdet.spice
 .include spice/wires.spice
 .param per=125p sw=0.33 edge=5.5
+* the timing figures in this deck's comments were read on the detector of commit 4456639, before the
+* faster filter of merge d4beab4 (doc/failures.md); they have not been read again on it
 * one decision every t_step, after the detector has settled and the comparator's kick has died:
 * the comparator's own kick on the detector outputs still reads 1.5 mV 6 ns after a strobe and
 * 0.09 mV after 10 ns, and the detector moves 64 % of a phase step in 10 ns (both tt, no mismatch)

@@ -227,6 +227,14 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
   the error that moves the output phase grows with the absolute mismatch of that load. The change
   was not kept; the next try is on the load the top quads put on the latch outputs.
 
+- deterr's step, checked against a finer one after the whole-circuit benches were found to read the
+  phase 0.085 deg off with gear at 2 ps: on one sample at tt (seed 10001, deck of merge 0895bbb,
+  detector of 4456639, ngspice by hand on a copy of the run folder) gear at 2 ps read offset_deg
+  0.1876 (trip 90.0659, buffer shift 0.1217 deg), trapezoidal at 2 ps 0.2004 (90.0902, 0.1102), and
+  gear at 1 ps 0.2166 (90.0902, 0.1264), 735 s against about 450 s. The 2 ps gear figure is 0.029
+  deg under the 1 ps one; deterr keeps gear at 2 ps, the step with which it was run at every
+  corner, and the figure's error from the step is of that size.
+
 ## Whole-circuit benches
 
 - With the ramp's kink removed, the power-up at fast_hot with a 2 or 8 GHz input stopped at 7.6 to

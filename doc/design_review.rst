@@ -165,8 +165,10 @@ Review of the first landing
        fed by a pMOS on vgp, with no HBT in the reference path, and the footer nodes are lifted to
        VCC in power-down (merge 2d8c9fc): 1.305 to 1.425 V at the four corners (wake, branch
        helper-inbuf), the worst now the bias core's xq1 just after release.
-     - wake in CI (vce_max_wake) at every corner; the hold bench in benches/outside_ci.toml, not
-       run again since the input buffer changed.
+       The 3 us hold at fast_hot run again at 39ef380 reads 1.399 V at the release (the divider's
+       xqdmt) and 1.269 V during entry and hold.
+     - wake in CI (vce_max_wake) at every corner (1.305 to 1.425 V, CI run of 39ef380); the hold
+       bench in benches/outside_ci.toml, outside CI.
    * - R3.3
      - det_error -0.56 to -0.82 deg at three sigma: the kit draws one area factor a device whatever
        its Nx, and the Gilbert pairs and followers were single devices.
@@ -174,9 +176,12 @@ Review of the first landing
      - Every matched HBT of the detector and the output followers is four or more unit instances,
        and det and deterr are biased by the bias cell (commit 8c7f92e). deterr runs one transient
        whose search moves the q phase against the comparator's decisions (merge 7fed06f). At tt it
-       reads 0.82 deg at three sigma (12 samples, mean +0.157, sigma 0.222 deg, branch helper-det):
-       the detector's trip and the output buffers' shift from the latch-level phase each have a
-       sigma of 0.27 deg. Still missed.
+       reads 0.82 deg at three sigma (12 samples, mean +0.157, sigma 0.222 deg, branch helper-det).
+       In the CI run of 39ef380 the mean's magnitude plus 3 sigma is 1.06, 1.36, 1.19 and 0.83 deg at tt, slow_cold,
+       slow_hot and fast_hot. Held-phase runs with one device type's mismatch at a time (four
+       samples at tt, branch helper-c-2) put nearly all of it in the Gilbert cells' HBTs, about half
+       as output phase moved through the divider's 82 ohm latch outputs, which the detector does
+       not see; eight unit instances a device did not help. Still missed.
      - deterr in CI, 12 samples at every corner; listed in signoff/pending.
    * - R3.4
      - The power-up stopped at 2.1 ns ("timestep too small" in the bias) at several inputs and
@@ -191,15 +196,20 @@ Review of the first landing
      - high
      - Iu = 3.5 uA from the emitter-driven divider's degrees per uA; the DAC's bits hand their
        current over without a carry glitch and the drive coupling is 0.5 pF (merge 0597c53). A code
-       moves 0.655 (tt), 0.7225 (slow_cold), 0.787 (slow_hot) and 0.648 deg (fast_hot), read from
-       trim runs of commit d3b3c1a; at three corners the bench's settling check stopped the post.
-     - trim in CI prints lsb_deg and largest_step_deg at every corner; listed in signoff/pending.
+       moves 0.624, 0.697, 0.762 and 0.573 deg at tt, slow_cold, slow_hot and fast_hot, and the
+       largest step between adjacent codes is 0.616, 0.681, 0.745 and 0.570 deg, with a reach of
+       8.62 to 12.22 deg each way (trim, CI run of 39ef380).
+     - trim in CI prints lsb_deg and largest_step_deg at every corner; the error budget below.
    * - R3.6
      - Phase figures were read 24.5 to 27 ns after power-up, before the circuit had settled.
      - high
      - Each phase figure is read on the last of two 8-period windows, and a run whose two windows
-       differ by more than 0.05 deg fails.
-     - func, trim and untrim in CI; tests/test_phases.py tests the check.
+       differ by more than 0.05 deg fails. The trim and untrim runs that failed the check were
+       gear's step rejections at the 3.9 ps bound, which moved the phase by 0.03 to 0.06 deg from
+       window to window; both now take trapezoidal steps of 2 ps, which read one untrim sample
+       within 0.005 deg of a 1 ps gear run (doc/failures.md).
+     - func, trim and untrim in CI, all settled at every corner (CI run of 39ef380);
+       tests/test_phases.py tests the check.
    * - R3.7
      - The divider was not voltage driven: each latch's two drive devices shared one emitter
        resistor, a clock pair on a resistor tail.
@@ -218,10 +228,14 @@ Review of the first landing
    * - R3.9
      - After a wake the comparator inputs settled only 37 to 47 ns after release.
      - high
-     - Charge the detector's filter node faster after release. Not done yet: 26 ns at tt (wake,
-       commit 7c82d16) and 19 ns at fast_hot after a 3 us hold (hold bench).
-     - wake in CI prints t_det_ns, the detector's settling after release, at every corner (38 to 41 ns);
-       listed in signoff/pending.
+     - The detector's filter is faster (merge d4beab4): 2 pF loads with about 270 ohm filter
+       resistors keep the 16 GHz ripple at the comparator (0.092 mV at tt), the followers are W/L
+       100 at the same 1600 um2 on 1.8 kohm sinks, and the pMOS pair is 896 um2, so no node waits
+       on the 6 pF of gate that the 1 kohm filter charged. The comparator inputs settle 13, 15, 17
+       and 11 ns after pd falls at tt, slow_cold, slow_hot and fast_hot (wake, CI run of 39ef380),
+       under the 20 ns the logic waits. The filter draws 1.4 mA against the plan's 1.0 mA; power
+       is 85.74 mW at tt in the same run (limit 100 mW).
+     - wake in CI prints t_det_ns at every corner.
    * - R3.10
      - No bench gave the noise estimate of use case 4.
      - medium
@@ -232,7 +246,44 @@ Review of the first landing
 Error budget after trim
 -----------------------
 
-The residual after the search is half a step, plus the largest step error, plus the detector and
-comparator error, against the specification's 1.5 deg. The budget per corner is written once the
-DAC's unit current is set for the emitter-driven divider and the detector meets det_error; until then
-both stand in signoff/pending.
+The residual after the search is half a step, plus the step's error, plus the detector and
+comparator error, against the specification's 1.5 deg. The figures are from the CI run of 39ef380:
+the step is the largest between adjacent codes, its error is its difference from the mean step
+(the trim bench prints the largest step, not the smallest), and det_error is the magnitude of its mean plus 3 sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - half the largest step
+     - step error
+     - det_error
+     - residual
+     - against 1.5 deg
+   * - tt
+     - 0.308
+     - 0.009
+     - 1.057
+     - 1.37
+     - met
+   * - slow_cold
+     - 0.340
+     - 0.016
+     - 1.365
+     - 1.72
+     - missed
+   * - slow_hot
+     - 0.373
+     - 0.017
+     - 1.186
+     - 1.58
+     - missed
+   * - fast_hot
+     - 0.285
+     - 0.003
+     - 0.831
+     - 1.12
+     - met
+
+det_error sets the miss; the trim DAC's part is at most 0.39 deg. The row qerr_trimmed itself
+needs the model and the SAR logic (signoff/pending).

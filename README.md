@@ -26,41 +26,42 @@ bias, then the buffers (en), then the divider (en_div), and raises ana_ok on the
 ## Results
 
 The figures below come from one clean-clone run of `.ci/run` (signoff run of signoff/selquad.toml,
-empty HOME) on the schematic netlists of commit 4c0969e, with estimated wire loads and no extracted
-layout. None comes from a model, since the model is not built yet. That run took about 92 minutes
-(5471 s in the spec group), far over the 24 minutes that CI is meant to take (signoff/pending,
-ci_time), and ended SIGNOFF FAIL: the startup bench stopped at slow_cold ("timestep too small" at
-6.3 us in the bias core's xqk1), a row that was not on the pending list. Every other failure was
-listed. The startup bench now bounds its step to 2 ns and finishes at all four corners (signoff sim
-of startup at each corner, commit 30426ec); CI has not been run again since.
+empty HOME) on the schematic netlists of commit 39ef380, with estimated wire loads and no extracted
+layout. None comes from a model, since the model is not built yet. The run ended SIGNOFF OPEN: every
+failure was on the list in signoff/pending. It took 3523 s (59 minutes), over the 24 minutes that
+CI is meant to take (signoff/pending, ci_time); deterr's 48 runs took 17750 of the 27870 s that
+its runs took in all (each run's time from its files).
 
 | row | figure | tt | slow_cold | slow_hot | fast_hot | limit |
 |---|---|---|---|---|---|---|
 | divide_tt, divide | good periods of 20, 16 GHz in | 20 | 20 | 20 | 20 | 20 |
-| swing | least output swing, 16 GHz in, codes 0, 16, 31 (mVppd) | 638.0 | 575.9 | 469.7 | 705.8 | >= 400 |
-| swing | 8 GHz in, code 16 (mVppd) | 666.8 | 613.8 | 543.0 | 720.9 | >= 400 |
-| swing | 2 GHz in, code 16 (mVppd) | 695.7 | 639.4 | 559.3 | 750.3 | >= 400 |
-| power | both supplies, 16 GHz in, detector on (mW) | 84.87 | | | | <= 100 |
-| vce_max | largest HBT VCE while dividing (V) | 1.380 | 1.412 | 1.304 | 1.338 | <= 1.5 |
-| (no row) | master latch hold droop at code 16, 16 GHz in (%) | 1.15 | -4.19 | -4.77 | 3.85 | |
-| wake | pd release to valid phases (ns) | 6.33 | 8.46 | 7.71 | 5.58 | <= 20 |
-| vce_max_wake | largest HBT VCE over entry, hold, release, wake (V) | 1.425 | 1.408 | 1.305 | 1.340 | <= 1.5 |
-| (no row) | comparator inputs settled after release (ns) | 18 | 23 | 24 | 14 | (logic waits 20) |
-| pd_current | both supplies in power-down, cal_clk running (uA) | 0.87 | 2.01 | 4.35 | 0.83 | <= 20 |
-| det_gain | detector gain at the comparator input (mV/deg) | 14.9 | 16.4 | 13.3 | 13.5 | >= 10 |
-| det_error | mean and sigma of the detector's error, 12 samples (deg) | -0.082, 0.321 (11) | -0.111, 0.429 (9) | -0.012, 0.382 (11) | -0.026, 0.281 | 3 sigma within 0.5 |
+| swing | least output swing, 16 GHz in, codes 0, 16, 31 (mVppd) | 636.4 | 572.3 | 468.1 | 710.5 | >= 400 |
+| swing | 8 GHz in, code 16 (mVppd) | 666.9 | 613.8 | 543.3 | 721.0 | >= 400 |
+| swing | 2 GHz in, code 16 (mVppd) | 695.6 | 639.4 | 559.2 | 750.0 | >= 400 |
+| power | both supplies, 16 GHz in, detector on (mW) | 85.74 | | | | <= 100 |
+| vce_max | largest HBT VCE while dividing (V) | 1.377 | 1.409 | 1.303 | 1.339 | <= 1.5 |
+| (no row) | master latch hold droop at code 16, 16 GHz in (%) | 1.31 | -5.04 | -6.42 | 5.65 | |
+| wake | pd release to valid phases (ns) | 6.27 | 8.46 | 7.65 | 5.64 | <= 20 |
+| vce_max_wake | largest HBT VCE over entry, hold, release, wake (V) | 1.425 | 1.405 | 1.305 | 1.340 | <= 1.5 |
+| (no row) | comparator inputs settled after release (ns) | 13 | 15 | 17 | 11 | (logic waits 20) |
+| pd_current | both supplies in power-down, cal_clk running (uA) | 0.85 | 1.98 | 4.21 | 0.82 | <= 20 |
+| det_gain | detector gain at the comparator input (mV/deg) | 18.5 | 20.2 | 16.7 | 16.8 | >= 10 |
+| det_error | mean and sigma of the detector's error, 12 samples (deg) | -0.043, 0.338 | 0.003, 0.454 (10) | -0.046, 0.380 | -0.030, 0.267 | 3 sigma within 0.5 |
+| trim_down | correction from code 16 to code 0 (deg) | 10.07 | 11.30 | 12.22 | 9.14 | >= 8 |
+| trim_up | correction from code 16 to code 31 (deg) | 9.28 | 10.31 | 11.42 | 8.62 | >= 8 |
+| (no row) | one code, (code 31 - code 0)/31; largest step between adjacent codes (deg) | 0.624; 0.616 | 0.697; 0.681 | 0.762; 0.745 | 0.573; 0.570 | (R3.5: 0.8) |
 | bias_pm | bias loop phase margin (deg) | 73.9 | 78.3 | 75.4 | 68.3 | >= 45 |
-| startup | reference current after a 10 us ramp over a fast start | 1.000 | stopped | 1.000 | 1.000 | 0.9 to 1.1 |
+| startup | reference current after a 10 us ramp over a fast start | 1.000 | 1.000 | 1.000 | 1.000 | 0.9 to 1.1 |
 | noise_floor | latch noise floor estimate (dBc/Hz), stretch | -162.81 | -161.26 | -150.53 | -163.45 | <= -155 |
 | jitter_estimate | rms jitter estimate (fs), stretch | 18.21 | 21.76 | 74.87 | 16.91 | |
 
-det_error is missed at every corner: three sigma about the mean reaches 0.88 to 1.40 deg, and 5 of
-the 48 samples gave no value, because the search's late decisions did not bracket the trip. The trim
-bench gave no value at any corner: its settling check stopped the post (code 0 at tt moved 0.051
-deg between its last two windows). The untrimmed quadrature error at code 16 (untrim, 20 samples at
-tt) gave 18 values, mean -0.094 deg and sigma 1.57 deg; samples 2 and 19 failed the settling check
-at 26 ns. The noise estimate at slow_hot, -150.5 dBc/Hz and 74.9 fs, misses the stretch row's -155
-dBc/Hz; its cause has not been looked into yet.
+det_error is missed at every corner: three sigma about the mean reaches 0.83 to 1.36 deg, and
+samples 3 and 4 at slow_cold gave no value, because the search's late decisions did not bracket the
+trip. Nearly all of the spread comes from the Gilbert cells' HBTs, and about half of that is output
+phase moved through the divider's 82 ohm latch outputs, which the detector does not see
+(doc/failures.md). The untrimmed quadrature error at code 16 (untrim, 20 samples at tt, all
+settled) has mean 0.007 deg and sigma 1.56 deg. The noise estimate at slow_hot misses the stretch
+row: at the latches' balanced operating point their loop peaks at 20 GHz (signoff/pending).
 
 ### Noise estimate
 
@@ -68,7 +69,7 @@ The noise bench runs .noise from the operating point of the bias, trim DAC, inpu
 output buffers and sampler loads, with the latches at their balanced point, integrates the latch's
 output noise from 1 MHz to 64 GHz and divides it by the latch's crossing slope from a transient that
 starts from the same operating point. At tt (CI run of
-4c0969e) it estimates a floor of -162.8 dBc/Hz and 18.2 fs rms. The same latches on a
+39ef380) it estimates a floor of -162.8 dBc/Hz and 18.2 fs rms. The same latches on a
 classical clock pair and tail current source, with the same buffer, bias and loads, give -164.4
 dBc/Hz and 15.2 fs. The estimate is from one operating point, so it leaves out the noise that the
 drive devices add while they switch, its folding by the clock, flicker noise upconverted by the

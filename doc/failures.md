@@ -70,7 +70,12 @@ vbn at VCC, xqu's emitter floats up with the switched ground (2.62 V) and its co
 to 2.53 V on the pMOS mirror diode. At the release vbn falls first, then the footer pulls the emitter
 to 0.34 V while the collector is still at 2.40 V (4.1 ns after the release), since only xqu's own
 current pulls the mirror diode's node down. The phases were valid 6.0 ns after the release, and the
-comparator inputs settled within 20.0 ns. The fix is open, and the row vce_max_wake stays in signoff/pending.
+comparator inputs settled within 20.0 ns. The fix was open then, and the row vce_max_wake stood in signoff/pending.
+
+The fix is the input buffer's pMOS-fed tail mirror and footer pull-ups of merge 2d8c9fc. The same
+hold run again at commit 39ef380 (same command) stays at or below 1.269 V during entry and hold
+(the bias core's xq2a) and reaches 1.399 V at the release and wake (the divider's xqdmt); the
+phases were valid 5.58 ns after the release and the comparator inputs settled within 12 ns.
 
 ## Benches
 

@@ -28,8 +28,9 @@ Plan review
        each conducts about half a cycle (see R3.7 for the drive as built).
      - func at 16 GHz prints ``hold_droop_pct`` (master latch, code 16, every corner). The core bench
        (commit 7c82d16) reads 0.9 to 5 % at codes 15 to 17 but 24 to 28 % at codes 0 and 31 at tt
-       and fast_hot, so the sag returns at the ends of the trim range; listed in signoff/pending
-       (hold_droop_end_codes).
+       and fast_hot, so the sag returns at the ends of the trim range; run again at 39ef380 it reads
+       -0.8 to 5.0 % at codes 15 to 17 and 23.9 to 27.6 % at codes 0 and 31; listed in
+       signoff/pending (hold_droop_end_codes).
    * - DR2
      - A PTAT bias over rppd loads makes the swing follow temperature by 1.41 times from -20 to 85 C.
      - high
@@ -78,7 +79,8 @@ Plan review
      - doc/failures.md (three recorded attempts on the first divider); trim in CI. The emitter-driven
        divider moves 0.0899 deg per uA of I_m - I_s at tt and 0.078 at fast_hot, 0.64 and 0.62 deg a
        code, reaching -10.2/+9.6 and -9.9/+9.2 deg (core bench, benches/outside_ci.toml, commit
-       7c82d16).
+       7c82d16); run again at 39ef380 (0.5 pF drive coupling, vgp input buffer) it reads 0.0899 and
+       0.0762 deg per uA, reaching -10.25/+9.65 and -9.62/+9.05 deg.
    * - DR10
      - VDDL and reset up before VCC: the search runs on a dead detector.
      - high

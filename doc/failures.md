@@ -45,6 +45,11 @@ phase at each code:
 | degrees per code, largest step between codes 15 to 17 | 0.6415, 0.6457 | 0.6162, 0.6284 |
 | reach at code 0 and code 31 (deg from code 16) | -10.24, +9.65 | -9.86, +9.25 |
 
+The same bench run again at commit 39ef380 (0.5 pF drive coupling, input buffer on vgp, same
+commands) reads master hold droop -0.78, 0.96, 2.74 % (tt) and 1.58, 3.21, 4.96 % (fast_hot) at
+codes 15 to 17, 23.90 and 25.12 % (tt) and 26.43 and 27.56 % (fast_hot) at codes 0 and 31, 0.0899
+and 0.0762 deg per uA, and a reach of -10.25/+9.65 and -9.62/+9.05 deg.
+
 The drive sum now swings by a third of its mean over the cycle, against 6 % with the shared emitter
 resistor, so each drive device follows its own base. At mid code the hold droops by 0.9 to 5 %. At the
 end codes one latch's references are 146 and 257 uA, its hold drive carries less, and the hold droops

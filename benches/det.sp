@@ -45,7 +45,7 @@ xcmp vddl 0 outp outn 0 0 cmp strongarm
 * -0.380 %, sum gain 8.0186 mV/deg and output common mode 0.62522 V in 481 s of CPU; with the loads
 * and reltol 1e-4 (commit 4456639) it read 14.879, 14.934, -0.372 %, 8.0196 and 0.62521 in about
 * 840 s (signoff sim det --corner tt, one core each, working tree of branch helper-a-2).
-* At slow_cold it read gain 16.401 mV/deg (the README's CI figure is 16.4) and drift -0.843 %, in
+* At slow_cold it read gain 16.401 mV/deg (16.4 in the CI run of 4c0969e) and drift -0.843 %, in
 * 396 s of CPU (signoff sim det --corner slow_cold, same tree).
 * Both runs still settle from power-up: the gain moves 0.38 % between the two 4 ns windows, so
 * t_meas stays at 50 ns; KLU in place of Sparse gave no gain (80 % of the time is device load).

@@ -40,7 +40,7 @@ its runs took in all (each run's time from its files).
 | swing | 2 GHz in, code 16 (mVppd) | 695.6 | 639.4 | 559.2 | 750.0 | >= 400 |
 | power | both supplies, 16 GHz in, detector on (mW) | 85.74 | | | | <= 100 |
 | vce_max | largest HBT VCE while dividing (V) | 1.377 | 1.409 | 1.303 | 1.339 | <= 1.5 |
-| (no row) | master latch hold droop at code 16, 16 GHz in (%) | 1.31 | -5.04 | -6.42 | 5.65 | |
+| (no row) | master latch hold droop at code 16, 16 GHz in (%) (1) | 1.31 | -5.04 | -6.42 | 5.65 | |
 | wake | pd release to valid phases (ns) | 6.27 | 8.46 | 7.65 | 5.64 | <= 20 |
 | vce_max_wake | largest HBT VCE over entry, hold, release, wake (V) | 1.425 | 1.405 | 1.305 | 1.340 | <= 1.5 |
 | (no row) | comparator inputs settled after release (ns) | 13 | 15 | 17 | 11 | (logic waits 20) |
@@ -54,6 +54,10 @@ its runs took in all (each run's time from its files).
 | startup | reference current after a 10 us ramp over a fast start | 1.000 | 1.000 | 1.000 | 1.000 | 0.9 to 1.1 |
 | noise_floor | latch noise floor estimate (dBc/Hz), stretch | -162.81 | -161.26 | -150.53 | -163.45 | <= -155 |
 | jitter_estimate | rms jitter estimate (fs), stretch | 18.21 | 21.76 | 74.87 | 16.91 | |
+
+(1) The hold droop is a small difference of two readings of the latch and moves with the step
+method: func's gear steps at the 3.9 ps bound read 1.31 % at tt, a 2 ps trapezoidal reference run
+0.57 % (hand run on 4456639, doc/failures.md).
 
 det_error is missed at every corner: three sigma about the mean reaches 0.83 to 1.36 deg, and
 samples 3 and 4 at slow_cold gave no value, because the search's late decisions did not bracket the

@@ -194,6 +194,12 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
   step 9 (89.807 deg, read below), so benches/deterr.py stopped: 89.800 read above and 89.807 below,
   a contradiction of 0.007 deg, under the 0.024 deg by which a 10 ns decision is not yet settled.
   The sample stays in as a listed miss (det_error in signoff/pending).
+- In the clean-clone CI run of 39ef380 (faster detector filter), samples 3 and 4 of 12 at slow_cold
+  gave no value in the same way: in sample 3 step 9 read 90.2565 deg above the trip and steps 10 to
+  12 read 90.2275 to 90.2736 deg below it, a contradiction of 0.017 deg; in sample 4 step 9 read
+  89.5789 deg below and steps 10 to 12 read 89.5716 to 89.6177 deg above, 0.007 deg. Both are under
+  the 0.024 deg by which a 10 ns decision was found unsettled on the earlier detector; the decision
+  time was not read again on the faster one. Both stay in as listed misses (det_error).
 - The comparator inputs settled 26.8 ns after pd fell at tt (detwake, signoff sim of benches/outside_ci.toml,
   commit 4456639; 14 min CPU), against the 20 ns the logic waits (R3.9). detfilt alone (ideal
   Gilbert currents with a 16 GHz ripple, the comparator as load, tt) showed where the time went: the

@@ -8,7 +8,7 @@ SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist schematics sim test pytest signoff clean
+.PHONY: all netlist schematics sim test pytest signoff detsearch clean
 
 all: netlist
 
@@ -39,6 +39,12 @@ build/benches/part_saves.spice: benches/chip.spice benches/hbt_saves.py measure/
 sim: netlist
 	signoff sim signoff/selquad.toml func --corner tt --at fin=16e9
 	$(PYTHON) benches/plot_phases.py build/signoff/selquad.sim.func/spec/func doc/func_tt.png
+
+# the settled search of the detector error against the held-phase bench, four samples at tt, outside CI
+detsearch: netlist
+	signoff sim benches/outside_ci.toml detsearch --corner tt --samples 4 --seed 1
+	signoff sim signoff/selquad.toml deterr --corner tt --samples 4 --seed 1
+	$(PYTHON) benches/detcompare.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Figures of the detector error bench: where the comparator trips, as a phase at the output buffers.
+"""Figures of the detector benches, from the two records of benches/deterr.sp.
 
-The deck moves the q phase (node th, in degrees) against each comparator decision. Each decision
-brackets the trip: a 1 at th_k puts the trip below th_k, a 0 above it. The trip is taken at the
-middle of the tightest bracket (from the first step after which no decision contradicts another), and moved to the output buffers by the difference between the
-output phase (measure.phases, as the whole-circuit benches read it) and th after the last step.
+Currents are differential, into sp less into sn, so a positive figure raises the sum node. The
+search record gives the push at which the comparator trips (each settled decision brackets it),
+the cells' static currents, and the transimpedance from the sum node's currents to the sum node and
+to the comparator input. The held record gives each cell's current averaged over whole 8 GHz
+periods at two phases, and the output phase at the followers. The trip phase is where the cells'
+summed current meets the static current at the trip; the error is that phase at the followers.
 """
 import os
 import sys
@@ -16,57 +18,138 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import deck, phases, raw  # noqa: E402
+from measure.search import bracket  # noqa: E402
 
 PERIOD = 125e-12
-DECIDED = 2.25e-9    # after the strobe: mid-way through the phase move, which follows the latched decision
-SETTLED = 3e-9       # after the last strobe: th has made its last move, 0.5 ns long, from 2 ns
+BEFORE = 20e-12        # the push is read before the strobe, ahead of its kick
+DECIDED = 1.5e-9       # after the strobe: the latch holds the decision until the next one
+PUSH_UA_PER_MV = 2.5   # the bench's push: 1 mV is 2.5 uA more into sp than into sn
+SETTLED_DEG = 0.05     # largest change of the trip phase between the last two windows
+CELLS = {"a": ("i(vap)", "i(van)"), "b": ("i(vbp)", "i(vbq)")}
+
+
+def cell_currents(trace):
+    """Each cell's differential output current in uA, into sp less into sn."""
+    return {cell: 1e6 * (trace.vector(p) - trace.vector(n)) for cell, (p, n) in CELLS.items()}
+
+
+def search_figures(folder, text):
+    first = deck.parameter(text, "t_first")
+    step = deck.parameter(text, "t_cmp")
+    count = int(round(deck.parameter(text, "n_cmp")))
+    vddl = deck.parameter(text, "vddl")
+    p1 = deck.parameter(text, "t_p1")
+    p2 = deck.parameter(text, "t_p2")
+    width = deck.parameter(text, "t_pw")
+
+    trace = raw.read(folder / "deterr_search.raw")
+    trace.require_end(p2 + width)
+    t = trace.time
+    push = trace.vector("v(dv)") + trace.vector("v(step)")
+    cmp = trace.vector("v(cmp)")
+
+    strobes = first + step * np.arange(count)
+    pushes = np.interp(strobes - BEFORE, t, push)
+    above = np.interp(strobes + DECIDED, t, cmp) > vddl / 2
+    for k in range(count):
+        print(f"step {k}: push {pushes[k]:.4f} mV, cmp {int(above[k])}")
+    trip_push, width_push, start = bracket(list(pushes), list(above))
+    print(f"bracket_from_step = {start}")
+    print(f"trip_bracket_mv = {width_push:.5f}")
+
+    # the two held states, settled: the cells' static current and the push, against the sum node
+    # and the comparator input
+    currents = cell_currents(trace)
+    vsum = 1e3 * (trace.vector("v(sp)") - trace.vector("v(sn)"))
+    vin = 1e3 * (trace.vector("v(outp)") - trace.vector("v(outn)"))
+    cm = (trace.vector("v(outp)") + trace.vector("v(outn)")) / 2
+    states = []
+    for start_time in (p1, p2):
+        def mean(v, a=start_time):
+            return phases.time_average(t, v, a, a + width)
+        total = sum(mean(i) for i in currents.values()) + PUSH_UA_PER_MV * mean(push)
+        states.append({"total": total, "sum": mean(vsum), "in": mean(vin), "cm": mean(cm),
+                       "static": {c: mean(i) for c, i in currents.items()}})
+    first_state, second_state = states
+    delta = second_state["total"] - first_state["total"]
+    r_sum = (second_state["sum"] - first_state["sum"]) / delta
+    r_in = (second_state["in"] - first_state["in"]) / delta
+    static = first_state["static"]
+    trip_total = sum(static.values()) + PUSH_UA_PER_MV * trip_push
+    cmp_in = first_state["in"] + r_in * (trip_total - first_state["total"])
+    return {"trip_total": trip_total, "r_sum": r_sum, "r_in": r_in, "static": static,
+            "cmp_offset": cmp_in, "filter_offset": first_state["in"] - r_in * first_state["total"],
+            "out_cm": first_state["cm"]}
+
+
+def held_figures(folder, text):
+    theta = (deck.parameter(text, "theta1"), deck.parameter(text, "theta2"))
+    reads = (deck.parameter(text, "t_read1"), deck.parameter(text, "t_read2"))
+    win = deck.parameter(text, "t_win")
+
+    trace = raw.read(folder / "deterr_held.raw")
+    trace.require_end(reads[1] + win)
+    t = trace.time
+    currents = cell_currents(trace)
+    followers = [trace.vector(name) for name in ("v(ie)", "v(ieb)", "v(qe)", "v(qeb)")]
+
+    def window(start):
+        stop = start + win
+        inside = (t >= start - PERIOD) & (t <= stop + PERIOD)
+        error = phases.quadrature_error_deg(t[inside], *[v[inside] for v in followers], PERIOD)
+        return {"cells": {c: phases.time_average(t, i, start, stop) for c, i in currents.items()},
+                "output_deg": error}
+
+    late = [window(r) for r in reads]
+    early = [window(r - win) for r in reads]
+    return theta, late, early
+
+
+def line(theta, y):
+    """Slope and zero crossing of the line through two held phases."""
+    gain = (y[1] - y[0]) / (theta[1] - theta[0])
+    return gain, theta[0] - y[0] / gain
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     text = (folder / "run.sp").read_text()
-    first = deck.parameter(text, "t_first")
-    step = deck.parameter(text, "t_step")
-    count = int(round(deck.parameter(text, "n_step")))
-    vddl = deck.parameter(text, "vddl")
-    last = first + (count - 1) * step
+    search = search_figures(folder, text)
+    theta, late, early = held_figures(folder, text)
 
-    trace = raw.read(folder / "deterr.raw")
-    trace.require_end(last + SETTLED + 16 * PERIOD)
-    t = trace.time
-    th = trace.vector("v(th)")
-    cmp = trace.vector("v(cmp)")
+    def trip(windows):
+        totals = [sum(w["cells"].values()) - search["trip_total"] for w in windows]
+        return line(theta, totals)
 
-    decisions = []
-    for k in range(count):
-        strobe = first + k * step
-        phase = float(np.interp(strobe, t, th))
-        above = float(np.interp(strobe + DECIDED, t, cmp)) > vddl / 2
-        print(f"step {k}: th {phase:.4f} deg, cmp {int(above)}")
-        decisions.append((phase, above))
-    # an early decision taken while the detector still lagged a large step may contradict the later
-    # ones (the search's redundancy undoes it); the bracket then starts after it
-    for start in range(count):
-        low = max([phase for phase, above in decisions[start:] if not above], default=-np.inf)
-        high = min([phase for phase, above in decisions[start:] if above], default=np.inf)
-        if low < high:
-            break
-    if not np.isfinite(low) or not np.isfinite(high):
-        raise SystemExit(f"the decisions from step {start} do not bracket the trip")
-    print(f"bracket_from_step = {start}")
-    trip = (low + high) / 2
+    total_gain, trip_late = trip(late)
+    _, trip_early = trip(early)
+    settle = trip_late - trip_early
+    print(f"trip_early_deg = {trip_early:.4f}")
+    print(f"trip_settle_deg = {settle:.4f}")
+    if abs(settle) > SETTLED_DEG:
+        raise SystemExit(f"the trip phase moved {settle:.4f} deg between the last two windows")
 
-    window = t >= last + SETTLED
-    error = phases.quadrature_error_deg(t[window], trace.vector("v(ie)")[window],
-                                        trace.vector("v(ieb)")[window], trace.vector("v(qe)")[window],
-                                        trace.vector("v(qeb)")[window], PERIOD)
-    source = float(np.mean(th[window]))
-    shift = 90.0 + error - source
+    # the followers' output phase against the sources' q lag, at both held phases
+    shifts = [w["output_deg"] + 90.0 - th for w, th in zip(late, theta)]
+    shift = float(np.mean(shifts))
 
-    print(f"bracket_deg = {(high - low) / 2:.4f}")
-    print(f"source_deg = {trip:.4f}")
-    print(f"buffer_shift_deg = {shift:.4f}")
-    print(f"offset_deg = {trip - 90.0 + shift:.4f}")
+    for cell in ("a", "b"):
+        gain, zero = line(theta, [w["cells"][cell] for w in late])
+        print(f"cell_{cell}_gain_ua_deg = {gain:.4f}")
+        print(f"cell_{cell}_skew_deg = {zero - 90.0:.4f}")
+        print(f"cell_{cell}_static_ua = {search['static'][cell]:.4f}")
+
+    print(f"sum_ohm = {1e3 * search['r_sum']:.2f}")
+    print(f"sum_gain_mv_deg = {search['r_sum'] * total_gain:.4f}")
+    print(f"filter_gain = {search['r_in'] / search['r_sum']:.4f}")
+    print(f"filter_offset_mv = {search['filter_offset']:.4f}")
+    print(f"cmp_offset_mv = {search['cmp_offset']:.4f}")
+    print(f"out_cm_v = {search['out_cm']:.5f}")
+    print(f"gain_mv_deg = {search['r_in'] * total_gain:.4f}")
+    print(f"shift_theta1_deg = {shifts[0]:.4f}")
+    print(f"shift_theta2_deg = {shifts[1]:.4f}")
+    print(f"trip_deg = {trip_late:.4f}")
+    print(f"offset_deg = {trip_late - 90.0 + shift:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,91 +1,73 @@
-qdet and comparator error in degrees: a search of the q phase against the comparator in one run
+qdet and comparator error in degrees: two held phases and a strobed comparator search
 .include spice/biasing.spice
-.include spice/qdet.spice
 .include spice/wires.spice
 .param per=125p sw=0.33 edge=5.5
-* the timing figures in this deck's comments were read on the detector of commit 4456639, before the
-* faster filter of merge d4beab4 (doc/failures.md); they have not been read again on it
-* one decision every t_step, after the detector has settled and the comparator's kick has died:
-* the comparator's own kick on the detector outputs still reads 1.5 mV 6 ns after a strobe and
-* 0.09 mV after 10 ns, and the detector moves 64 % of a phase step in 10 ns (both tt, no mismatch)
-* radix 0.7 lets a decision be wrong by 1.33 of its step and still be undone by the steps after it;
-* s0 = 0.96 deg reaches 3.2 deg on either side, the last of the 13 steps is 0.013 deg
-.param t_clock=10n t_first=16n t_step=10n n_step=13 s0=0.96 radix=0.7
-.param t_last={t_first+(n_step-1)*t_step}
-.param t_stop={t_last+5n}
-.csparam t_stop={t_stop}
+.param theta1=90 theta2=91 clocked=0
 
-* supplies from zero as the whole-circuit benches ramp them: the biasing cell has no operating
-* point with self-heating
-vcc vcc 0 pwl(0 0 2n {vdd})
-vl vddl 0 pwl(0 0 1n {vddl})
-vlogic vlogic 0 pwl(0 0 1n {vddl})
+* search: a decision every t_cmp from t_first, n_cmp of them, each moving the push on the sum
+* node by s0*radix^k mV; the cells' static offsets put the sum node tens of mV from the trip.
+* t_cmp is the calibration's strobe period, so each decision carries the previous one's kick as in
+* use. then the push is held, and stepped by s_step, each state read settled over [t_p1, +t_pw]
+* and [t_p2, +t_pw] for the transimpedance from the sum node's currents to the comparator input
+.param t_first=2n t_cmp=10n n_cmp=14 s0=32 radix=0.6
+.param t_last=132n t_p1=150n t_step=155n s_step=4 t_p2=175n t_pw=4n t_search=180n
+* held phases: the clock opens from the operating point over 0.5 ns; theta1 is read over
+* [t_read1-t_win, t_read1] and [t_read1, +t_win], theta2 from t_switch likewise about t_read2
+.param t_read1=2n t_win=1n t_switch=3n t_read2=4.5n t_held=5.5n
+.csparam t_search={t_search}
+.csparam t_held={t_held}
+
+vcc vcc 0 {vdd}
+vl vddl 0 {vddl}
+vlogic vlogic 0 {vddl}
 
 * pd held low by a logic buffer on vddl
 vpd pd_in 0 0
 xbpd pd pd_in vlogic 0 sg13g2_buf_2
 
-* the search, in the bench: node th is the q phase in degrees; 2 ns after each strobe, when the
-* comparator has decided and its latch holds, th moves by s0*radix^k against the decision
-* (cmp = 1: the detector reads above the comparator's trip, so the phase comes down)
-cth th 0 1p ic=90
-bth 0 th i={1p/0.5n*s0}*pow({radix}, floor((time-{t_first})/{t_step}))*v(gate)*(v(cmp) > v(vddl)/2 ? -1 : 1)
-vgate gate 0 pulse(0 1 {t_first+2n} 50p 50p 0.45n {t_step})
-
-* latch-level phases behind the divider's 82 ohm loads, hung from vcc as the latch loads are
-* each source is the drop below vcc; q lags i by v(th) degrees; both sit at mid swing until
-* t_clock and open over 0.5 ns, as the divider's outputs do when the clock and en_div arrive
+* latch-level phases, each the drop below vcc across its latch load; balanced while clocked is 0,
+* as the outputs sit before the clock and en_div arrive; q lags i by theta1, then theta2
 * edge 5.5 gives the 8 ps 10-90 % edge of the latch outputs
 .param wt={2*3.14159265358979/per}
-bi vcc si v={sw/2}*(1 + min(max((time-{t_clock})/0.5n, 0), 1)*tanh({edge}*sin({wt}*(time-{t_clock}))))
-bib vcc sib v={sw/2}*(1 - min(max((time-{t_clock})/0.5n, 0), 1)*tanh({edge}*sin({wt}*(time-{t_clock}))))
-bq vcc sq v={sw/2}*(1 + min(max((time-{t_clock})/0.5n, 0), 1)*tanh({edge}*sin({wt}*(time-{t_clock}) - v(th)*0.0174532925199433)))
-bqb vcc sqb v={sw/2}*(1 - min(max((time-{t_clock})/0.5n, 0), 1)*tanh({edge}*sin({wt}*(time-{t_clock}) - v(th)*0.0174532925199433)))
+.func open(t) {clocked*min(max(t/0.5n, 0), 1)}
+.func lag(t) {0.0174532925199433*(theta1 + (theta2-theta1)*min(max((t-t_switch)/0.2n, 0), 1))}
+bi vcc si v={sw/2}*(1 + open(time)*tanh({edge}*sin({wt}*time)))
+bib vcc sib v={sw/2}*(1 - open(time)*tanh({edge}*sin({wt}*time)))
+bq vcc sq v={sw/2}*(1 + open(time)*tanh({edge}*sin({wt}*time - lag(time))))
+bqb vcc sqb v={sw/2}*(1 - open(time)*tanh({edge}*sin({wt}*time - lag(time))))
 
-* the detector and its bias; the other loads on the bias lines (benches/detloads.spice) are left
-* out: with and without them vbn and the detector nodes agree to 0.1 mV through the whole
-* power-up (tt, with the input buffer then on vbn; it is now on vgp, which the detector does not
-* use), and they cost half the time of each step
 .include benches/detrig.spice
+.include benches/biasop.spice
 
-* the comparator on the detector outputs, strobed for 1 ns from a logic buffer at each step
-vck ckin 0 pulse(0 {vddl} {t_first} 50p 50p 1n {t_step})
+* the comparator, strobed for 1 ns from a logic buffer at each decision of the search
+vck ckin 0 pulse(0 {vddl*(1-clocked)} {t_first} 50p 50p 1n {t_cmp} {n_cmp})
 xbck calclk ckin vlogic 0 sg13g2_buf_2
 xcmp vddl 0 outp outn calclk vddl cmp strongarm
 
-.save v(th) v(cmp) v(ie) v(ieb) v(qe) v(qeb)
-
-* Newton tolerance 1e-3 on the bounded 2 ps step: 2.9 Newton iterations a step against 3.25 over the
-* first 14 ns (by hand on a copy of the run folder of commit 4456639, tt, sample 1). With it and the
-* read window cut from 3 to 2 ns the two samples of --samples 2 --seed 1 at tt read offset 0.1876
-* and -0.4003 deg against 0.1876 and -0.4002 deg (the same decisions; commit 4456639 as reference),
-* in 1096 s of CPU for the two (signoff sim, one core; the reference took about 530 and 630 s a
-* sample on the same loaded machine). With t_step = 20n they read 0.2119 and -0.4126 deg: sample 1's
-* trip moves 0.024 deg (90.090 against 90.066), as doc/failures.md records, so a 10 ns decision is
-* still not settled to 0.02 deg. Tried and left, by hand on copies of that run folder: 4 ps steps
-* put sample 1's trip at 90.026 deg against 90.066 deg and its buffer shift at 0.224 against 0.122
-* deg, with 5.2 Newton iterations a step and 7368 rejected steps (391 s, no cheaper than 2 ps); KLU
-* in place of Sparse took the same time (80 % of it is device load); the rig has no operating point
-* (the biasing cell's self-heating gives NaN through gmin and source stepping). The search's length
-* is the detector's response (tt, sample 1, no strobes): 2 ns after the clock its output overshoots
-* to 14 mV and falls by 1 mV/ns through 16 to 25 ns, 0.6 mV/ns at 30 ns; a 1 deg step moves it 14 %
-* in 4 ns, 64 % in 10 ns, 90 % in 16 ns and 97 % in 20 ns, so with radix 0.7 the lag summed over the
-* earlier steps is 1.06 of the current step at 10 ns (36 % left), within the 1.33 that the later
-* steps undo, and 2.9 of it at 8 ns (52 % left). At slow_hot (--samples 2 --seed 1) the two read
-* 0.2456 and -0.3904 deg in 832 s of CPU. At fast_hot sample 2 read -0.4540 deg and sample 1's
-* decisions from step 10 do not bracket the trip (89.7625 deg read above at step 9, 89.7699 deg
-* below at step 12), 726 s for the two; the deck of commit 4456639 made the same decisions there and
-* read the same figure, in 847 s.
-.option reltol=1e-3
+* the search, in the bench: node dv is the push on the sum node in mV, moved 2 ns after each strobe
+* against the decision (cmp = 1: the sum node reads above the trip, so the push comes down)
+cdv dv 0 1p
+rdv dv 0 1t
+bdv 0 dv i={1p/0.5n*s0}*pow({radix}, floor((time-{t_first})/{t_cmp}))*v(gate)*(v(cmp) > v(vddl)/2 ? -1 : 1)
+vgate gate 0 pulse(0 {1-clocked} {t_first+2n} 50p 50p 0.45n {t_cmp} {n_cmp-1})
+vstep step 0 pwl(0 0 {t_step} 0 {t_step+1n} {s_step*(1-clocked)})
+* a differential current between the sum nodes: 1 mV of push is 2.5 uA more into sp than into sn,
+* 1 mV across the two 400 ohm loads
+bpush sn sp i=(v(dv)+v(step))*1e-3/800
 
 .control
-* 2 ps steps throughout: a free step reads the detector's gain 5 % low and the output phase at
-* 91 deg 0.07 deg off, and 4 ps reads that phase 0.1 deg off; the output phase is read over the
-* last 2 ns (16 periods), in which 1 ns windows read the same buffer shift as 3 ns
-tran 2p $&t_stop 0 2p uic
-* the search and the output phase are read from the record by benches/deterr.py, since a .meas
-* time keeps seven digits, 0.1 ps (0.3 deg) at 140 ns
+* static search from the operating point; the sum node and the comparator input are read at
+* each strobe by benches/deterr.py
+option klu reltol=1e-3
+tran 100p $&t_search
 set filetype=binary
-write deterr.raw v(th) v(cmp) v(ie) v(ieb) v(qe) v(qeb)
+write deterr_search.raw v(sp) v(sn) v(outp) v(outn) v(cmp) v(dv) v(step) i(vap) i(van) i(vbp) i(vbq)
+
+* the held phases, from the same operating point and the same mismatch sample; 2 ps steps,
+* since a free step reads the detector's gain low and the output phase off
+alterparam clocked = 1
+reset
+tran 2p $&t_held 0 2p
+write deterr_held.raw v(sp) v(sn) v(outp) v(outn) v(ie) v(ieb) v(qe) v(qeb) i(vap) i(van) i(vbp) i(vbq)
 .endc
 .end

@@ -18,7 +18,7 @@ vlogic vlogic 0 pwl(0 0 1n {vddl})
 vpd pd_in 0 pwl(0 0 {t_pd} 0 {t_pd+50p} {vddl} {t_back} {vddl} {t_back+50p} 0)
 xbpd pd pd_in vlogic 0 sg13g2_buf_2
 
-* latch-level phases behind the divider's 82 ohm loads, hung from vcc as the latch loads are
+* latch-level phases behind the divider's 68 ohm loads (benches/detrig.spice), hung from vcc
 * each source is the drop below vcc, so the phases follow the supply ramp; they sit at mid swing
 * until t_clock, as the divider's outputs do until the clock and en_div arrive
 vi vcc si pwl(0 {sw/2} {h} {sw} {per/2-h} {sw} {per/2+h} 0 {per-h} 0 {per+h} {sw}) r={h} td={t_clock}
@@ -31,11 +31,11 @@ vqb vcc sqb pwl(0 {sw/2} {h} 0 {per/2-h} 0 {per/2+h} {sw} {per-h} {sw} {per+h} 0
 xcmp vddl 0 outp outn 0 0 cmp strongarm
 
 * saved in the netlist, since reset drops a save list
-.save v(outp) v(outn) v(en) v(pd) v(vbn) v(vgp) v(vcc) v(xdut.xf.pt) v(xdut.xf.fp) v(xdut.xf.fn)
-.save v(xdut.sp) v(xdut.sn) v(xdut.xf.sp) v(xdut.xf.sn) v(xdut.lg) v(ie) v(ieb) v(qe) v(qeb) v(il) v(ilb) v(ql) v(qlb)
-.save v(xdut.xa.e1) v(xdut.xa.e2) v(xdut.xa.tail) v(xdut.xb.e1) v(xdut.xb.e2) v(xdut.xb.tail) v(xoi.gsw) v(xoq.gsw)
-.save v(xdut.xa.es0) v(xdut.xa.es1) v(xdut.xa.es2) v(xdut.xa.es3) v(xdut.xa.es4) v(xdut.xa.es5) v(xdut.xa.es6) v(xdut.xa.es7) v(xdut.xa.es8) v(xdut.xa.es9)
-.save v(xdut.xb.es0) v(xdut.xb.es1) v(xdut.xb.es2) v(xdut.xb.es3) v(xdut.xb.es4) v(xdut.xb.es5) v(xdut.xb.es6) v(xdut.xb.es7) v(xdut.xb.es8) v(xdut.xb.es9)
+.save v(outp) v(outn) v(en) v(pd) v(vbn) v(vgp) v(vcc) v(xf.pt) v(xf.fp) v(xf.fn)
+.save v(sp) v(sn) v(xf.sp) v(xf.sn) v(lg) v(ie) v(ieb) v(qe) v(qeb) v(il) v(ilb) v(ql) v(qlb)
+.save v(xa.e1) v(xa.e2) v(xa.tail) v(xb.e1) v(xb.e2) v(xb.tail) v(xoi.gsw) v(xoq.gsw)
+.save v(xa.es0) v(xa.es1) v(xa.es2) v(xa.es3) v(xa.es4) v(xa.es5) v(xa.es6) v(xa.es7) v(xa.es8) v(xa.es9)
+.save v(xb.es0) v(xb.es1) v(xb.es2) v(xb.es3) v(xb.es4) v(xb.es5) v(xb.es6) v(xb.es7) v(xb.es8) v(xb.es9)
 
 .control
 set filetype=binary

@@ -38,6 +38,9 @@ bqb vcc sqb v={sw/2}*(1 - open(time)*tanh({edge}*sin({wt}*time - lag(time))))
 
 .include benches/detrig.spice
 .include benches/biasop.spice
+* 10 Gohm shunts on every node: some mismatch samples found no operating point without them, the
+* bias core's self-heating giving NaN on the way (tt, seed 11)
+.option rshunt=1e10
 
 * the comparator, strobed for 1 ns from a logic buffer at each decision of the search
 vck ckin 0 pulse(0 {vddl*(1-clocked)} {t_first} 50p 50p 1n {t_cmp} {n_cmp})

@@ -22,7 +22,7 @@ from measure.search import bracket  # noqa: E402
 
 PERIOD = 125e-12
 BEFORE = 20e-12        # the push is read before the strobe, ahead of its kick
-DECIDED = 1.5e-9       # after the strobe: the latch holds the decision until the next one
+DECIDED = 4.5e-9       # after the strobe rises, before it falls
 PUSH_UA_PER_MV = 2.5   # the bench's push: 1 mV is 2.5 uA more into sp than into sn
 SETTLED_DEG = 0.05     # largest change of the trip phase between the last two windows
 CELLS = {"a": ("i(vap)", "i(van)"), "b": ("i(vbp)", "i(vbq)")}

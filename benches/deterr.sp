@@ -42,17 +42,18 @@ bqb vcc sqb v={sw/2}*(1 - open(time)*tanh({edge}*sin({wt}*time - lag(time))))
 * bias core's self-heating giving NaN on the way (tt, seed 11)
 .option rshunt=1e10
 
-* the comparator, strobed for 1 ns from a logic buffer at each decision of the search
-vck ckin 0 pulse(0 {vddl*(1-clocked)} {t_first} 50p 50p 1n {t_cmp} {n_cmp})
+* the comparator, strobed from a logic buffer by a calibration clock of 100 MHz, high half the period
+vck ckin 0 pulse(0 {vddl*(1-clocked)} {t_first} 100p 100p 4.9n {t_cmp} {n_cmp})
 xbck calclk ckin vlogic 0 sg13g2_buf_2
 xcmp vddl 0 outp outn calclk vddl cmp strongarm
 
-* the search, in the bench: node dv is the push on the sum node in mV, moved 2 ns after each strobe
-* against the decision (cmp = 1: the sum node reads above the trip, so the push comes down)
+* the search, in the bench: node dv is the push on the sum node in mV, moved as each strobe ends
+* against the decision (cmp = 1: the sum node reads above the trip, so the push comes down); a
+* small input at slow_cold takes the comparator over 1.5 ns to decide
 cdv dv 0 1p
 rdv dv 0 1t
 bdv 0 dv i={1p/0.5n*s0}*pow({radix}, floor((time-{t_first})/{t_cmp}))*v(gate)*(v(cmp) > v(vddl)/2 ? -1 : 1)
-vgate gate 0 pulse(0 {1-clocked} {t_first+2n} 50p 50p 0.45n {t_cmp} {n_cmp-1})
+vgate gate 0 pulse(0 {1-clocked} {t_first+5.2n} 50p 50p 0.45n {t_cmp} {n_cmp-1})
 vstep step 0 pwl(0 0 {t_step} 0 {t_step+1n} {s_step*(1-clocked)})
 * a differential current between the sum nodes: 1 mV of push is 2.5 uA more into sp than into sn,
 * 1 mV across the two 400 ohm loads

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Figures of the detector benches, from the two records of benches/deterr.sp.
 
-Currents are differential, into sp less into sn, so a positive figure raises the sum node. The
-search record gives the push at which the comparator trips (each settled decision brackets it),
+Currents are differential, into sp less into sn, so a positive figure raises the sum node. While it
+searches, the bench takes up the cells' static currents, so the push alone sets the sum node's
+current. The search record gives the push at which the comparator trips (each decision brackets it),
 the cells' static currents, and the transimpedance from the sum node's currents to the sum node and
 to the comparator input. The held record gives each cell's current averaged over whole 8 GHz
 periods at two phases, and the output phase at the followers. The trip phase is where the cells'
-summed current meets the static current at the trip; the error is that phase at the followers.
+summed current meets the push at the trip; the error is that phase at the followers.
 """
 import os
 import sys
@@ -67,7 +68,7 @@ def search_figures(folder, text):
     for start_time in (p1, p2):
         def mean(v, a=start_time):
             return phases.time_average(t, v, a, a + width)
-        total = sum(mean(i) for i in currents.values()) + PUSH_UA_PER_MV * mean(push)
+        total = PUSH_UA_PER_MV * mean(push)
         states.append({"total": total, "sum": mean(vsum), "in": mean(vin), "cm": mean(cm),
                        "static": {c: mean(i) for c, i in currents.items()}})
     first_state, second_state = states
@@ -75,7 +76,7 @@ def search_figures(folder, text):
     r_sum = (second_state["sum"] - first_state["sum"]) / delta
     r_in = (second_state["in"] - first_state["in"]) / delta
     static = first_state["static"]
-    trip_total = sum(static.values()) + PUSH_UA_PER_MV * trip_push
+    trip_total = PUSH_UA_PER_MV * trip_push
     cmp_in = first_state["in"] + r_in * (trip_total - first_state["total"])
     return {"trip_total": trip_total, "r_sum": r_sum, "r_in": r_in, "static": static,
             "cmp_offset": cmp_in, "filter_offset": first_state["in"] - r_in * first_state["total"],

@@ -5,12 +5,12 @@ qdet and comparator error in degrees: two held phases and a strobed comparator s
 .param theta1=90 theta2=91 clocked=0
 
 * search: a decision every t_cmp from t_first, n_cmp of them, each moving the push on the sum
-* node by s0*radix^k mV; the cells' static offsets put the sum node tens of mV from the trip.
-* t_cmp is the calibration's strobe period, so each decision carries the previous one's kick as in
-* use. then the push is held, and stepped by s_step, each state read settled over [t_p1, +t_pw]
-* and [t_p2, +t_pw] for the transimpedance from the sum node's currents to the comparator input
-.param t_first=2n t_cmp=10n n_cmp=14 s0=32 radix=0.6
-.param t_last=132n t_p1=150n t_step=155n s_step=4 t_p2=175n t_pw=4n t_search=180n
+* node by s0*radix^k mV, with the cells' static currents cancelled by the bench (they put the sum
+* node tens of mV from the trip); t_cmp is the calibration's strobe period, so each decision carries
+* the previous one's kick as in use. then the push is held, and stepped by s_step, each state read
+* settled over [t_p1, +t_pw] and [t_p2, +t_pw] for the transimpedance to the comparator input
+.param t_first=2n t_cmp=10n n_cmp=12 s0=2 radix=0.6
+.param t_p1=130n t_step=135n s_step=4 t_p2=155n t_pw=4n t_search=160n
 * held phases: the clock opens from the operating point over 0.5 ns; theta1 is read over
 * [t_read1-t_win, t_read1] and [t_read1, +t_win], theta2 from t_switch likewise about t_read2
 .param t_read1=2n t_win=1n t_switch=3n t_read2=4.5n t_held=5.5n
@@ -58,6 +58,11 @@ vstep step 0 pwl(0 0 {t_step} 0 {t_step+1n} {s_step*(1-clocked)})
 * a differential current between the sum nodes: 1 mV of push is 2.5 uA more into sp than into sn,
 * 1 mV across the two 400 ohm loads
 bpush sn sp i=(v(dv)+v(step))*1e-3/800
+* while searching the bench also takes up the cells' own currents, half from each side
+fap sn sp vap {-(1-clocked)/2}
+fbp sn sp vbp {-(1-clocked)/2}
+fan sn sp van {(1-clocked)/2}
+fbn sn sp vbq {(1-clocked)/2}
 
 .control
 * static search from the operating point; the sum node and the comparator input are read at

@@ -43,7 +43,7 @@ bqb vcc sqb v={sw/2}*(1 - open(time)*tanh({edge}*sin({wt}*time - lag(time))))
 .option rshunt=1e10
 
 * the comparator, strobed from a logic buffer by a calibration clock of 100 MHz, high half the period
-vck ckin 0 pulse(0 {vddl*(1-clocked)} {t_first} 100p 100p 4.9n {t_cmp} {n_cmp})
+vck ckin 0 pulse(0 {vddl} {t_first+clocked*1u} 100p 100p 4.9n {t_cmp} {n_cmp})
 xbck calclk ckin vlogic 0 sg13g2_buf_2
 xcmp vddl 0 outp outn calclk vddl cmp strongarm
 
@@ -53,8 +53,8 @@ xcmp vddl 0 outp outn calclk vddl cmp strongarm
 cdv dv 0 1p
 rdv dv 0 1t
 bdv 0 dv i={1p/0.5n*s0}*pow({radix}, floor((time-{t_first})/{t_cmp}))*v(gate)*(v(cmp) > v(vddl)/2 ? -1 : 1)
-vgate gate 0 pulse(0 {1-clocked} {t_first+5.2n} 50p 50p 0.45n {t_cmp} {n_cmp-1})
-vstep step 0 pwl(0 0 {t_step} 0 {t_step+1n} {s_step*(1-clocked)})
+vgate gate 0 pulse(0 1 {t_first+5.2n+clocked*1u} 50p 50p 0.45n {t_cmp} {n_cmp-1})
+vstep step 0 pwl(0 0 {t_step+clocked*1u} 0 {t_step+clocked*1u+1n} {s_step})
 * a differential current between the sum nodes: 1 mV of push is 2.5 uA more into sp than into sn,
 * 1 mV across the two 400 ohm loads
 bpush sn sp i=(v(dv)+v(step))*1e-3/800
@@ -73,7 +73,9 @@ set filetype=binary
 write deterr_search.raw v(sp) v(sn) v(outp) v(outn) v(cmp) v(dv) v(step) i(vap) i(van) i(vbp) i(vbq)
 
 * the held phases, from the same operating point and the same mismatch sample; 2 ps steps,
-* since a free step reads the detector's gain low and the output phase off
+* since a free step reads the detector's gain low and the output phase off. the search's sources
+* keep their edges beyond this run: each edge is a breakpoint, whose first-order step moved a 1 ns
+* average of the cells' currents by 0.4 uA (0.04 deg)
 alterparam clocked = 1
 reset
 tran 2p $&t_held 0 2p

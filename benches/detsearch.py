@@ -19,8 +19,8 @@ from measure import deck, phases, raw  # noqa: E402
 from measure.search import bracket  # noqa: E402
 
 PERIOD = 125e-12
-DECIDED = 2.25e-9    # after the strobe: mid-way through the phase move, which follows the latched decision
-SETTLED = 3e-9       # after the last strobe: th has made its last move, 0.5 ns long, from 2 ns
+DECIDED = 4.5e-9     # after the strobe rises, before it falls and the phase moves
+SETTLED = 6e-9       # after the last strobe: th has made its last move, 0.5 ns long, from 5.2 ns
 
 
 def main():

@@ -7,7 +7,7 @@ qdet and comparator error in degrees: a search of the q phase against the compar
 * s0 = 0.96 deg reaches 3.2 deg on either side, the last of the 13 steps is 0.013 deg
 .param t_clock=10n t_first=16n t_step=10n n_step=13 s0=0.96 radix=0.7
 .param t_last={t_first+(n_step-1)*t_step}
-.param t_stop={t_last+5n}
+.param t_stop={t_last+9n}
 .csparam t_stop={t_stop}
 
 * supplies from zero as the whole-circuit benches ramp them: the biasing cell has no operating
@@ -20,12 +20,12 @@ vlogic vlogic 0 pwl(0 0 1n {vddl})
 vpd pd_in 0 0
 xbpd pd pd_in vlogic 0 sg13g2_buf_2
 
-* the search, in the bench: node th is the q phase in degrees; 2 ns after each strobe, when the
+* the search, in the bench: node th is the q phase in degrees; as each strobe ends, when the
 * comparator has decided and its latch holds, th moves by s0*radix^k against the decision
 * (cmp = 1: the detector reads above the comparator's trip, so the phase comes down)
 cth th 0 1p ic=90
 bth 0 th i={1p/0.5n*s0}*pow({radix}, floor((time-{t_first})/{t_step}))*v(gate)*(v(cmp) > v(vddl)/2 ? -1 : 1)
-vgate gate 0 pulse(0 1 {t_first+2n} 50p 50p 0.45n {t_step})
+vgate gate 0 pulse(0 1 {t_first+5.2n} 50p 50p 0.45n {t_step})
 
 * latch-level phases behind the divider's 68 ohm loads (benches/detrig.spice), hung from vcc
 * each source is the drop below vcc; q lags i by v(th) degrees; both sit at mid swing until
@@ -41,8 +41,8 @@ bqb vcc sqb v={sw/2}*(1 - min(max((time-{t_clock})/0.5n, 0), 1)*tanh({edge}*sin(
 * draws the same mismatch in both
 .include benches/detrig.spice
 
-* the comparator on the detector outputs, strobed for 1 ns from a logic buffer at each step
-vck ckin 0 pulse(0 {vddl} {t_first} 50p 50p 1n {t_step})
+* the comparator, strobed from a logic buffer by a calibration clock of 100 MHz, high half the period
+vck ckin 0 pulse(0 {vddl} {t_first} 100p 100p 4.9n {t_step})
 xbck calclk ckin vlogic 0 sg13g2_buf_2
 xcmp vddl 0 outp outn calclk vddl cmp strongarm
 

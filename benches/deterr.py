@@ -26,6 +26,7 @@ BEFORE = 20e-12        # the push is read before the strobe, ahead of its kick
 DECIDED = 4.5e-9       # after the strobe rises, before it falls
 PUSH_UA_PER_MV = 2.5   # the bench's push: 1 mV is 2.5 uA more into sp than into sn
 SETTLED_DEG = 0.05     # largest change of the trip phase between the last two windows
+OVERLAP_MV = 0.05      # the comparator's trip moves with its last decisions by a few hundredths of a mV
 CELLS = {"a": ("i(vap)", "i(van)"), "b": ("i(vbp)", "i(vbq)")}
 
 
@@ -36,8 +37,8 @@ def cell_currents(trace):
 
 def search_figures(folder, text):
     first = deck.parameter(text, "t_first")
-    step = deck.parameter(text, "t_cmp")
-    count = int(round(deck.parameter(text, "n_cmp")))
+    step = deck.parameter(text, "t_dec")
+    count = int(round(deck.parameter(text, "n_dec")))
     vddl = deck.parameter(text, "vddl")
     p1 = deck.parameter(text, "t_p1")
     p2 = deck.parameter(text, "t_p2")
@@ -54,7 +55,7 @@ def search_figures(folder, text):
     above = np.interp(strobes + DECIDED, t, cmp) > vddl / 2
     for k in range(count):
         print(f"step {k}: push {pushes[k]:.4f} mV, cmp {int(above[k])}")
-    trip_push, width_push, start = bracket(list(pushes), list(above))
+    trip_push, width_push, start = bracket(list(pushes), list(above), OVERLAP_MV)
     print(f"bracket_from_step = {start}")
     print(f"trip_bracket_mv = {width_push:.5f}")
 

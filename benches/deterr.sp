@@ -4,13 +4,15 @@ qdet and comparator error in degrees: two held phases and a strobed comparator s
 .param per=125p sw=0.33 edge=5.5
 .param theta1=90 theta2=91 clocked=0
 
-* search: a decision every t_cmp from t_first, n_cmp of them, each moving the push on the sum
-* node by s0*radix^k mV, with the cells' static currents cancelled by the bench (they put the sum
-* node tens of mV from the trip); t_cmp is the calibration's strobe period, so each decision carries
-* the previous one's kick as in use. then the push is held, and stepped by s_step, each state read
-* settled over [t_p1, +t_pw] and [t_p2, +t_pw] for the transimpedance to the comparator input
-.param t_first=2n t_cmp=10n n_cmp=12 s0=2 radix=0.6
-.param t_p1=130n t_step=135n s_step=4 t_p2=155n t_pw=4n t_search=160n
+* search: n_dec decisions, one every t_dec from t_first, each moving the push on the sum node by
+* s0*radix^k mV as its strobe ends. the comparator is strobed at the decisions alone, as the
+* calibration logic strobes it only at its compares: a strobe every 10 ns left 3 mV of the previous
+* decision's reset kick at the next one. the bench takes up the cells' static currents meanwhile
+* (they put the sum node tens of mV from the trip). then the push is held, and stepped by s_step,
+* each state read settled over [t_p1, +t_pw] and [t_p2, +t_pw] for the transimpedance to the
+* comparator input
+.param t_first=2n t_dec=20n n_dec=12 s0=2 radix=0.6
+.param t_p1=230n t_step=235n s_step=4 t_p2=255n t_pw=4n t_search=260n
 * held phases: the clock opens from the operating point over 0.5 ns; theta1 is read over
 * [t_read1-t_win, t_read1] and [t_read1, +t_win], theta2 from t_switch likewise about t_read2
 .param t_read1=2n t_win=1n t_switch=3n t_read2=4.5n t_held=5.5n
@@ -42,8 +44,8 @@ bqb vcc sqb v={sw/2}*(1 - open(time)*tanh({edge}*sin({wt}*time - lag(time))))
 * bias core's self-heating giving NaN on the way (tt, seed 11)
 .option rshunt=1e10
 
-* the comparator, strobed from a logic buffer by a calibration clock of 100 MHz, high half the period
-vck ckin 0 pulse(0 {vddl} {t_first+clocked*1u} 100p 100p 4.9n {t_cmp} {n_cmp})
+* the comparator, strobed from a logic buffer for half of a 100 MHz calibration clock's period
+vck ckin 0 pulse(0 {vddl} {t_first+clocked*1u} 100p 100p 4.9n {t_dec} {n_dec})
 xbck calclk ckin vlogic 0 sg13g2_buf_2
 xcmp vddl 0 outp outn calclk vddl cmp strongarm
 
@@ -52,8 +54,8 @@ xcmp vddl 0 outp outn calclk vddl cmp strongarm
 * small input at slow_cold takes the comparator over 1.5 ns to decide
 cdv dv 0 1p
 rdv dv 0 1t
-bdv 0 dv i={1p/0.5n*s0}*pow({radix}, floor((time-{t_first})/{t_cmp}))*v(gate)*(v(cmp) > v(vddl)/2 ? -1 : 1)
-vgate gate 0 pulse(0 1 {t_first+5.2n+clocked*1u} 50p 50p 0.45n {t_cmp} {n_cmp-1})
+bdv 0 dv i={1p/0.5n*s0}*pow({radix}, floor((time-{t_first})/{t_dec}))*v(gate)*(v(cmp) > v(vddl)/2 ? -1 : 1)
+vgate gate 0 pulse(0 1 {t_first+5.2n+clocked*1u} 50p 50p 0.45n {t_dec} {n_dec-1})
 vstep step 0 pwl(0 0 {t_step+clocked*1u} 0 {t_step+clocked*1u+1n} {s_step})
 * a differential current between the sum nodes: 1 mV of push is 2.5 uA more into sp than into sn,
 * 1 mV across the two 400 ohm loads

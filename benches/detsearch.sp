@@ -2,10 +2,11 @@ qdet and comparator error in degrees: a search of the q phase against the compar
 .include spice/biasing.spice
 .include spice/wires.spice
 .param per=125p sw=0.33 edge=5.5
-* one decision every t_step, the calibration's strobe period; the detector lags a phase step, and
-* radix 0.7 lets a decision be wrong by 1.33 of its step and still be undone by the steps after it.
+* one decision every t_step from t_first, the comparator strobed at the decisions alone, as the
+* calibration logic strobes it only at its compares; the detector lags a phase step, and radix 0.7
+* lets a decision be wrong by 1.33 of its step and still be undone by the steps after it.
 * s0 = 0.96 deg reaches 3.2 deg on either side, the last of the 13 steps is 0.013 deg
-.param t_clock=10n t_first=16n t_step=10n n_step=13 s0=0.96 radix=0.7
+.param t_clock=10n t_first=16n t_step=20n n_step=13 s0=0.96 radix=0.7
 .param t_last={t_first+(n_step-1)*t_step}
 .param t_stop={t_last+9n}
 .csparam t_stop={t_stop}
@@ -41,7 +42,7 @@ bqb vcc sqb v={sw/2}*(1 - min(max((time-{t_clock})/0.5n, 0), 1)*tanh({edge}*sin(
 * draws the same mismatch in both
 .include benches/detrig.spice
 
-* the comparator, strobed from a logic buffer by a calibration clock of 100 MHz, high half the period
+* the comparator, strobed from a logic buffer for half of a 100 MHz calibration clock's period
 vck ckin 0 pulse(0 {vddl} {t_first} 100p 100p 4.9n {t_step})
 xbck calclk ckin vlogic 0 sg13g2_buf_2
 xcmp vddl 0 outp outn calclk vddl cmp strongarm

@@ -47,3 +47,19 @@ def test_garbled_input_fails():
         bracket([1.0, 2.0], [True])
     with pytest.raises(ValueError):
         bracket([], [])
+
+
+def test_an_overlap_within_the_allowance_takes_its_middle():
+    values = [0.0, 2.0, 0.8, 0.08, 0.5, 0.25, 0.097, 0.19, 0.134, 0.1, 0.081, 0.069]
+    decisions = [False, True, True, False, True, True, False, True, True, True, True, True]
+    with pytest.raises(ValueError):
+        bracket(values, decisions)
+    middle, half, start = bracket(values, decisions, overlap=0.05)
+    assert start == 0
+    assert middle == pytest.approx((0.097 + 0.069) / 2)
+    assert half == pytest.approx((0.069 - 0.097) / 2)
+
+
+def test_an_overlap_beyond_the_allowance_fails():
+    with pytest.raises(ValueError, match="do not bracket"):
+        bracket([0.2, 0.1], [False, True], overlap=0.05)

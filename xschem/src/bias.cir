@@ -26,7 +26,8 @@ XPD rail rail vcc vcc sg13_hv_pmos w=20u l=1u ng=5 as=4.08p ad=4.08p ps=26.04u p
 XP3 vbg rail_p3 vcc vcc sg13_hv_pmos w=20u l=1u ng=5 as=4.08p ad=4.08p ps=26.04u pd=26.04u ; 100 uA into the bandgap node
 XRB1 rail rail_p3 gnd rppd w=1u l=2u b=0 ; 580 ohm, loop injection point
 XR3 vbg gcore gnd rppd w=1u l=41u b=0 ; 10.6 kohm, vbg over r3 is the flat current
-XCC vcc comp cap_cmim w=16u l=16u ; 380 fF dominant pole
+XCCA vcc comp cap_cmim w=13.3u l=13.3u ; 265 fF of the 380 fF dominant pole
+XCCB comp gnd cap_cmim w=8.7u l=8.7u ; 115 fF to ground, so the supply ramp leaves comp near its power-down level, not at vcc
 XRZ comp err gnd rppd w=0.5u l=5u b=0 ; 2.7 kohm zero for phase margin
 XQC1 err err vbg gnd npn13G2 Nx=4 ; clamps the error node at wake
 XQC2 mir mir vbg gnd npn13G2 Nx=1 ; clamps the mirror rail at wake
@@ -110,7 +111,7 @@ XMRP2 rdy_p start vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.6
 XMG13N kick_d1 on_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
 XMG13P kick_d1 on_h vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
 XRKD kick_d1 kick_d2 gnd rppd w=0.5u l=20u b=0 ; 10.4 kohm, sets the kick length
-XCKD kick_d2 gnd cap_cmim w=6u l=6u ; 54 fF
+XCKD vcc kick_d2 cap_cmim w=6u l=6u ; 54 fF, to vcc so that the kick also fires at power-up
 XMG14N kick_d3 kick_d2 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only
 XMG14P kick_d3 kick_d2 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near-minimum logic gate, ns timing only
 XMG15N1 kick pd_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near-minimum logic gate, ns timing only

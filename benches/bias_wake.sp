@@ -3,7 +3,8 @@ bias and sequencer: power-up from zero, power-down entry, hold, release and wake
 .include spice/qdet.spice
 .include spice/wires.spice
 
-.param t_pd=40n t_back=60n t_stop=90n
+* entry at 25 ns: the probe current holds within 5 % from 8.4 ns on at every corner (bias_wake, 49d2dd8)
+.param t_pd=25n t_back=45n t_stop=75n
 .csparam t_pd={t_pd}
 .csparam t_back={t_back}
 .csparam t_stop={t_stop}
@@ -59,6 +60,8 @@ vprobe vcc probe 0
 .control
 set filetype=binary
 save v(vcc) v(vddl) v(pd) v(vbn) v(vgp) v(en) v(en_div) v(ana_ok) i(vab) i(vlb) i(vprobe) all
+* klu gives sparse's figures for less cpu
+option klu
 tran 8p $&t_stop 0 8p uic
 write bias_wake.raw
 let t_rel = t_back + 25p

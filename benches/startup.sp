@@ -47,6 +47,8 @@ vpl vccl pl_c 0
 xl vccl vddll 0 0 vbnl okl enl endivl pl_c rig
 
 .control
+* klu gives sparse's figures for a quarter less cpu
+option klu
 * at most 2 ns a step: with 5 ns (CI run of 4c0969e) and with 4 ns the slow_cold run stopped on a too
 * small timestep in the bias core's xqk1 as it turned on from zero current (6.3 and 9.4 us)
 tran 50p 12u 0 2n uic

@@ -148,6 +148,58 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
 - The bias core's xq1 reaches 1.53 V at tt and 1.62 V at slow_cold during the power-up ramp, because
   the start-up follower pushes the error node into its clamp. It is listed in signoff/pending.
 
+## Bias power-up
+
+- While the supplies ramp (bias_wake's 2 ns raised cosine), the bias core's xq1 reached 1.526 V
+  (tt) and 1.620 V (slow_cold), 1.409 V (slow_hot) and 1.404 V (fast_hot) (bias_wake on e7212c2).
+  Read from the saved nodes of those runs, the start-up follower was off (the start node sat
+  0.5 V under the error node). The compensation cap, 380 fF from vcc to comp, carried comp and the
+  error node up with vcc (comp 2.26 V at slow_cold at the ramp's end, against 1.65 V in power-down,
+  where the start-up follower leaves it), and the kick that drains comp at wake did not fire: its
+  delay node (54 fF to ground) had not charged while vcc was low, so the delay already read "on"
+  when on_h rose. When the footer closed, xq1's emitter fell with the core ground within 1 ns
+  while the error node stayed high and then sat at its clamp (vbg plus a VBE, two VBEs over xq1's
+  emitter) for 2 to 3 ns while comp slewed down.
+- Tried (tt, slow_cold, on the power-up part of bias_wake): the delay cap to vcc alone, 1.511 and
+  1.596 V; with the comp drain halved to 5 kohm as well, 1.496 and 1.570 V, and the wake at
+  slow_cold then took 16.2 ns to en (3.72 ns before); the clamp moved 0.25 V under vbg on a tap of
+  r3, 1.539 and 1.642 V (the peak comes while the core ground falls, before the clamp holds); the
+  compensation cap to ground, 2.20 V on xqn (tt), since the error node then starts from zero and
+  the rail stays near vcc; the cap split half to each rail, xqn 1.98 V (tt) without the kick and a
+  core near zero current for 15 ns at slow_cold with it; two thirds to vcc with the kick, 1.379 and
+  1.366 V, but at slow_cold the start-up let go during the kick and pulled again to 1.29 V after
+  ana_ok rose; three quarters, 1.431 and 1.465 V.
+- Kept (49d2dd8): 265 fF to vcc and 115 fF to ground, so the ramp leaves comp near 0.7 vcc, its
+  power-down level, and the kick's delay cap to vcc, so the kick fires at power-up as at wake. With
+  vcc steady neither change acts, so the wake is unchanged. vce_powerup_v is 1.401 (tt), 1.404
+  (slow_cold), 1.285 (slow_hot) and 1.309 V (fast_hot); t_en, t_endiv and t_ok are within 0.2 ps,
+  i_unit within 0.02 uA, vce_max within 0.002 V and t_start within 0.06 ns of e7212c2; bias_pm
+  73.45 and 77.86 deg at tt and slow_cold (73.86 and 78.28); startup 1.000 at tt and slow_cold,
+  start 7.87 and 6.31 ns.
+- Left: at slow_cold the start node rises again to 0.76 V from 6.7 to 8.9 ns of the power-up (0.08
+  V before), ana_ok having risen at 6.4 ns; bias_wake's i_pd_vcc_ua reads 0.3 to 0.5 uA more
+  (2.18 against 1.83 uA at tt), the 115 fF's share of comp still creeping up by 3 mV a ns in the
+  window, not a static current.
+- The input buffer's xq1 and xq2, which vce_max_powerup does not cover, reach 1.75 (tt), 1.56
+  (slow_cold), 1.42 (slow_hot) and 2.40 V (fast_hot) in bias_wake's power-up on e7212c2, and 1.97,
+  1.92, 1.81 and 2.41 V on 49d2dd8, where en comes 0.9 to 3.3 ns sooner: the buffer's divider tap
+  vb1 (300 fF to ground, and the two 400 fF input caps through 4 kohm) is still at 1.0 to 1.6 V,
+  against 2.0 V, when en closes the footer, so t1 falls to inp less a VBE under a collector near
+  vcc. Not fixed in this block.
+- startup's largest VCE in the bias (tt, read from a copy of the deck that writes its nodes): 1.264 V
+  (xq1) in the two 10 us ramps before and after; in the fast start (10 ns ramp) 1.490 V before and
+  1.382 V after (xq2, against xq1's 1.441 V at the wake from power-down, both runs).
+- The cost of startup and bias_wake is set by their step bounds: every step of startup's 12 us
+  but the wake's is 2 ns (7701 steps at tt), and bias_wake's 8 ps bound gives 11353 steps in 90 ns.
+  Tried on copies of the decks of 49d2dd8: KLU in startup, 170 s against 223 s at slow_cold with
+  the same figures; KLU with a 3 ns bound, 150 s, finished at slow_cold with t_start 13 ps earlier,
+  not kept, since 4 ns already stopped there; 10 Gohm shunts with a 5 ns bound stopped at 8.4 us
+  in the fast rig's xqk1, which is saturated (VCE 25 mV) there, not turning on, so the stall is
+  not only the turn-on. bias_wake with KLU, 66 s against 70 s at tt, the same figures; with a
+  16 ps bound, 38 s, but t_en, t_endiv and t_ok 4 to 5 ps later, not kept; with entry at 25 ns
+  instead of 40 (release 45, end 75 ns) and KLU, 55 s against 73 s at slow_cold and 56 s
+  against 75 s at tt, every time within 1 ps (t_start 6 ps at tt) and every VCE within 0.001 V. Both decks now use KLU, and bias_wake enters power-down at 25 ns.
+
 ## Quadrature detector
 
 - A footer placed in qdet.spice under the cell's gnd port did nothing, because ngspice treats a node

@@ -185,7 +185,12 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
   1.92, 1.81 and 2.41 V on 49d2dd8, where en comes 0.9 to 3.3 ns sooner: the buffer's divider tap
   vb1 (300 fF to ground, and the two 400 fF input caps through 4 kohm) is still at 1.0 to 1.6 V,
   against 2.0 V, when en closes the footer, so t1 falls to inp less a VBE under a collector near
-  vcc. Not fixed in this block.
+  vcc. Not fixed in this block. The wake bench enters power-down at 20 ns, while that tap still
+  settles, so its vce_max_v moved with the earlier en: 1.4247 to 1.4239 V at tt and 1.4050 to
+  1.4389 V at slow_cold (xin.xq1 on entry), t_valid 6.268 to 6.331 and 8.462 to 8.525 ns (wake on
+  13907ee, against a copy of its deck with e7212c2's bias cell). A 240 and 60 fF split of the
+  tap's cap between vcc and ground, tried on a copy of bias_wake, took the buffer's power-up peak
+  at tt only from 1.97 to 1.79 V, since the input caps hold inp and inn as well.
 - startup's largest VCE in the bias (tt, read from a copy of the deck that writes its nodes): 1.264 V
   (xq1) in the two 10 us ramps before and after; in the fast start (10 ns ramp) 1.490 V before and
   1.382 V after (xq2, against xq1's 1.441 V at the wake from power-down, both runs).

@@ -74,12 +74,14 @@ tran 100p $&t_search
 set filetype=binary
 write deterr_search.raw v(sp) v(sn) v(outp) v(outn) v(cmp) v(dv) v(step) i(vap) i(van) i(vbp) i(vbq)
 
-* the held phases, from the same operating point and the same mismatch sample; 2 ps steps,
-* since a free step reads the detector's gain low and the output phase off. the search's sources
-* keep their edges beyond this run: each edge is a breakpoint, whose first-order step moved a 1 ns
-* average of the cells' currents by 0.4 uA (0.04 deg)
+* the held phases, from the same operating point and the same mismatch sample; trapezoidal 2 ps
+* steps, which read an output phase 0.016 deg under gear at 1 ps, where gear at 2 ps read
+* 0.029 deg under it (doc/failures.md). the search's sources keep their edges beyond this run:
+* each edge is a breakpoint, whose first-order step moved a 1 ns average of the cells' currents
+* by 0.4 uA (0.04 deg)
 alterparam clocked = 1
 reset
+option method=trap
 tran 2p $&t_held 0 2p
 write deterr_held.raw v(sp) v(sn) v(outp) v(outn) v(ie) v(ieb) v(qe) v(qeb) i(vap) i(van) i(vbp) i(vbq)
 .endc

@@ -49,10 +49,10 @@ xcmp vddl 0 outp outn calclk vddl cmp strongarm
 
 .save v(th) v(cmp) v(ie) v(ieb) v(qe) v(qeb)
 
-.option reltol=1e-3
+.option reltol=1e-3 method=trap
 
 .control
-* 2 ps steps throughout, from zero: a free step reads the output phase off
+* trapezoidal 2 ps steps throughout, from zero: a free step reads the output phase off
 tran 2p $&t_stop 0 2p uic
 * the search and the output phase are read from the record by benches/detsearch.py, since a .meas
 * time keeps seven digits, 0.1 ps (0.3 deg) at 140 ns

@@ -145,8 +145,8 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
   Starting guesses on the references and the DAC rail fixed it.
 - startup stopped at slow_hot with "timestep too small" in the bench's footed probe HBT as it turned
   on from zero current. The probe now sits on the unswitched ground, as in bias_wake.
-- The bias core's xq1 reaches 1.53 V at tt and 1.62 V at slow_cold during the power-up ramp, because
-  the start-up follower pushes the error node into its clamp. It is listed in signoff/pending.
+- The bias core's xq1 reached 1.53 V at tt and 1.62 V at slow_cold during the power-up ramp, with
+  its error node carried up by the compensation capacitor (Bias power-up, below).
 
 ## Bias power-up
 
@@ -307,6 +307,70 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
   gear at 1 ps 0.2166 (90.0902, 0.1264), 735 s against about 450 s. The 2 ps gear figure is 0.029
   deg under the 1 ps one; deterr keeps gear at 2 ps, the step with which it was run at every
   corner, and the figure's error from the step is of that size.
+
+### Detector error bench (R4.3)
+
+The search bench (now benches/detsearch.sp, `make detsearch`) took about 370 s of CPU a sample,
+17,750 of the 27,870 s of CI's runs, because each of its 13 decisions waited on the detector's
+response to a phase step and every run powered up from zero. The detector rig does have an
+operating point once its biasing instance gets the noise bench's starting guesses
+(benches/biasop.spice) and 10 Gohm shunts on every node (without the shunts tt seed 11 found none).
+benches/deterr.sp starts from it and runs two transients of one mismatch sample: a static search
+of the push on the sum node against the comparator, with the latch-level phases balanced, and the
+clock at 90 and 91 deg with each cell's output current read by ammeters and averaged over whole
+8 GHz periods. It takes 28 to 35 s of CPU a sample at tt (`time signoff sim ... --samples 4`, 111
+to 139 s for four). Failures met on the way, each read from that bench's records at tt:
+
+- The sum node's average after a phase step still moved 3.5 ns later (time constant about 2.5 ns):
+  the sum gain read 6.9 mV/deg against 8.1 settled. The cells' currents follow the phase at once,
+  so the trip is taken from them and the load's transimpedance is read in the static run.
+- With balanced static inputs each top pair's own threshold offset steers its current first-order,
+  so a cell's static output is tens of uA (sum node -25 mV in seed 1) and a 5 mV search missed it.
+  The bench takes up the cells' static currents with current-controlled sources on the ammeters
+  while it searches. A behavioural source on the same currents left the operating point unsolved at
+  slow_cold, the linear ones did not.
+- The comparator's search sources, held at zero in the clocked run, still set breakpoints there,
+  whose first-order steps moved 1 ns averages of a cell's current by 0.4 uA (0.04 deg) and a
+  cell's zero by up to 0.3 deg. Their edges now lie beyond the run.
+- At slow_cold a sub-mV input takes the comparator over 1.5 ns to decide; with a 1 ns strobe and
+  the push moved 2 ns after it, the search used unresolved decisions and gave no bracket in four
+  of twelve samples. The strobe now lasts half of the 100 MHz calibration period, as the
+  calibration clock does, and the decision is read before it falls.
+- With that strobe every 10 ns, the reset edge's kick left about 3 mV of the last decision at the
+  comparator input 5 ns later (input +5.6 and -1.3 mV at one push, seed 10004), so the comparator
+  toggled at a fixed input and the search gave no bracket. Strobed at its decisions alone, 20 ns
+  apart, its last decisions agree within 0.01 mV of push. The calibration logic must strobe the
+  comparator only at its compares (signoff/pending, sar_logic).
+
+The held-phase bench against the settled search on the same four seeds at tt, both with the rig's
+68 ohm latch loads, strobes at the decisions alone and trapezoidal 2 ps steps (`make detsearch`):
+
+| sample | deterr (deg) | detsearch (deg) | difference (deg) |
+|---|---|---|---|
+| tt_sample_10001 | 0.1731 | 0.1988 | -0.0257 |
+| tt_sample_10002 | -0.4273 | -0.4348 | +0.0075 |
+| tt_sample_10003 | 0.3881 | 0.3792 | +0.0089 |
+| tt_sample_10004 | 0.0732 | 0.0706 | +0.0026 |
+
+### Where the detector's error comes from (R4.1)
+
+On the detector of this landing's start (each cell's top quad on the latch outputs, its bottom pair
+on the followers), deterr at tt over 12 samples (the bench above, before the detector's taps were
+changed) gave a mean of -0.046 and a sigma of 0.324 deg, 1.017 deg at three sigma about the mean.
+Split per sample from the bench's own figures (deg, sigma over the samples):
+
+| term | mean | sigma |
+|---|---|---|
+| the followers' shift of the output phase, which the top quads do not see | -0.083 | 0.268 |
+| the cells' mean port skew | +0.039 | 0.229 |
+| gain mismatch between the cells (sigma 0.36 %) times each cell's distance from its zero | -0.048 | 0.069 |
+| comparator, filter and summing loads | +0.045 | 0.102 |
+| all, as the bench reads it | -0.046 | 0.324 |
+
+Each cell's own zero lies 18.7 deg from 90 deg (-18.6 and +18.8 deg at tt without mismatch), more
+than the 8 deg that the review worked by hand, but the cells match in gain to 0.36 %, so that term
+is the smallest. The largest is the output buffers' own shift: the followers move the I-to-Q phase
+by 0.27 deg sigma, and with one port of each cell on the latch outputs the detector does not see it.
 
 ## Whole-circuit benches
 

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed three times by reading it against the specification: once before any circuit
-existed (DR1 to DR12), once on the first cells (R2.1 to R2.4) and once on the first landing of the
-whole circuit (R3.1 to R3.10). Each finding was worked through on the circuit or the logic as built.
-The table gives the failing case, its severity, the fix or the reason for none, and the test or run
+The plan was reviewed four times by reading it against the specification: once before any circuit
+existed (DR1 to DR12), once on the first cells (R2.1 to R2.4), once on the first landing of the
+whole circuit (R3.1 to R3.10) and once on its third landing (R4.1 to R4.7). Each finding was worked
+through on the circuit or the logic as built. The table gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. Unless a row names another run, "CI" means `signoff run signoff/selquad.toml` in
 `.ci/run`, on the schematic netlists with estimated wire loads, and its figures are in the README.
 
@@ -94,9 +94,14 @@ Plan review
    * - DR12
      - Settled detector searches as CI benches cost 25 to 60 min.
      - medium
-     - Gain and offset from whole-period averages with the filter set by .ic, comparator offset from
-       a DC strobe search.
-     - det and deterr in CI; `.ci/run` prints its time.
+     - From the detector rig's operating point, each Gilbert cell's output current is averaged over
+       whole 8 GHz periods at two held phases (no wait on the filter), and the comparator's trip is
+       found by a static strobed search of a push on the summing node, with the cells' static
+       currents taken up by the bench. det reads its gain from the same deck. The settled search of
+       the phase is kept outside CI (``make detsearch``) and agrees within 0.026 deg on four seeds at
+       tt (doc/failures.md).
+     - det and deterr in CI, 28 to 35 s of CPU a sample at tt; ``.ci/run`` prints its wall time and
+       CPU.
 
 Review of the first cells
 -------------------------

@@ -22,23 +22,23 @@ set filetype=binary
 * turns on at fast_hot (8 GHz in, 7.5 ns), and with 4 ps at 2 GHz in a detector HBT (xdet.xa.xq4a)
 * stopped the run at tt at 32 ns ("timestep too small"; signoff sim of this deck, branch helper-b-2)
 let tmax = 2p
-if fin > 10e9
+if fin > 15e9
   let tmax = 1 / (16 * fin)
 end
-* the end codes at 16 GHz, where swing and vce are worst; mid code alone below.
-* the record starts 3 ns before the first code's window ends at 16 GHz and 2 ns before the
-* window at 2 and 8 GHz, so the power-up is not written
-let tstart = t_first - 2e-9
+* the end codes above 10 GHz, where swing and vce are worst; mid code alone below. the record
+* starts 22 output periods before the first window ends, two more than a window reads, at any input
 if fin > 10e9
   let tstop = t_first + 2 * t_step
-  let tstart = t_first - 3e-9
+  let first_end = t_first
 else
   alterparam c1 = 16
   alterparam c2 = 16
   alterparam c3 = 16
   reset
   let tstop = t_first + 40 / fin
+  let first_end = tstop
 end
+let tstart = first_end - 44 / fin
 * KLU, and reltol 1e-3, with which gear rejects no step on the edges at the 3.9 ps bound (with
 * 1e-4 it rejected 2399 of 10982 in an untrim run); nothing here is read as a phase
 option klu reltol=1e-3

@@ -428,3 +428,55 @@ entry's settling: at slow_hot the ammeter copy puts 3.5 uA in the input buffer o
 With both, the wake bench's largest VCE over entry, hold, release and wake is 1.425 V (tt), 1.408 V
 (slow_cold) and 1.339 V (fast_hot), with t_valid 6.33, 7.65 and 5.64 ns (working tree of branch
 helper-inbuf). At tt and slow_cold the largest is now the bias core's xq1 just after release.
+
+## Whole-circuit benches' start
+
+Runs named here are signoff sim at tt on branch helper-b-3 (from e7212c2) unless said otherwise;
+CPU seconds are one ngspice thread.
+
+- The whole circuit has an operating point once its supplies stand at full value from time zero
+  (chip.spice, up=1): with KLU it converges at once (1.8 s) at tt, slow_cold, slow_hot and
+  fast_hot without mismatch, bias running (ana_ok and en high). The failure under "Whole-circuit
+  operating point" was with the supplies at the start of their ramp. With mismatch it is less
+  sure: in the 20 untrim samples at tt (CI seeds) KLU's gmin stepping gave up on samples 3, 4, 15
+  and 16 ("Transient op failed"); KLU stops with "out of memory" wherever nodesets are given. The
+  sparse solver found sample 3 alone; with the noise bench's nodesets for the bias core and
+  sequencer and 10 Gohm shunts it found all 20, each after dynamic gmin stepping. Holding the input
+  buffer's first-stage outputs (and the latch outputs) at a balanced level with .ic in the
+  operating point gave no operating point at all (gmin and source stepping failed).
+- From the operating point the part still settles slowly. The clock raises the drive devices'
+  mean current, so ret sits at 0.47 V in the operating point and near 0.70 V running (tt, sample 1).
+  ret moves only as fast as the drive bases follow it through 2 kohm and their 0.5 pF couplings
+  (1 ns), and the four drives' 33 ohm against ret's 60 ohm stretch that by about 1 + 4 x 60/33, so
+  ret, the references, the drive bases and the trim DAC's nodes settle together with 7.3 ns (read
+  from a record of every node of sample 1 to 40 ns). The operating point also leaves the input
+  buffer's offset standing with no clock: in sample 1 its second stage sat 76 mV off balance, xq3
+  1.9 K above xq4 and the master latch's devices up to 1.2 K apart, which decays with the devices'
+  own thermal time constants (about 5 ns) once the clock runs.
+- untrim now starts from the operating point with the clock from time zero and reads at 16 ns.
+  Sample 1: -0.3253 deg (-0.3358 from power-up at 24 ns; the same sample reads -0.311 deg at 40 ns
+  from the operating point and -0.320 at 50 ns from power-up, both still creeping by 0.0005 deg a
+  ns). Sample 2: 1.6356 (1.6472). The 20 samples: mean 0.014 deg, sigma 1.554 deg (CI run of
+  39ef380: 0.007, 1.56), every last two windows within 0.011 deg. 75 s a sample against 96 s.
+- trim from an operating point at each code (8 ns a code, 289 s against 440 s for the stepped
+  run) did not settle: codes 0 and 31 still moved +0.049 and -0.050 deg between their last two
+  windows and read -9.753 and +10.063 deg against -9.613 and +9.734 stepped, since the end codes
+  carry the 7.3 ns settling of ret at full size; trim keeps its stepped run from power-up.
+- func from the operating point (16 GHz, code 16) read 556 to 624 mVppd and 82.8 to 85.3 mW in
+  windows ending 2.75 to 13.75 ns, still rising 3.5 mVppd and 0.12 mW a ns, and vce 1.369 V,
+  against 636.4 mVppd, 85.74 mW and 1.3772 V from power-up at 30 ns; it would need as long as the
+  power-up, so func keeps it. wake was left as it is: its 45 ns after the release, which the
+  detector's drift sets, are most of its 77 ns.
+- func's record now starts 22 output periods before its first window ends, at any input (R4.7),
+  and the 3.9 ps bound is kept for 16 GHz alone. At 12 GHz (`signoff sim signoff/selquad.toml func
+  --corner tt --at fin=12e9`): 20 good periods at codes 0, 16 and 31, least swing 720.6, 667.5 and
+  750.2 mVppd, power 86.12 mW, vce 1.4023 V (the input buffer's xq1 at code 0), hold droop 2.31 %,
+  138 s. At 16 GHz the figures are unchanged (636.4 mVppd, 85.74 mW, 1.3772 V), 90 s.
+- ngspice keeps the step bound for the whole transient (before tstart too), so the power-up cannot
+  run on coarser steps than the windows it leads to.
+- Every time point of the whole circuit takes 4 Newton iterations (rusage over 3 ns from the
+  operating point, 1535 points, 6125 iterations), against 2 for one HBT, one MOS, one rppd or one
+  MIM capacitor alone. The count stays at 4 with no clock, without the detector, without the logic
+  buffers, with self-heating off in a scratch copy, and with reltol 3e-3, abstol 1e-9, vntol 1e-4,
+  gmin 1e-10 or rshunt 1e10; 3 during the first 3 ns of the power-up. Its cause is not found; two
+  iterations a point would halve every whole-circuit bench.

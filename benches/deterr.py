@@ -79,7 +79,10 @@ def search_figures(folder, text):
     static = first_state["static"]
     trip_total = PUSH_UA_PER_MV * trip_push
     cmp_in = first_state["in"] + r_in * (trip_total - first_state["total"])
+    # the summing loads' own offset: the sum node's voltage with no current into it
+    sum_offset = first_state["sum"] - r_sum * first_state["total"]
     return {"trip_total": trip_total, "r_sum": r_sum, "r_in": r_in, "static": static,
+            "sum_offset": sum_offset,
             "cmp_offset": cmp_in, "filter_offset": first_state["in"] - r_in * first_state["total"],
             "out_cm": first_state["cm"]}
 
@@ -150,6 +153,11 @@ def main():
     print(f"gain_mv_deg = {search['r_in'] * total_gain:.4f}")
     print(f"shift_theta1_deg = {shifts[0]:.4f}")
     print(f"shift_theta2_deg = {shifts[1]:.4f}")
+    # where the summing node reads zero, as an output phase: the figure the whole circuit's runs
+    # can be held to, since there the summing node is all that is read of the detector
+    _, sum_zero = line(theta, [sum(w["cells"].values()) + search["sum_offset"] / search["r_sum"]
+                               for w in late])
+    print(f"sum_zero_deg = {sum_zero - 90.0 + shift:.4f}")
     print(f"trip_deg = {trip_late:.4f}")
     print(f"offset_deg = {trip_late - 90.0 + shift:.4f}")
 

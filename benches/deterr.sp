@@ -10,9 +10,10 @@ qdet and comparator error in degrees: two held phases and a strobed comparator s
 * decision's reset kick at the next one. the bench takes up the cells' static currents meanwhile
 * (they put the sum node tens of mV from the trip). then the push is held, and stepped by s_step,
 * each state read settled over [t_p1, +t_pw] and [t_p2, +t_pw] for the transimpedance to the
-* comparator input
+* comparator input; t_p1 lies 18 ns after the last strobe's reset kick, whose residue averages
+* -7.9 mV over 2.5 to 3.5 ns after it and -0.02 mV over 12.5 to 13.5 ns (tt)
 .param t_first=2n t_dec=20n n_dec=12 s0=2 radix=0.6
-.param t_p1=230n t_step=235n s_step=4 t_p2=255n t_pw=4n t_search=260n
+.param t_p1=245n t_step=250n s_step=4 t_p2=270n t_pw=4n t_search=275n
 * held phases: the clock opens from the operating point over 0.5 ns; theta1 is read over
 * [t_read1-t_win, t_read1] and [t_read1, +t_win], theta2 from t_switch likewise about t_read2
 .param t_read1=2n t_win=1n t_switch=3n t_read2=4.5n t_held=5.5n

@@ -117,6 +117,9 @@ def untrim():
     trace = raw.read(folder / "untrim.raw")
     trace.require_end(stop)
     print(f"qerr_deg = {settled(trace, fin, stop, 'code 16'):.4f}")
+    # the detector's summing node over the same last nanosecond, in the part's own drive
+    vsum = 1e3 * (trace.vector("v(xdut.xdet.sp)") - trace.vector("v(xdut.xdet.sn)"))
+    print(f"det_sum_mv = {phases.time_average(trace.time, vsum, stop - 1e-9, stop):.4f}")
 
 
 TRIM_CODES = (0, 7, 8, 15, 16, 23, 24, 31)

@@ -26,7 +26,8 @@ set filetype=binary
 * keep the sequencer's floating gates off a singular matrix in the operating point
 option method=trap reltol=1e-3 rshunt=1e10
 let tmax = 2p
-save v(i) v(ib) v(q) v(qb)
+* the detector's summing node as well, its reading of the same phase
+save v(i) v(ib) v(q) v(qb) v(xdut.xdet.sp) v(xdut.xdet.sn)
 tran $&tmax $&t_stop 0 $&tmax
 write untrim.raw
 .endc

@@ -21,5 +21,5 @@ xsi vcc 0 en ie ieb sampler_load
 xsq vcc 0 en qe qeb sampler_load
 xwf 0 ie ieb qe qeb wires_outbuf
 
-xdut vcc 0 en vbn il ilb ql qlb ie ieb qe qeb outp outn qdet
+xdut vcc 0 en vbn ie ieb qe qeb outp outn qdet
 xwd 0 outp outn wires_qdet

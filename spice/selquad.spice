@@ -16,7 +16,7 @@ xouti vcc gnd en il ilb i ib outbuf
 xoutq vcc gnd en ql qlb q qb outbuf
 
 * quadrature detector and comparator
-xdet vcc gnd en vbn il ilb ql qlb i ib q qb detp detn qdet
+xdet vcc gnd en vbn i ib q qb detp detn qdet
 xcmp vddl gnd detp detn cal_clk cal_en cmp strongarm
 
 * wire loads

@@ -1,9 +1,9 @@
 .subckt detfilt vcc gnd en inp inn outp outn
 *.pininfo vcc:b gnd:b en:i inp:b inn:b outp:o outn:o
-XRLP vcc inp gnd rppd w=36u l=55u b=0 ; 400 ohm, 2000 um2 for 0.035 % matching
-XRLN vcc inn gnd rppd w=36u l=55u b=0 ; 400 ohm, 2000 um2 for 0.035 % matching
-XCRP inp vcc cap_cmim w=36u l=36u ; 2 pF, 0.8 ns with the load; with rfp it holds the 16 GHz ripple at the comparator to that of 0.5 pF and 1 kohm
-XCRN inn vcc cap_cmim w=36u l=36u ; 2 pF, 0.8 ns with the load; with rfn it holds the 16 GHz ripple at the comparator to that of 0.5 pF and 1 kohm
+XRLP vcc inp gnd rppd w=72u l=55u b=0 ; 200 ohm for the two cells' 4 mA, 4000 um2 for matching
+XRLN vcc inn gnd rppd w=72u l=55u b=0 ; 200 ohm for the two cells' 4 mA, 4000 um2 for matching
+XCRP inp vcc cap_cmim w=51u l=51u ; 4 pF, 0.8 ns with the load; with rfp it holds the 16 GHz ripple at the comparator to that of 0.5 pF and 1 kohm
+XCRN inn vcc cap_cmim w=51u l=51u ; 4 pF, 0.8 ns with the load; with rfn it holds the 16 GHz ripple at the comparator to that of 0.5 pF and 1 kohm
 XRFP inp fp gnd rppd w=1u l=0.95u b=0 ; about 270 ohm filter resistor, no dc current, under 1 ns with the follower gate
 XRFN inn fn gnd rppd w=1u l=0.95u b=0 ; about 270 ohm filter resistor, no dc current, under 1 ns with the follower gate
 XCFP fp vcc cap_cmim w=18u l=18u ; 0.5 pF

@@ -24,7 +24,7 @@ from measure.search import bracket  # noqa: E402
 PERIOD = 125e-12
 BEFORE = 20e-12        # the push is read before the strobe, ahead of its kick
 DECIDED = 4.5e-9       # after the strobe rises, before it falls
-PUSH_UA_PER_MV = 2.5   # the bench's push: 1 mV is 2.5 uA more into sp than into sn
+PUSH_UA_PER_MV = 5.0   # the bench's push: 1 mV is 5 uA more into sp than into sn
 SETTLED_DEG = 0.05     # largest change of the trip phase between the last two windows
 OVERLAP_MV = 0.05      # the comparator's trip moves with its last decisions by a few hundredths of a mV
 CELLS = {"a": ("i(vap)", "i(van)"), "b": ("i(vbp)", "i(vbq)")}

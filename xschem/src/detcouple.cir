@@ -9,10 +9,8 @@ XRIP tinp vt gnd rppd w=0.5u l=3.67u b=0 ; 2 kohm, 2 ns with the coupling cap
 XRIN tinn vt gnd rppd w=0.5u l=3.67u b=0 ; 2 kohm
 XRQP toutp vt gnd rppd w=0.5u l=3.67u b=0 ; 2 kohm
 XRQN toutn vt gnd rppd w=0.5u l=3.67u b=0 ; 2 kohm
-* the top quads' dc level hangs below vcc by a replica of one tail sink, so it tracks the load drop
-XRR vcc vt gnd rppd w=1u l=9.5u b=0 ; 0.31 V below vcc at tt, 0.35 V at slow_cold
-XRD vt vr gnd rppd w=1u l=30u b=0 ; about 8 kohm, holds the replica's vce near 1.2 V
-XQR vr vbn er gnd npn13G2 Nx=1 ; as a tail sink unit
-XRE er gsw gnd rppd w=1u l=7.5u b=0 ; as a tail sink's emitter resistor
+* the top quads' dc level from a divider on the switched return: no device holds vcc in power-down
+XRR vcc vt gnd rppd w=1u l=7.7u b=0 ; 0.31 V below vcc at tt
+XRB vt gsw gnd rppd w=1u l=67u b=0 ; about 100 uA through the divider
 XCR vt vcc cap_cmim w=18u l=18u ; 0.5 pF
 .ends

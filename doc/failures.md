@@ -372,6 +372,64 @@ than the 8 deg that the review worked by hand, but the cells match in gain to 0.
 is the smallest. The largest is the output buffers' own shift: the followers move the I-to-Q phase
 by 0.27 deg sigma, and with one port of each cell on the latch outputs the detector does not see it.
 
+## Detector taps
+
+- With the top quads on the latch outputs the detector did not see the output buffers' own shift
+  (the lead's split above). Both ports of each cell now read the followers, the top quads through
+  1 pF coupling caps (new leaf detcouple) with their dc level from a replica of one tail sink. On
+  the old cells (1 mA a cell, four units a device) that left each cell 14 deg from its own zero
+  (deterr at tt, 4 samples, seed 1, merge 6280782: cell skews -14.2 and +14.3 deg): the Gilbert
+  cell's bottom path is slower than its top path, so reading both ports at one tap does not put a
+  cell at its zero. Its sigma was 0.285 deg on those 4 samples.
+- The random port skew, by the sensitivity of the detector's zero to one unit's area factor (+10 %,
+  a copy of the kit's npn13G2 with the area as a parameter, a study deck started from an operating
+  point, tt, working tree of helper-a-3): at 1 mA a cell, -0.050 deg for each unit of q1 and q4,
+  -0.008 for q2 and q3, -0.051 for each bottom unit, 0.29 deg sigma over both cells. The top and
+  bottom units of one device move it the same way, so this is a delay, not a pair offset. A bottom
+  unit's own delay shrinks near peak ft (ft peaks near 2 mA a unit at VCE 1 V, 200 GHz at 250 uA):
+  at 2 mA a cell, -0.051 with four bottom units, -0.007 with two (1 mA a unit), +0.036 with one
+  (past the peak). The top units' share stays near -0.020 deg at one, two or four units a device:
+  each top unit's emitter capacitance loads the node through which the bottom pair's current
+  passes, and that capacitance is one unit's whatever the count.
+- Tried and not kept (same study deck, 16 samples, seed 1, sigma of the sum node's reading plus the
+  followers' shift, 1 mA a cell): two top units 0.275 deg, eight 0.273 deg, against 0.251 with four;
+  a bleed sink of 100 uA on each emitter node 0.30 deg.
+- Kept: 2 mA a cell (twenty unit sinks), bottom pair of two units (1 mA each), top quad of four
+  (500 uA each), 200 ohm summing loads with 4 pF so the sum node's gain and filter pole stay. Study
+  deck: 0.118 deg predicted from the sensitivities, 0.105 over 16 samples (2 units top: 0.125; 3
+  units top: 0.111). Each cell now sits 3.4 deg from its zero. Power at tt 90.14 mW (func, fin 16
+  GHz, commit 3e17027; 85.74 before).
+- deterr, 12 samples, seed 1, commit 435dece: tt mean 0.102, sigma 0.190, 0.670 deg at three sigma
+  (2.9 min wall, two at a time); slow_cold mean 0.115, sigma 0.198, 0.709 deg (3.1 min). Split per
+  sample from the bench's cell skews and gains: the cells with the followers' shift 0.130 deg sigma
+  at tt and 0.164 at slow_cold; comparator, filter and loads 0.094 and 0.077. Both still miss.
+  The mean of about +0.1 deg at both corners is two standard errors from zero; nominal reads 0.0015.
+- deterr's filter reading starts at 230 ns, 3 ns after the last strobe falls, inside the comparator's
+  reset kick (0.25 V of common mode on outp and outn at 230 ns): on this detector filter_gain read
+  0.17 nominal and 0.53 to 4.49 over samples, so gain_mv_deg read 1.34 mV/deg nominal at tt. With
+  the two states at 250 and 275 ns (a copy of the deck) it reads filter gain 2.29 and 18.06 mV/deg
+  at tt, 2.42 and 19.20 at slow_cold; the offset figures do not use that reading.
+- The top quads' dc level first came from a replica of one tail sink under a resistor from vcc.
+  Its collector held 2.03 V while running (func at tt, commit 435dece) and, with a resistor above
+  it, 2.49 V while released from power-down, when the sink is off and its collector rests at vcc
+  (detwake at fast_hot with the cells' nodes saved, commit 3e17027). A resistor divider on the
+  switched return now sets the level (0.31 V below vcc at tt, 0.32 V at slow_cold) and holds no
+  device across vcc in power-down.
+- At fast_hot (deterr, 12 samples, seed 1, the push scaled to the 200 ohm loads, commit 3e17027)
+  the cells' share fell to 0.059 deg sigma, but the comparator, filter and loads gave 0.241 deg
+  sigma (-0.51 to +0.30 deg), and the whole reads mean -0.054, sigma 0.266, 0.853 deg at three
+  sigma. With the search's push still scaled to 400 ohm loads, 4 of the 12 samples had their trip
+  beyond the search's reach (2.5 mV at the 200 ohm sum node). The detector's gain at fast_hot,
+  from a held copy of the rig at 88 and 92 deg with the comparator as load: 7.8 mV/deg at the sum
+  node and 16.4 mV/deg at the comparator.
+
+- deterr at tt on the divider-biased detector (12 samples, seed 1, commit ec7baf7): mean 0.057,
+  sigma 0.212, 0.693 deg at three sigma; the cells with the followers' shift 0.109 deg sigma, the
+  comparator, filter and loads 0.142. det_error still misses at every corner run. What is left is
+  the top units' emitter capacitance on the bottom pair's path (about 0.1 deg at tt and slow_cold)
+  and the comparator with the filter (0.09 to 0.14 deg at tt, 0.24 at fast_hot), which only a larger
+  gain ahead of the comparator or a quieter comparator takes down.
+
 ## Whole-circuit benches
 
 - With the ramp's kink removed, the power-up at fast_hot with a 2 or 8 GHz input stopped at 7.6 to

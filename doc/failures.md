@@ -430,6 +430,11 @@ by 0.27 deg sigma, and with one port of each cell on the latch outputs the detec
   and the comparator with the filter (0.09 to 0.14 deg at tt, 0.24 at fast_hot), which only a larger
   gain ahead of the comparator or a quieter comparator takes down.
 
+- Wake: the comparator inputs settled 13.5 ns after pd fell at tt (detwake, commit 435dece; its
+  largest-VCE figure stopped on the cells' nodes the bench does not save) and 11.9 ns at fast_hot
+  with the largest VCE 1.319 V at a tail sink (a copy of detwake saving the cells' nodes, commit
+  ec7baf7), against 17.9 ns at tt before.
+
 ## Whole-circuit benches
 
 - With the ramp's kink removed, the power-up at fast_hot with a 2 or 8 GHz input stopped at 7.6 to

@@ -378,7 +378,7 @@ by 0.27 deg sigma, and with one port of each cell on the latch outputs the detec
   (the lead's split above). Both ports of each cell now read the followers, the top quads through
   1 pF coupling caps (new leaf detcouple) with their dc level from a replica of one tail sink. On
   the old cells (1 mA a cell, four units a device) that left each cell 14 deg from its own zero
-  (deterr at tt, 4 samples, seed 1, merge 6280782: cell skews -14.2 and +14.3 deg): the Gilbert
+  (deterr at tt, 4 samples, seed 1, merge 75b47a6: cell skews -14.2 and +14.3 deg): the Gilbert
   cell's bottom path is slower than its top path, so reading both ports at one tap does not put a
   cell at its zero. Its sigma was 0.285 deg on those 4 samples.
 - The random port skew, by the sensitivity of the detector's zero to one unit's area factor (+10 %,

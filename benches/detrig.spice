@@ -24,8 +24,9 @@ xsq vcc 0 en qe qeb sampler_load
 xwf 0 ie ieb qe qeb wires_outbuf
 
 * the detector as spice/qdet.spice joins it, with an ammeter on each output of each cell
-xa vcc 0 lg vbn il ilb qe qeb ap an gilbert
-xb vcc 0 lg vbn ql qlb ie ieb bp bn gilbert
+xc vcc lg vbn ie ieb qe qeb ti tib tq tqb detcouple
+xa vcc 0 lg vbn ti tib qe qeb ap an gilbert
+xb vcc 0 lg vbn tq tqb ie ieb bp bn gilbert
 vap ap sp 0
 van an sn 0
 vbp bp sp 0

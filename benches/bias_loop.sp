@@ -16,7 +16,7 @@ xw 0 vbn vgp en en_div wires_bias
 vclk clk_src 0 0
 rclk clk_src clk_in 50
 xin vcc 0 vgp en clk_in ck ckb inbuf
-xdet vcc 0 en vbn th th th th i ib q qb detp detn qdet
+xdet vcc 0 en vbn i ib q qb detp detn qdet
 xouti vcc 0 en th th i ib outbuf
 xoutq vcc 0 en th th q qb outbuf
 xrh vcc th 0 rppd w=0.5u l=3.8u b=0

@@ -53,7 +53,7 @@ xin vcc_in 0 vgp en clk_in ck ckb inbuf
 xdiv vcc_div 0 ck ckb ref_m ref_s en_div il ilb ql qlb divider
 xouti vcc 0 en il ilb i ib outbuf
 xoutq vcc 0 en ql qlb q qb outbuf
-xdet vcc 0 en vbn il ilb ql qlb i ib q qb detp detn qdet
+xdet vcc 0 en vbn i ib q qb detp detn qdet
 xloadi vs 0 en i ib sampler_load
 xloadq vs 0 en q qb sampler_load
 

@@ -24,7 +24,6 @@ from measure.search import bracket  # noqa: E402
 PERIOD = 125e-12
 BEFORE = 20e-12        # the push is read before the strobe, ahead of its kick
 DECIDED = 4.5e-9       # after the strobe rises, before it falls
-PUSH_UA_PER_MV = 5.0   # the bench's push: 1 mV is 5 uA more into sp than into sn
 SETTLED_DEG = 0.05     # largest change of the trip phase between the last two windows
 OVERLAP_MV = 0.05      # the comparator's trip moves with its last decisions by a few hundredths of a mV
 CELLS = {"a": ("i(vap)", "i(van)"), "b": ("i(vbp)", "i(vbq)")}
@@ -43,6 +42,8 @@ def search_figures(folder, text):
     p1 = deck.parameter(text, "t_p1")
     p2 = deck.parameter(text, "t_p2")
     width = deck.parameter(text, "t_pw")
+    # the bench's push: 1 mV is 1/r_push mA more into sp than into sn
+    push_ua_per_mv = 1e3 / deck.parameter(text, "r_push")
 
     trace = raw.read(folder / "deterr_search.raw")
     trace.require_end(p2 + width)
@@ -69,7 +70,7 @@ def search_figures(folder, text):
     for start_time in (p1, p2):
         def mean(v, a=start_time):
             return phases.time_average(t, v, a, a + width)
-        total = PUSH_UA_PER_MV * mean(push)
+        total = push_ua_per_mv * mean(push)
         states.append({"total": total, "sum": mean(vsum), "in": mean(vin), "cm": mean(cm),
                        "static": {c: mean(i) for c, i in currents.items()}})
     first_state, second_state = states
@@ -77,7 +78,7 @@ def search_figures(folder, text):
     r_sum = (second_state["sum"] - first_state["sum"]) / delta
     r_in = (second_state["in"] - first_state["in"]) / delta
     static = first_state["static"]
-    trip_total = PUSH_UA_PER_MV * trip_push
+    trip_total = push_ua_per_mv * trip_push
     cmp_in = first_state["in"] + r_in * (trip_total - first_state["total"])
     # the summing loads' own offset: the sum node's voltage with no current into it
     sum_offset = first_state["sum"] - r_sum * first_state["total"]

@@ -58,9 +58,10 @@ rdv dv 0 1t
 bdv 0 dv i={1p/0.5n*s0}*pow({radix}, floor((time-{t_first})/{t_dec}))*v(gate)*(v(cmp) > v(vddl)/2 ? -1 : 1)
 vgate gate 0 pulse(0 1 {t_first+5.2n+clocked*1u} 50p 50p 0.45n {t_dec} {n_dec-1})
 vstep step 0 pwl(0 0 {t_step+clocked*1u} 0 {t_step+clocked*1u+1n} {s_step})
-* a differential current between the sum nodes: 1 mV of push is 5 uA more into sp than into sn,
-* 1 mV across the two 200 ohm loads
-bpush sn sp i=(v(dv)+v(step))*1e-3/400
+* a differential current between the sum nodes: 1 mV of push puts 1/r_push mA more into sp than
+* into sn, 1 mV across the two summing loads of r_push each
+.param r_push=200
+bpush sn sp i=(v(dv)+v(step))*1e-3/(2*r_push)
 * while searching the bench also takes up the cells' own currents, half from each side
 fap sn sp vap {-(1-clocked)/2}
 fbp sn sp vbp {-(1-clocked)/2}

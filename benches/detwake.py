@@ -58,7 +58,7 @@ def main():
     print(f"after the wake: {1e3 * final:.2f} mV, within 3 % {1e9 * wake:.2f} ns after pd falls")
 
     found = netlist.hbt_terminals(text, title=True, include_dirs=[folder, ROOT])
-    parts = [device for device in found if device[0].split(".")[0] in ("xa", "xb", "xf", "xmf", "xoi", "xoq")]
+    parts = [device for device in found if device[0].split(".")[0] in ("xc", "xa", "xb", "xf", "xmf", "xoi", "xoq")]
     if not parts:
         raise SystemExit("no HBT of the detector or output buffers found in run.sp")
     worst = [vce.vce_max(trace, parts, entry, release) + ("entry and hold",),

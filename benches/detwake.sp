@@ -36,6 +36,9 @@ xcmp vddl 0 outp outn 0 0 cmp strongarm
 .save v(xa.e1) v(xa.e2) v(xa.tail) v(xb.e1) v(xb.e2) v(xb.tail) v(xoi.gsw) v(xoq.gsw)
 .save v(xa.es0) v(xa.es1) v(xa.es2) v(xa.es3) v(xa.es4) v(xa.es5) v(xa.es6) v(xa.es7) v(xa.es8) v(xa.es9)
 .save v(xb.es0) v(xb.es1) v(xb.es2) v(xb.es3) v(xb.es4) v(xb.es5) v(xb.es6) v(xb.es7) v(xb.es8) v(xb.es9)
+.save v(xa.es10) v(xa.es11) v(xa.es12) v(xa.es13) v(xa.es14) v(xa.es15) v(xa.es16) v(xa.es17) v(xa.es18) v(xa.es19)
+.save v(xb.es10) v(xb.es11) v(xb.es12) v(xb.es13) v(xb.es14) v(xb.es15) v(xb.es16) v(xb.es17) v(xb.es18) v(xb.es19)
+.save v(ap) v(an) v(bp) v(bn) v(ti) v(tib) v(tq) v(tqb)
 
 .control
 set filetype=binary

@@ -10,7 +10,7 @@ xb vcc vddl gnd pd vbn vgp en en_div ana_ok biasing
 xw gnd vbn vgp en en_div wires_bias
 rclk gnd clk_in 50
 xin vcc gnd vgp en clk_in ck ckb inbuf
-xdet vcc gnd en vbn th th th th i ib q qb detp detn qdet
+xdet vcc gnd en vbn i ib q qb detp detn qdet
 xouti vcc gnd en th th i ib outbuf
 xoutq vcc gnd en th th q qb outbuf
 xrh vcc th gnd rppd w=0.5u l=3.8u b=0

@@ -101,6 +101,11 @@ only), so the cause is the kit's self-heating network at near-zero current. The 
 self-heating. Every bench now powers the part up from zero instead (tran uic, supplies ramped in
 2 ns, the clock from 20 ns), which converges. The cost is about 20 ns of simulated time a run.
 
+That holds for a supply at the start of its ramp. With the supplies at full value from time zero
+and starting guesses for the bias core and sequencer, the whole circuit finds its operating point,
+and so does the detector benches' rig with 10 Gohm shunts on every node (Whole-circuit benches'
+start, Detector error bench). untrim and the detector benches now start there.
+
 The noise bench needs an operating point of the input buffer, divider, output buffers and bias. It
 failed in the same way ("timestep too small" on the bias core's xq1) until the deck gave starting
 guesses (.nodeset) for the bias core, the sequencer's latch and the trim references, taken from the

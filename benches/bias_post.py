@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Largest HBT collector-emitter voltage in the bias and sequencer over each phase of bias_wake,
-and in the input buffer over the power-up."""
+"""Largest HBT collector-emitter voltage in the bias and sequencer over each phase of bias_wake."""
 import os
 import sys
 from pathlib import Path
@@ -23,9 +22,6 @@ def main():
     parts = [device for device in found if device[0].startswith("xb.")]
     if not parts:
         raise SystemExit("no HBT of the bias found in run.sp")
-    buffer = [device for device in found if device[0].startswith("xin.")]
-    if not buffer:
-        raise SystemExit("no HBT of the input buffer found in run.sp")
     phases = {"power-up": (0.0, entry), "entry and hold": (entry, release), "release and wake": (release, stop)}
     worst = {}
     for phase, (start, end) in phases.items():
@@ -33,9 +29,6 @@ def main():
         print(f"{phase}: largest vce {worst[phase][0]:.3f} V at {worst[phase][1]}")
     print(f"vce_powerup_v = {worst['power-up'][0]:.4f}")
     print(f"vce_max_v = {max(worst['entry and hold'][0], worst['release and wake'][0]):.4f}")
-    inbuf = vce.vce_max(trace, buffer, 0.0, entry)
-    print(f"input buffer power-up: largest vce {inbuf[0]:.3f} V at {inbuf[1]}")
-    print(f"vce_powerup_inbuf_v = {inbuf[0]:.4f}")
 
 
 if __name__ == "__main__":

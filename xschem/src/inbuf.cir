@@ -10,8 +10,6 @@ XCBYP inn gnd cap_cmim w=16.3u l=16.3u ; 400 fF, same time constant as the input
 XRTOP vcc vb1 gnd rppd w=0.5u l=9.46u b=0 ; 5 kohm, vb1 at 0.8 vcc keeps q1 under 1.5 V
 XRBOT vb1 gsw gnd rppd w=0.5u l=38.6u b=0 ; 20 kohm, 100 uA divider
 XCVB vb1 gnd cap_cmim w=14u l=14u ; 300 fF, quiet divider tap, unswitched so wake does not kick it
-XMPN inn en vcc vcc sg13_hv_pmos w=16u l=0.45u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u ; holds inn at vcc until en, so t1 sits a vbe under vcc while the footer closes at power-up; on the bypassed side, off the clock path
-XMPB vb1 en vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; lifts the tap with vcc, so inp charges during the ramp and the three nodes share near 0.8 vcc when en lets go
 XQ1 o1n inp t1 gnd npn13G2 Nx=2 ; 1 mA each at balance
 XQ2 o1p inn t1 gnd npn13G2 Nx=2 ; 1 mA each at balance
 XRL1N vcc o1n gnd rppd w=4u l=2.8u b=0 ; 200 ohm, 400 mV, switches the second stage fully

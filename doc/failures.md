@@ -210,6 +210,55 @@ en_div 3.61 to 5.27 ns after pd falls (bias_wake, four corners, times from the p
   instead of 40 (release 45, end 75 ns) and KLU, 55 s against 73 s at slow_cold and 56 s
   against 75 s at tt, every time within 1 ps (t_start 6 ps at tt) and every VCE within 0.001 V. Both decks now use KLU, and bias_wake enters power-down at 25 ns.
 
+## Input buffer power-up
+
+- While the supplies ramp (bias_wake's 2 ns raised cosine), the input buffer's xq1 and xq2 reached
+  1.968 (tt), 1.924 (slow_cold), 1.812 (slow_hot) and 2.409 V (fast_hot) (bias_wake on ac73eff,
+  read from its records). Its divider tap vb1 charges from zero through 5 kohm with 300 fF on it and
+  the two 400 fF input caps behind 4 kohm, about 4.4 ns, so vb1 was at 1.04 to 1.49 V and inp and
+  inn at 0.47 to 1.09 V when en closed the footer (2.2 ns after the ramp's start at fast_hot, 4.6 to
+  5.7 ns at the others); t1 then fell to inp less a VBE under collectors at vcc. Splitting the tap's
+  capacitor to vcc (240 and 60 fF) gave 1.79 V at tt, since the input caps still hold inp and inn.
+- Tried (ac9f5aa, merge 8242cd9): two pMOS switches on en, like the footer's pull-up, hold inn (16u) and the tap
+  (8u) at vcc while en is low. At power-up inn follows vcc, so t1 sits a VBE under vcc when the
+  footer closes, and inp charges from the lifted tap during the ramp, so the three nodes share near
+  0.8 vcc when en lets go. Nothing is added on inp, the clock's node. The buffer's largest power-up
+  VCE (vce_powerup_inbuf_v, now printed by bias_post.py) is 1.289 (tt), 1.323 (slow_cold), 1.206
+  (slow_hot) and 1.234 V (fast_hot), all on the follower xqfp with the second stage fully switched;
+  xq1 and xq2 stay at or under 1.172 V. bias_wake's other figures move by at most 8 ps (the two
+  gates load en) and its VCE figures not at all.
+- Whole-circuit runs on ac9f5aa against ac73eff: func at 16 GHz, tt: swing 632.1 against 633.3
+  mVppd, power 85.67 against 85.61 mW, vce_max 1.3705 against 1.3867 V, hold droop 1.47 against
+  1.27 %; pd at fast_hot 0.821 against 0.895 uA; wake at tt: t_valid 6.268 ns, vce_max 1.4247 V,
+  against 6.331 ns and 1.4239 V (wake on 13907ee, Bias power-up above); wake at slow_cold: t_valid
+  9.150 against 8.525 ns, vce_max 1.4032 against 1.4389 V, t_det 25 against 15 ns.
+- In power-down the switches put inn, the tap and inp at vcc within a few ns. At the release their
+  turn-off puts inn 38 to 42 mV over inp, 6 mV 4 ns later, and the common mode falls from vcc to
+  0.8 vcc over about 20 ns (a copy of the wake deck at slow_cold with the buffer's nodes saved,
+  outside CI). With the power-down held 48 ns instead of 12 (t_back at 80 ns in that copy) t_valid
+  is 12.088 ns for ac73eff's buffer and 12.276 ns with the switches: the longer hold adds about 3 ns
+  with either buffer, from other blocks (not looked into), and the switches' share falls from
+  0.6 to 0.19 ns.
+- Tried and not kept: the switches on eng, the footer's slow gate, so they stay on while the footer
+  closes (power-up 1.250 to 1.333 V at fast_hot, tt and slow_cold, but wake t_valid 15.15 ns at
+  slow_cold, since inn is held at vcc against inp after the pair has turned on; with only the inn
+  switch on eng, 15.21 ns); 8u on inn and
+  16u on the tap for a smaller kick (54afba0: wake t_valid 8.838 ns at slow_cold but 7.459 ns at
+  tt, and 1.296 V on xq1 at fast_hot's power-up); 4u on inn, 1.605 V at fast_hot; the inn switch
+  alone (16u), 1.330 V at fast_hot; 4u switches on both, 1.930 V at fast_hot; switches on a power-on
+  RC (40 kohm, 50 fF) in place of en, so nothing moves at wake, 1.969 V at fast_hot, since the
+  switches' gate capacitance to vcc lifts the RC node with the ramp (it needs several hundred fF).
+- Left: at fast_hot en rises at 2.2 ns, falls to 0.85 V near 4 ns and rises again (bias_wake on
+  ac73eff and ac9f5aa); that is the sequencer's, not the buffer's.
+- Taken out again (revert b67c35a). With the detector's new taps and the bias change beside it,
+  the clean-clone CI run of b904e5c read the comparator inputs settled 24 and 25 ns after release
+  at slow_cold and slow_hot, over the 20 ns the logic waits (R3.9), t_valid 8.08 ns at tt, trim's
+  code 0 still moving -0.124 and -0.147 deg between its last windows at 22 ns at slow_cold and
+  slow_hot, and startup stopped at slow_hot ("timestep too small" in the fast rig's probe HBT at
+  7.8 ns). Without the switches (b67c35a, signoff sim) the comparator inputs settle 14 and 16 ns
+  after release at tt and slow_cold, t_valid is 6.39 and 8.27 ns, trim settles at slow_cold and
+  startup finishes at slow_hot. The power-up VCE stays in signoff/pending.
+
 ## Quadrature detector
 
 - A footer placed in qdet.spice under the cell's gnd port did nothing, because ngspice treats a node
@@ -617,6 +666,16 @@ entry's settling: at slow_hot the ammeter copy puts 3.5 uA in the input buffer o
 With both, the wake bench's largest VCE over entry, hold, release and wake is 1.425 V (tt), 1.408 V
 (slow_cold) and 1.339 V (fast_hot), with t_valid 6.33, 7.65 and 5.64 ns (working tree of branch
 helper-inbuf). At tt and slow_cold the largest is now the bias core's xq1 just after release.
+
+## Trim reach with the detector off the latch outputs
+
+With both ports of each Gilbert cell on the followers, the latch outputs no longer carry the top
+quads, and the latch's delay depends less on its current: the clean-clone CI run of b904e5c read
+trim_down and trim_up 8.997 and 8.289 deg at tt and 8.515 and 7.891 deg at fast_hot, under the
+8 deg row, against 10.07 and 9.28, 9.14 and 8.62 deg before. The DAC's unit is now 3.9 uA in place
+of 3.5 (element width 0.68 in place of 0.61 um): trim at fast_hot reads 9.245 and 8.671 deg, a code
+0.578 deg, and at slow_cold 10.945 and 9.857 deg, a code 0.671 deg (signoff sim on the working tree
+of b67c35a with the wider element).
 
 ## Whole-circuit benches' start
 

@@ -250,13 +250,90 @@ Review of the first landing
        biased by the bias cell, and divides by the crossing slope from a transient.
      - noise in CI prints floor_dbc_hz and jitter_fs, and the same for a tail-source latch.
 
+Review of the third landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - R4.1
+     - det_error missed at every corner (0.83 to 1.36 deg), and its recorded cause aimed at a term that
+       cancels; each cell sat one port on the latch and one on the followers.
+     - high
+     - Split per sample on the new bench (tt, 12 samples, 1.017 deg): the followers' own shift, which
+       the top quads did not see, 0.268 deg sigma; the cells' port skew 0.229; gain mismatch times
+       each cell's 18.7 deg distance from its zero only 0.069; comparator, filter and loads 0.102.
+       Both ports of each cell now read the followers, the top quads through coupling caps (new leaf
+       detcouple), and the switching units run near peak fT at 2 mA a cell with 200 ohm summing
+       loads, so each cell sits 3.4 deg from its zero. Power at tt is 90.57 mW, under 95. Still missed: the mean's
+       magnitude plus 3 sigma is 0.54, 0.52, 0.68 and 0.68 deg (CI run of 9cf387f); listed in signoff/pending with the attempts in doc/failures.md (Detector taps).
+     - deterr in CI, 12 samples at every corner.
+   * - R4.2
+     - The detector benches drove the detector from tanh sources behind 82 ohm, not the divider's
+       68 ohm loads and its collector capacitance.
+     - medium
+     - The rig's latch outputs take the divider's own 68 ohm rppd loads and 24 fF for the latch's
+       collectors and bases (18 to 29 fF over its two states, from an AC run of those devices at the
+       latch's levels). Both ports of each cell now read the followers, so the latch outputs carry only
+       the output buffers, as in the part. untrim prints the detector's summing-node reading inside
+       the whole circuit: over its 20 samples at tt the node reads zero at a mean output phase within
+       0.011 deg of the bench's, but with a sigma of 0.43 deg against the bench's 0.13 deg, not traced
+       yet.
+     - det and deterr in CI; the cross-check against untrim's 20 runs in doc/failures.md (det_drive in signoff/pending).
+   * - R4.3
+     - deterr took about 356 s of CPU a sample, and DR12's row said a method was built that was not.
+     - high
+     - Held phases and a strobed search from the rig's operating point (DR12), 28 to 35 s a sample at
+       tt; it prints each cell's gain, zero and static current and the comparator's offset. Against
+       the settled search on the same four seeds at tt it reads within 0.026 deg.
+     - deterr in CI; ``make detsearch``; the table in doc/failures.md.
+   * - R4.4
+     - The noise estimate puts the emitter drive 1.6 dB worse than the tail-source latch at tt and
+       8.4 dB worse at slow_hot; the technique's benefit is not shown.
+     - medium
+     - None yet; the CI run of 9cf387f reads 1.3 dB worse at tt and 6.9 dB at slow_hot. The
+       comparison stays stated in the README, and the estimate in the switching state
+       (time-domain noise from seeded sources sized from .noise) waits until the specification's
+       parts are built. Open.
+     - noise in CI at every corner (stretch rows); signoff/pending (noise_slow_hot).
+   * - R4.5
+     - The bias core's xq1 reached 1.53 V at tt and 1.62 V at slow_cold while the supplies ramp.
+     - high
+     - The ramp carried the error node up through the compensation cap, and the kick that drains it
+       did not fire at power-up. The cap is split between vcc and ground and the kick's delay cap tied
+       to vcc. The input buffer's xq1 and xq2 reach 1.81 to 2.41 V in the same ramp; pMOS switches
+       holding its inn and divider tap until en fixed that but slowed the detector's settling after a
+       wake to 24 ns, and were taken out (signoff/pending, inbuf_powerup_vce).
+     - bias_wake in CI, row vce_max_powerup at every corner: 1.285 to 1.405 V (CI run of 9cf387f).
+   * - R4.6
+     - CI took 57.6 min on 8 cores and 27,169 s of CPU.
+     - high
+     - The detector benches above; untrim from the whole circuit's operating point (75 s a sample
+       against 96 s); startup and bias_wake with KLU. The whole-circuit benches' other starts were
+       tried and are recorded (doc/failures.md, Whole-circuit benches' start).
+     - ``.ci/run`` prints its wall time and CPU: 1602 s and 11,425 s in the CI run of 9cf387f, over
+       the 24 minutes and 11,000 s aimed at (signoff/pending, ci_time).
+   * - R4.7
+     - func read no figure between 10 and 13.3 GHz, its record too short for 20 output periods.
+     - medium
+     - Each window's record starts 22 output periods before the first window ends, at any input.
+     - func at 12 GHz at tt outside CI: 20 good periods, least swing 667.5 mVppd (branch
+       helper-b-3, doc/failures.md).
+
 Error budget after trim
 -----------------------
 
 The residual after the search is half a step, plus the step's error, plus the detector and
-comparator error, against the specification's 1.5 deg. The figures are from the CI run of 39ef380:
+comparator error, against the specification's 1.5 deg. The figures are from the CI run of 9cf387f:
 the step is the largest between adjacent codes, its error is its difference from the mean step
-(the trim bench prints the largest step, not the smallest), and det_error is the magnitude of its mean plus 3 sigma.
+(the trim bench prints the largest step, not the smallest), and det_error is the magnitude of its
+mean plus 3 sigma.
 
 .. list-table::
    :header-rows: 1
@@ -268,29 +345,28 @@ the step is the largest between adjacent codes, its error is its difference from
      - residual
      - against 1.5 deg
    * - tt
-     - 0.308
-     - 0.009
-     - 1.057
-     - 1.37
+     - 0.301
+     - 0.007
+     - 0.536
+     - 0.84
      - met
    * - slow_cold
-     - 0.340
-     - 0.016
-     - 1.365
-     - 1.72
-     - missed
+     - 0.331
+     - 0.009
+     - 0.520
+     - 0.86
+     - met
    * - slow_hot
-     - 0.373
-     - 0.017
-     - 1.186
-     - 1.58
-     - missed
+     - 0.381
+     - 0.014
+     - 0.681
+     - 1.08
+     - met
    * - fast_hot
-     - 0.285
-     - 0.003
-     - 0.831
-     - 1.12
+     - 0.289
+     - 0.000
+     - 0.683
+     - 0.97
      - met
 
-det_error sets the miss; the trim DAC's part is at most 0.39 deg. The row qerr_trimmed itself
-needs the model and the SAR logic (signoff/pending).
+The row qerr_trimmed itself needs the model and the SAR logic (signoff/pending).

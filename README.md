@@ -18,7 +18,7 @@ bias, then the buffers (en), then the divider (en_div), and raises ana_ok on the
 ```
  clk_in -> [inbuf] -- ck/ckb --> [divider] -- il ilb ql qlb --> [outbuf] x2 -> i ib q qb -> CDR sampler
  (50 ohm)                          ^ ref_m ref_s       |                    |
- [bias] -- vbn vgp en en_div --> [trimdac] <- code[4:0], half     [qdet: gilbert A + B, detfilt] -> [strongarm] -> cmp
+ [bias] -- vbn vgp en en_div --> [trimdac] <- code[4:0], half     [qdet: detcouple, gilbert A + B, detfilt] -> [strongarm] -> cmp
    ^ pd                                                                                 ^ cal_clk, cal_en
    +--> ana_ok
 ```
@@ -26,56 +26,57 @@ bias, then the buffers (en), then the divider (en_div), and raises ana_ok on the
 ## Results
 
 The figures below come from one clean-clone run of `.ci/run` (signoff run of signoff/selquad.toml,
-empty HOME) on the schematic netlists of commit 39ef380, with estimated wire loads and no extracted
+empty HOME) on the schematic netlists of commit 9cf387f, with estimated wire loads and no extracted
 layout. None comes from a model, since the model is not built yet. The run ended SIGNOFF OPEN: every
-failure was on the list in signoff/pending. It took 3523 s (59 minutes), over the 24 minutes that
-CI is meant to take (signoff/pending, ci_time); deterr's 48 runs took 17750 of the 27870 s that
-its runs took in all (each run's time from its files).
+failure was on the list in signoff/pending. It took 1602 s of wall time (26.7 minutes) and 11,425 s
+of CPU on 8 cores, over the 24 minutes and 11,000 s that this stage aims at (signoff/pending,
+ci_time); the detector error bench took 28 to 35 s of CPU a sample at tt.
 
 | row | figure | tt | slow_cold | slow_hot | fast_hot | limit |
 |---|---|---|---|---|---|---|
 | divide_tt, divide | good periods of 20, 16 GHz in | 20 | 20 | 20 | 20 | 20 |
-| swing | least output swing, 16 GHz in, codes 0, 16, 31 (mVppd) | 636.4 | 572.3 | 468.1 | 710.5 | >= 400 |
-| swing | 8 GHz in, code 16 (mVppd) | 666.9 | 613.8 | 543.3 | 721.0 | >= 400 |
-| swing | 2 GHz in, code 16 (mVppd) | 695.6 | 639.4 | 559.2 | 750.0 | >= 400 |
-| power | both supplies, 16 GHz in, detector on (mW) | 85.74 | | | | <= 100 |
-| vce_max | largest HBT VCE while dividing (V) | 1.377 | 1.409 | 1.303 | 1.339 | <= 1.5 |
-| (no row) | master latch hold droop at code 16, 16 GHz in (%) (1) | 1.31 | -5.04 | -6.42 | 5.65 | |
-| wake | pd release to valid phases (ns) | 6.27 | 8.46 | 7.65 | 5.64 | <= 20 |
-| vce_max_wake | largest HBT VCE over entry, hold, release, wake (V) | 1.425 | 1.405 | 1.305 | 1.340 | <= 1.5 |
-| (no row) | comparator inputs settled after release (ns) | 13 | 15 | 17 | 11 | (logic waits 20) |
-| pd_current | both supplies in power-down, cal_clk running (uA) | 0.85 | 1.98 | 4.21 | 0.82 | <= 20 |
-| det_gain | detector gain at the comparator input (mV/deg) | 18.5 | 20.2 | 16.7 | 16.8 | >= 10 |
-| det_error | mean and sigma of the detector's error, 12 samples (deg) | -0.043, 0.338 | 0.003, 0.454 (10) | -0.046, 0.380 | -0.030, 0.267 | 3 sigma within 0.5 |
-| trim_down | correction from code 16 to code 0 (deg) | 10.07 | 11.30 | 12.22 | 9.14 | >= 8 |
-| trim_up | correction from code 16 to code 31 (deg) | 9.28 | 10.31 | 11.42 | 8.62 | >= 8 |
-| (no row) | one code, (code 31 - code 0)/31; largest step between adjacent codes (deg) | 0.624; 0.616 | 0.697; 0.681 | 0.762; 0.745 | 0.573; 0.570 | (R3.5: 0.8) |
-| bias_pm | bias loop phase margin (deg) | 73.9 | 78.3 | 75.4 | 68.3 | >= 45 |
+| swing | least output swing, 16 GHz in, codes 0, 16, 31 (mVppd) | 690.9 | 583.6 | 473.5 | 762.8 | >= 400 |
+| swing | 8 GHz in, code 16 (mVppd) | 683.1 | 608.0 | 527.5 | 745.2 | >= 400 |
+| swing | 2 GHz in, code 16 (mVppd) | 694.5 | 624.8 | 534.1 | 749.0 | >= 400 |
+| power | both supplies, 16 GHz in, detector on (mW) | 90.57 | | | | <= 100 |
+| vce_max | largest HBT VCE while dividing (V) | 1.387 | 1.446 | 1.347 | 1.337 | <= 1.5 |
+| wake | pd release to valid phases (ns) | 6.39 | 8.27 | 7.90 | 5.64 | <= 20 |
+| vce_max_wake | largest HBT VCE over entry, hold, release, wake (V) | 1.424 | 1.439 | 1.340 | 1.374 | <= 1.5 |
+| vce_max_powerup | largest VCE of the bias and sequencer while the supplies ramp (V) | 1.401 | 1.405 | 1.285 | 1.309 | <= 1.5 |
+| (no row) | comparator inputs settled after release (ns) | 14 | 16 | 16 | 10 | (logic waits 20) |
+| pd_current | both supplies in power-down, cal_clk running (uA) | 0.77 | 1.90 | 4.11 | 0.75 | <= 20 |
+| det_gain | detector gain at the comparator input (mV/deg) | 18.0 | 19.2 | 15.0 | 16.3 | >= 10 |
+| det_error | mean and sigma of the detector's error, 12 samples (deg) | 0.042, 0.165 | 0.013, 0.169 | 0.047, 0.211 | 0.079, 0.201 | 3 sigma within 0.5 |
+| trim_down | correction from code 16 to code 0 (deg) | 9.82 | 10.95 | 12.66 | 9.25 | >= 8 |
+| trim_up | correction from code 16 to code 31 (deg) | 9.04 | 9.86 | 11.40 | 8.67 | >= 8 |
+| (no row) | one code, (code 31 - code 0)/31; largest step between adjacent codes (deg) | 0.609; 0.602 | 0.671; 0.662 | 0.776; 0.762 | 0.578; 0.578 | (R3.5: 0.8) |
+| bias_pm | bias loop phase margin (deg) | 73.4 | 77.9 | 75.0 | 68.0 | >= 45 |
 | startup | reference current after a 10 us ramp over a fast start | 1.000 | 1.000 | 1.000 | 1.000 | 0.9 to 1.1 |
-| noise_floor | latch noise floor estimate (dBc/Hz), stretch | -162.81 | -161.26 | -150.53 | -163.45 | <= -155 |
-| jitter_estimate | rms jitter estimate (fs), stretch | 18.21 | 21.76 | 74.87 | 16.91 | |
+| noise_floor | latch noise floor estimate (dBc/Hz), stretch | -163.02 | -161.47 | -151.98 | -163.93 | <= -155 |
+| jitter_estimate | rms jitter estimate (fs), stretch | 17.77 | 21.24 | 63.36 | 16.00 | |
 
-(1) The hold droop is a small difference of two readings of the latch and moves with the step
-method: func's gear steps at the 3.9 ps bound read 1.31 % at tt, a 2 ps trapezoidal reference run
-0.57 % (hand run on 4456639, doc/failures.md).
-
-det_error is missed at every corner: three sigma about the mean reaches 0.83 to 1.36 deg, and
-samples 3 and 4 at slow_cold gave no value, because the search's late decisions did not bracket the
-trip. Nearly all of the spread comes from the Gilbert cells' HBTs, and about half of that is output
-phase moved through the divider's 82 ohm latch outputs, which the detector does not see
-(doc/failures.md). The untrimmed quadrature error at code 16 (untrim, 20 samples at tt, all
-settled) has mean 0.007 deg and sigma 1.56 deg. The noise estimate at slow_hot misses the stretch
-row: at the latches' balanced operating point their loop peaks at 20 GHz (signoff/pending).
+det_error is missed at every corner: the magnitude of the mean plus three sigma is 0.54, 0.52, 0.68
+and 0.68 deg against 0.5, down from 0.83 to 1.36 deg. Each Gilbert cell now reads both its ports at
+the output buffers, so the detector sees the buffers' own shift, and its switching units run near
+peak fT; what is left is the top units' emitter capacitance and the comparator with its filter
+(doc/failures.md, Detector taps). With it the error budget after trim is 0.84 to 1.08 deg against
+1.5 (doc/design_review.rst). The untrimmed quadrature error at code 16 (untrim, 20 samples at tt,
+all settled) has mean 0.55 deg and sigma 1.69 deg. Inside those runs the detector's summing node reads
+zero at a mean output phase 0.015 deg from 90 deg, as the detector bench does, but with a sigma of
+0.43 deg against the bench's 0.13 deg; the cause is not traced yet (signoff/pending, det_drive). The
+noise estimate at slow_hot misses the stretch row: at the latches' balanced operating point their
+loop peaks at 20 GHz (signoff/pending).
 
 ### Noise estimate
 
 The noise bench runs .noise from the operating point of the bias, trim DAC, input buffer, divider,
 output buffers and sampler loads, with the latches at their balanced point, integrates the latch's
 output noise from 1 MHz to 64 GHz and divides it by the latch's crossing slope from a transient that
-starts from the same operating point. At tt (CI run of
-39ef380) it estimates a floor of -162.8 dBc/Hz and 18.2 fs rms. The same latches on a
-classical clock pair and tail current source, with the same buffer, bias and loads, give -164.4
-dBc/Hz and 15.2 fs. The estimate is from one operating point, so it leaves out the noise that the
+starts from the same operating point. At tt (CI run of 9cf387f) it estimates a floor of
+-163.0 dBc/Hz and 17.8 fs rms. The same latches on a classical clock pair and tail current source,
+with the same buffer, bias and loads, give -164.3 dBc/Hz and 15.3 fs, so this estimate puts the
+emitter drive 1.3 dB worse than the tail source at tt, and 6.9 dB worse at slow_hot (-152.0 against
+-158.8 dBc/Hz); the drive's lower noise is not shown (R4.4). The estimate is from one operating point, so it leaves out the noise that the
 drive devices add while they switch, its folding by the clock, flicker noise upconverted by the
 switching, supply noise, and the detector's load on the latches. Each poly resistor's noise is
 checked in the same run (1.03 times 4kTR for two rppd in series).
@@ -98,7 +99,7 @@ signoff/pending, which CI prints.
 | xschem/src | leaf cells as device lists, one block a file, each size with its reason; trimdac.cir is typed out by make_trimdac.py (its regular array) |
 | xschem | the schematics and symbols typed out from them by make_schematic.py (generated, committed) |
 | spice | hand-written levels above the leaf cells: selquad.spice (top), qdet.spice, wire-load estimates |
-| benches | ngspice decks of the transistor benches, the part in its application (chip.spice), post scripts; outside_ci.toml holds the runs made outside CI (core, hold, detector wake, crossings) |
+| benches | ngspice decks of the transistor benches, the part in its application (chip.spice), post scripts; outside_ci.toml holds the runs made outside CI (core, hold, detector wake, the settled detector search of `make detsearch`, crossings) |
 | measure | the measurement package (raw files, crossings, phase order, swing, quadrature error, wake time, VCE, power, noise) |
 | tests | pytest tests of the measurement package; tests/cases holds the inputs the project writes |
 | signoff | the sign-off configuration, the copy of the locked limits, and the pending list |

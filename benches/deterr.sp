@@ -10,8 +10,7 @@ qdet and comparator error in degrees: two held phases and a strobed comparator s
 * decision's reset kick at the next one. the bench takes up the cells' static currents meanwhile
 * (they put the sum node tens of mV from the trip). then the push is held, and stepped by s_step,
 * each state read settled over [t_p1, +t_pw] and [t_p2, +t_pw] for the transimpedance to the
-* comparator input; t_p1 lies 18 ns after the last strobe's reset kick, whose residue averages
-* -7.9 mV over 2.5 to 3.5 ns after it and -0.02 mV over 12.5 to 13.5 ns (tt)
+* comparator input; t_p1 lies 18 ns after the last strobe's reset kick, clear of its residue
 .param t_first=2n t_dec=20n n_dec=12 s0=2 radix=0.6
 .param t_p1=245n t_step=250n s_step=4 t_p2=270n t_pw=4n t_search=275n
 * held phases: the clock opens from the operating point over 0.5 ns; theta1 is read over
@@ -77,10 +76,8 @@ set filetype=binary
 write deterr_search.raw v(sp) v(sn) v(outp) v(outn) v(cmp) v(dv) v(step) i(vap) i(van) i(vbp) i(vbq)
 
 * the held phases, from the same operating point and the same mismatch sample; trapezoidal 2 ps
-* steps, which read an output phase 0.016 deg under gear at 1 ps, where gear at 2 ps read
-* 0.029 deg under it (doc/failures.md). the search's sources keep their edges beyond this run:
-* each edge is a breakpoint, whose first-order step moved a 1 ns average of the cells' currents
-* by 0.4 uA (0.04 deg)
+* steps, nearer gear at 1 ps than gear at 2 ps (doc/failures.md). the search's sources keep their
+* edges beyond this run, since each edge is a breakpoint whose first-order step moves the averages
 alterparam clocked = 1
 reset
 option method=trap

@@ -11,8 +11,7 @@ qdet and comparator error in degrees: a search of the q phase against the compar
 .param t_stop={t_last+9n}
 .csparam t_stop={t_stop}
 
-* supplies from zero as the whole-circuit benches ramp them: the biasing cell has no operating
-* point with self-heating
+* supplies from zero: the search keeps its power-up, and deterr starts from the rig's operating point
 vcc vcc 0 pwl(0 0 2n {vdd})
 vl vddl 0 pwl(0 0 1n {vddl})
 vlogic vlogic 0 pwl(0 0 1n {vddl})

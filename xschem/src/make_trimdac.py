@@ -50,7 +50,7 @@ def cell(name, elements, width, to_m, to_s):
     """Elements into one source node, steered to ref_m or ref_s; dummy gates bring each switch gate
     up to the largest switch's."""
     node = f"s_{name.lower()}"
-    lines = [f"XPE{name}_{k + 1} {node} rail vcc vcc {ELEMENT} ; element, 1.75 uA" for k in range(elements)]
+    lines = [f"XPE{name}_{k + 1} {node} rail vcc vcc {ELEMENT} ; element, 1.95 uA" for k in range(elements)]
     lines.append(f"XSM{name} ref_m {to_m} {node} vcc {mos('sg13_hv_pmos', width, 0.4)} ; steering switch")
     lines.append(f"XSS{name} ref_s {to_s} {node} vcc {mos('sg13_hv_pmos', width, 0.4)} ; steering switch")
     if width < LARGEST:

@@ -395,6 +395,9 @@ to 139 s for four). Failures met on the way, each read from that bench's records
   toggled at a fixed input and the search gave no bracket. Strobed at its decisions alone, 20 ns
   apart, its last decisions agree within 0.01 mV of push. The calibration logic must strobe the
   comparator only at its compares (signoff/pending, sar_logic).
+- The held state that gives the filter's transimpedance was first read 3 ns after the last
+  strobe's reset kick, whose residue still averaged -7.9 mV there and -0.02 mV 13 ns after it (tt):
+  the filter's gain read 3.4 against 2.3, and det_gain 27.6 mV/deg. It is now read 18 ns after.
 
 The held-phase bench against the settled search on the same four seeds at tt, both with the rig's
 68 ohm latch loads, strobes at the decisions alone and trapezoidal 2 ps steps (`make detsearch`):

@@ -8,7 +8,7 @@ SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist schematics sim test pytest signoff detsearch clean
+.PHONY: all netlist schematics sim test pytest signoff detsearch trimsteps clean
 
 all: netlist
 
@@ -45,6 +45,11 @@ detsearch: netlist
 	signoff sim benches/outside_ci.toml detsearch --corner tt --samples 4 --seed 1
 	signoff sim signoff/selquad.toml deterr --corner tt --samples 4 --seed 1
 	$(PYTHON) benches/detcompare.py
+
+# the trim DAC's steps across the carries of its binary array (codes 0, 7, 8, 15, 16, 23, 24, 31),
+# at tt and slow_hot, outside CI; CI's trim reads codes 0, 16 and 31
+trimsteps: netlist
+	signoff sim benches/outside_ci.toml trimsteps --corner tt,slow_hot
 
 pytest:
 	$(PYTHON) -m pytest -q tests

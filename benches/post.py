@@ -122,33 +122,32 @@ def untrim():
     print(f"det_sum_mv = {phases.time_average(trace.time, vsum, stop - 1e-9, stop):.4f}")
 
 
-TRIM_CODES = (0, 7, 8, 15, 16, 23, 24, 31)
-
-
 def trim():
+    """Quadrature error at each code of the deck's sequence (c1 to c<n_codes>); window k ends at
+    t<k+1>, the last at t_stop. Reach from mid code; the steps of adjacent codes where the deck
+    has them (trimsteps)."""
     folder = run_folder()
     fin = deck_parameter(folder, "fin")
-    first = deck_parameter(folder, "t_first")
-    far = deck_parameter(folder, "t_far")
-    near = deck_parameter(folder, "t_near")
-    # steps of seven codes get t_far to settle, single-code steps t_near
-    ends, stop = [], first
-    for k in range(len(TRIM_CODES)):
-        ends.append(stop)
-        stop += far if k % 2 == 0 else near
+    count = int(deck_parameter(folder, "n_codes"))
+    codes = [int(deck_parameter(folder, f"c{k}")) for k in range(1, count + 1)]
+    ends = [deck_parameter(folder, f"t{k}") for k in range(2, count + 1)] + [deck_parameter(folder, "t_stop")]
     trace = raw.read(folder / "trim.raw")
     trace.require_end(ends[-1])
-    error = {code: settled(trace, fin, end, f"code {code}") for code, end in zip(TRIM_CODES, ends)}
-    steps = {(a, b): error[b] - error[a] for a, b in zip(TRIM_CODES, TRIM_CODES[1:]) if b == a + 1}
-    lsb = (error[31] - error[0]) / 31
-    worst = max(steps, key=lambda pair: abs(steps[pair] - lsb))
-    for (a, b), value in steps.items():
-        print(f"step {a} to {b}: {value:+.3f} deg")
+    error = {code: settled(trace, fin, end, f"code {code}") for code, end in zip(codes, ends)}
+    for needed in (0, 16, 31):
+        if needed not in error:
+            raise SystemExit(f"the deck's codes {codes} leave out code {needed}")
     print(f"down_deg = {error[16] - error[0]:.3f}")
     print(f"up_deg = {error[31] - error[16]:.3f}")
-    print(f"lsb_deg = {lsb:.4f}")
-    print(f"largest_step_deg = {max(abs(value) for value in steps.values()):.4f}")
-    print(f"step_error_lsb = {abs(steps[worst] - lsb) / abs(lsb):.3f}")
+    print(f"lsb_deg = {(error[31] - error[0]) / 31:.4f}")
+    steps = {(a, b): error[b] - error[a] for a, b in zip(codes, codes[1:]) if b == a + 1}
+    if steps:
+        lsb = (error[31] - error[0]) / 31
+        worst = max(steps, key=lambda pair: abs(steps[pair] - lsb))
+        for (a, b), value in steps.items():
+            print(f"step {a} to {b}: {value:+.3f} deg")
+        print(f"largest_step_deg = {max(abs(value) for value in steps.values()):.4f}")
+        print(f"step_error_lsb = {abs(steps[worst] - lsb) / abs(lsb):.3f}")
 
 
 def rise_time(trace, node, level, after):

@@ -712,7 +712,14 @@ CPU seconds are one ngspice thread.
 - trim from an operating point at each code (8 ns a code, 289 s against 440 s for the stepped
   run) did not settle: codes 0 and 31 still moved +0.049 and -0.050 deg between their last two
   windows and read -9.753 and +10.063 deg against -9.613 and +9.734 stepped, since the end codes
-  carry the 7.3 ns settling of ret at full size; trim keeps its stepped run from power-up.
+  carry the 7.3 ns settling of ret at full size; trim kept its stepped run from power-up then.
+- trim now reads codes 0, 16 and 31 alone (the carries of the binary array moved to trimsteps,
+  outside CI) from the operating point, 16 ns a code. With code 0 first it read -9.316 deg, which
+  still carries the settling of ret (-9.753 at 8 ns). Mid code first, where untrim reads within
+  0.015 deg of its 40 ns figure at 16 ns, then 0 and 31 (signoff sim trim at tt, uncommitted tree
+  of 74f215f): +0.378, -9.276 and +9.451 deg, each within 0.003 deg of the window 2 ns before;
+  down 9.654 and up 9.073 deg, against 9.823 and 9.043 from the stepped run from power-up, whose
+  code 0 came 24 ns after the supplies' ramp. 48 ns of simulated time against 104 ns.
 - func from the operating point (16 GHz, code 16) read 556 to 624 mVppd and 82.8 to 85.3 mW in
   windows ending 2.75 to 13.75 ns, still rising 3.5 mVppd and 0.12 mW a ns, and vce 1.369 V,
   against 636.4 mVppd, 85.74 mW and 1.3772 V from power-up at 30 ns; it would need as long as the

@@ -110,6 +110,22 @@ def settled(trace, fin, stop, label):
     return error
 
 
+def core():
+    """Good periods of the drawn core over the last 20 output periods of the run."""
+    folder = run_folder()
+    fin = deck_parameter(folder, "fin")
+    period = 2.0 / fin
+    stop = deck_parameter(folder, "t_stop")
+    trace = raw.read(folder / "core.raw")
+    trace.require_end(stop)
+    keep = trace.time >= stop - (SETTLE_PERIODS + 1) * period - period / 4
+    t = trace.time[keep]
+    i, ib, q, qb = [v[keep] for v in outputs(trace)]
+    swing = phases.least_swing(t, {"i": (i, ib), "q": (q, qb)}, period, SETTLE_PERIODS)[0]
+    print(f"least swing {1e3 * swing:.1f} mVppd")
+    print(f"good_periods = {phases.good_periods(t, i, q, ib, qb, period, SETTLE_PERIODS)}")
+
+
 def untrim():
     folder = run_folder()
     fin = deck_parameter(folder, "fin")
@@ -208,7 +224,7 @@ def wake_bench():
 
 
 if __name__ == "__main__":
-    benches = {"func": func, "untrim": untrim, "trim": trim, "wake": wake_bench}
+    benches = {"core": core, "func": func, "untrim": untrim, "trim": trim, "wake": wake_bench}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         raise SystemExit(f"usage: post.py {'|'.join(benches)}")
     benches[sys.argv[1]]()

@@ -3,8 +3,11 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-CELLS := $(basename $(notdir $(wildcard xschem/src/*.cir)))
-SCHEMATICS := $(CELLS:%=xschem/%.sch)
+# drawn schematics are their own source; the other leaf cells are typed out of xschem/src
+DRAWN := inbuf divider outbuf
+TYPED := $(basename $(notdir $(wildcard xschem/src/*.cir)))
+CELLS := $(DRAWN) $(TYPED)
+SCHEMATICS := $(TYPED:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 

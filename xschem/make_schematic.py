@@ -4,7 +4,11 @@
 Each xschem/src/CELL.cir holds one .subckt with the kit's devices, one a line, and the reason for
 each size after a semicolon. This script places the devices on a grid, joins their pins by net
 labels, writes the reason beside each device, and writes xschem/CELL.sch and xschem/CELL.sym.
-The .sch and .sym files are generated: edit the .cir and run `make schematics`.
+The .sch and .sym files of those cells are generated: edit the .cir and run `make schematics`.
+
+The cells in DRAWN (inbuf, divider, outbuf) are drawn in xschem as circuits: xschem/CELL.sch is
+their source, they have no device list, and this script refuses them so that a stray .cir cannot
+overwrite a drawing. Their .sym files were written by this script and are kept as they are.
 """
 import re
 import sys
@@ -23,6 +27,7 @@ DEVICES = {
     "sg13_hv_nmos": ("sg13g2_pr/sg13_hv_nmos.sym", [("D", 20, -30), ("G", -20, 0), ("S", 20, 30), ("B", 20, 0)]),
     "sg13_hv_pmos": ("sg13g2_pr/sg13_hv_pmos.sym", [("D", 20, 30), ("G", -20, 0), ("S", 20, -30), ("B", 20, 0)]),
 }
+DRAWN = {"inbuf", "divider", "outbuf"}
 MOS_FORMAT = "@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 COLUMNS = 6
 PITCH_X, PITCH_Y = 420, 260
@@ -146,6 +151,8 @@ def escape(text):
 def main(paths):
     for source in map(Path, paths):
         name, ports, directions, devices, notes = read_cir(source)
+        if name in DRAWN:
+            raise SystemExit(f"{source}: {name} is drawn in xschem/{name}.sch, not typed out")
         folder = source.parent.parent
         (folder / f"{name}.sch").write_text(schematic(name, ports, directions, devices, notes))
         (folder / f"{name}.sym").write_text(symbol(name, ports, directions))

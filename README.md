@@ -96,8 +96,8 @@ signoff/pending, which CI prints.
 
 | folder | contents |
 |---|---|
-| xschem/src | leaf cells as device lists, one block a file, each size with its reason; trimdac.cir is typed out by make_trimdac.py (its regular array) |
-| xschem | the schematics and symbols typed out from them by make_schematic.py (generated, committed) |
+| xschem | inbuf.sch, divider.sch and outbuf.sch, drawn as circuits (their own source, each size with its reason beside the device); the other cells' schematics and all symbols, typed out by make_schematic.py (generated, committed) |
+| xschem/src | the other leaf cells as device lists, one block a file, each size with its reason; trimdac.cir is typed out by make_trimdac.py (its regular array) |
 | spice | hand-written levels above the leaf cells: selquad.spice (top), qdet.spice, wire-load estimates |
 | benches | ngspice decks of the transistor benches, the part in its application (chip.spice), post scripts; outside_ci.toml holds the runs made outside CI (core, hold, detector wake, the settled detector search of `make detsearch`, crossings) |
 | measure | the measurement package (raw files, crossings, phase order, swing, quadrature error, wake time, VCE, power, noise) |

@@ -8,7 +8,7 @@ SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist schematics sim test pytest signoff detsearch clean
+.PHONY: all netlist schematics layout sim test pytest signoff detsearch clean
 
 all: netlist
 
@@ -35,6 +35,16 @@ build/benches/part_saves.spice: benches/chip.spice benches/hbt_saves.py measure/
 	$(PYTHON) benches/hbt_saves.py benches/chip.spice $@
 
 .NOTPARALLEL:
+
+# the core's drawn cells, from the kit's PCells (KLayout finds SG13_dev through KLAYOUT_PATH);
+# layout/core.py fails while layout/inbuf.py is missing
+KLAYOUT ?= klayout
+PYTHON_EXE ?= python3
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/core.py
+
+doc/layout_core.png: layout/plot.py build/gds/divider.gds
+	$(PYTHON_EXE) layout/plot.py build/gds/divider.gds $@ 900
 
 sim: netlist
 	signoff sim signoff/selquad.toml func --corner tt --at fin=16e9

@@ -3,19 +3,22 @@
 Floorplan (x to the right, y up; the input buffer sits at the left edge):
 
     vcc rail                 load resistors RLM1 RLM2 RLS1 RLS2
-    top channel              i ib q qb on Metal3 (row 1's bases, the loads)
+    top channel              i q ib qb on Metal3 (row 1's bases, the loads)
     row 1 (collectors down)  D  TS2 HM2 HS2 TM2  D       right block:
-    middle channel           i q | ib qb (both rows' collectors)     PMOS (vcc side) | footer XMF | RRET
+    middle channel           i q ib qb (both rows' collectors)       PMOS (vcc side) | footer XMF | RRET
     row 0 (collectors up)    D  TM1 HS1 HM1 TS1  D                   ret caps CR1..CR4, 2 x 2,
-    bottom channel           i ib q qb (row 0's bases)               top plates ret on TopMetal2,
+    bottom channel           i q qb (row 0's bases)                  top plates ret on TopMetal2,
     emitter buses            tm hm ts hs on Metal5                   bottom plates gnd
     drive row                QRM  QDSH QDMT | QDMH QDST  QRS
-    degeneration, ret bus    RE under each drive, ret on Metal1-2 (Metal3 too beyond the drives)
+    degeneration, ret bus    RE under each drive, ret on Metal1-2 (Metal3 too beyond QRS)
     base feeds               RB under each drive, ref_m on the left, ref_s on the right
     coupling caps            CCMT CCMH over CCSH CCST; ck (TopMetal2) and ckb (TopMetal1)
                              stacked from the left edge to the cluster's middle, then split up
                              and down by the same length, ck to the left column, ckb to the right
+    gnd                      a substrate-tie ring round the cell, ties beside the array
 
+Each output net's tracks join on one Metal4 column (i and q left of the array, ib and qb right),
+which carries its port label.
 The latch array is common-centroid: each emitter net's two devices sit point-symmetric about the
 array's centre, each row reads track hold hold track, and master and slave alternate along both
 axes. Dummies at the row ends have collector, base and emitter joined to a substrate tie (gnd).
@@ -33,12 +36,12 @@ YB = YC + 23.5       # base-feed resistors (their lower end, on the ref lines)
 YD = YC + 36.5       # drive devices' emitter middles
 Y0 = YD + 24.0       # latch row 0
 Y1 = Y0 + 12.0       # latch row 1 (mirrored, collectors down)
-YL = Y1 + 9.5        # load resistors' bodies
+YL = Y1 + 10.5       # load resistors' bodies
 PX = 9.0             # latch column pitch (an Nx=2 device is 8.55 um wide)
 XR = XC + 50.0       # ret caps' left MIM edge
 RET_CAP = 40.0       # ret cap side (2.4 pF each)
 
-W_TRACK = 1.0        # latch output tracks: up to 4 mA
+W_TRACK = 0.8        # latch output tracks: up to 4.8 mA, 2.4 mA on average
 W_EMIT = 1.6         # emitter lines and buses: up to 4.5 mA at the clock peak
 
 # the latch array: column -> (name, emitter, collector, base); columns 0 and 5 hold dummies
@@ -47,12 +50,14 @@ ROW0 = {1: ("XQTM1", "tm", "ib", "qb"), 2: ("XQHS1", "hs", "qb", "q"),
 ROW1 = {1: ("XQTS2", "ts", "q", "ib"), 2: ("XQHM2", "hm", "i", "ib"),
         3: ("XQHS2", "hs", "q", "qb"), 4: ("XQTM2", "tm", "i", "q")}
 OUTS = ["i", "ib", "q", "qb"]
-# channel tracks: net -> centre y
-BOTTOM = {"i": Y0 - 3.0, "ib": Y0 - 4.5, "q": Y0 - 6.0, "qb": Y0 - 7.5}
-MIDDLE = {"i": Y0 + 8.25, "q": Y0 + 6.75, "ib": Y0 + 5.25, "qb": Y0 + 3.75}
-TOP = {"i": Y1 + 3.0, "ib": Y1 + 4.5, "q": Y1 + 6.0, "qb": Y1 + 7.5}
-SIDE = {net: 28.5 + 1.5 * k for k, net in enumerate(OUTS)}     # side columns' distance from XC
-BUS = {"tm": Y0 - 10.0, "hm": Y0 - 13.0, "ts": Y0 - 16.0, "hs": Y0 - 19.0}
+# channel tracks: net -> centre y, 2 um apart, a pair's two sides never next to each other
+# (their coupling counts twice on each side, since they swing apart)
+BOTTOM = {"i": Y0 - 3.0, "q": Y0 - 5.0, "ib": Y0 - 7.0, "qb": Y0 - 9.0}
+MIDDLE = {"i": Y0 + 9.0, "q": Y0 + 7.0, "ib": Y0 + 5.0, "qb": Y0 + 3.0}
+TOP = {"i": Y1 + 3.0, "q": Y1 + 5.0, "ib": Y1 + 7.0, "qb": Y1 + 9.0}
+# one column joins each net's tracks: i and q on the left, ib and qb on the right (signed x from XC)
+SIDE = {"i": -29.0, "q": -31.5, "ib": 29.0, "qb": 31.5}
+BUS = {"tm": Y0 - 11.5, "hm": Y0 - 14.5, "ts": Y0 - 17.5, "hs": Y0 - 20.5}
 # drives: name, x, emitter net (collector), base net, its cap (name, top plate, corner), reference
 DRIVES = [("XQDSH", XC - 25.1, "hs", "ref_m", "bl"), ("XQDMT", XC - 12.1, "tm", "ref_m", "tl"),
           ("XQDMH", XC + 12.1, "hm", "ref_s", "tr"), ("XQDST", XC + 25.1, "ts", "ref_s", "br")]
@@ -63,15 +68,16 @@ def col_x(c):
     return XC + (c - 2.5) * PX
 
 
-def stub(d, x, y_from, y_to, y_track):
+def stub(d, x, y_from, y_to, y_track, reach):
     """An output stub: Metal1 strip (y_from..y_to) up to Metal2, Metal2 to a Metal3 track at y_track."""
     d.via("metal1", "metal2", x, y_from, x + 0.7, y_to)
     d.rect("metal2", x, min(y_from, y_track - W_TRACK / 2), x + 0.7, max(y_to, y_track + W_TRACK / 2))
     d.via("metal2", "metal3", x, y_track - W_TRACK / 2, x + 0.7, y_track + W_TRACK / 2)
+    reach.setdefault(y_track, []).extend((x, x + 0.7))
 
 
 def latch_array(d):
-    ends = {}
+    ends, reach = {}, {}
     for row, y, flip, devices in ((0, Y0, False, ROW0), (1, Y1, True, ROW1)):
         s = -1 if flip else 1           # +1: collector above the emitters
         for c in range(6):
@@ -85,27 +91,25 @@ def latch_array(d):
             cy = sorted((y + s * 1.02, y + s * 1.46))
             by = sorted((y - s * 1.02, y - s * 1.45))
             d.rect("metal1", x - 1.75, by[0], x - 1.05, by[1])   # room for a via on the base strip
-            stub(d, x - 1.75, cy[0], cy[1], MIDDLE[coll])
-            stub(d, x - 1.75, by[0], by[1], (BOTTOM if row == 0 else TOP)[base])
+            stub(d, x - 1.75, cy[0], cy[1], MIDDLE[coll], reach)
+            stub(d, x - 1.75, by[0], by[1], (BOTTOM if row == 0 else TOP)[base], reach)
             # emitter: up to Metal4 at one half of the device (row 0 left, row 1 right), down to its bus
             ex = x - 1.8 if row == 0 else x + 0.2
             d.via("metal2", "metal4", ex, y - 0.7, ex + W_EMIT, y + 0.7)
             d.rect("metal4", ex, BUS[emit] - 1.0, ex + W_EMIT, y + 0.7)
             d.via("metal4", "metal5", ex, BUS[emit] - 1.0, ex + W_EMIT, BUS[emit] + 1.0)
             ends.setdefault(emit, []).append((ex, ex + W_EMIT))
-    # channel tracks on Metal3, joined on both sides by Metal4 columns (the ports)
+    loads(d, reach)
+    # channel tracks on Metal3, each from its farthest stub to its net's column on Metal4 (the port)
     for net in OUTS:
-        for track in (BOTTOM, MIDDLE, TOP):
-            yt = track[net]
-            d.rect("metal3", XC - SIDE["qb"] - 0.5, yt - W_TRACK / 2, XC + SIDE["qb"] + 0.5, yt + W_TRACK / 2)
-            for s in (-1, 1):
-                xs = XC + s * SIDE[net]
-                d.via("metal3", "metal4", xs - 0.5, yt - W_TRACK / 2, xs + 0.5, yt + W_TRACK / 2)
-        for s in (-1, 1):
-            xs = XC + s * SIDE[net]
-            d.rect("metal4", xs - 0.5, BOTTOM["qb"] - 0.5, xs + 0.5, TOP["qb"] + 0.5)
         xs = XC + SIDE[net]
-        d.label("metal4", net, (xs - 0.5, Y0 - 1.0, xs + 0.5, Y0 + 1.0))
+        ys = [track[net] for track in (BOTTOM, MIDDLE, TOP) if track[net] in reach]
+        for yt in ys:
+            x1, x2 = min(reach[yt] + [xs - 0.5]), max(reach[yt] + [xs + 0.5])
+            d.rect("metal3", x1, yt - W_TRACK / 2, x2, yt + W_TRACK / 2)
+            d.via("metal3", "metal4", xs - 0.5, yt - W_TRACK / 2, xs + 0.5, yt + W_TRACK / 2)
+        d.rect("metal4", xs - 0.5, min(ys) - W_TRACK / 2, xs + 0.5, max(ys) + W_TRACK / 2)
+        d.label("metal4", net, (xs - 0.5, Y0 + 5.0, xs + 0.5, Y0 + 7.0))
     return ends
 
 
@@ -246,12 +250,12 @@ def couplers(d, caps):
         d.via("topmetal1", "topmetal2", XC - h - 2.5, y - w / 2, XC - h - 0.5, y + w / 2)
 
 
-def loads(d):
+def loads(d, reach):
     """68 ohm loads above the array, hung from the vcc rail."""
     for name, net, x in LOADS:
         r = rppd(d, x - 2.0, YL, 4, 0.78)
         lo = min(r["a"], r["b"], key=lambda b: b[1])
-        stub(d, x + 1.0, lo[1], lo[3], TOP[net])
+        stub(d, x + 1.0, lo[1], lo[3], TOP[net], reach)
     d.via("metal1", "metal3", XC - 31.0, YL + 0.91, XR + 16.0, YL + 3.9)
     d.label("metal3", "vcc", (XC - 31.0, YL + 1.0, XC - 29.0, YL + 3.8))
 
@@ -390,7 +394,6 @@ def draw(layout):
     ret_bus(d)
     ref_lines(d)
     couplers(d, caps)
-    loads(d)
     y0, _ = ret_block(d)
     right_top(d, y0)
     ring(d, XR + 2 * RET_CAP + 6.0, YL + 5.5)

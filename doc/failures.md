@@ -731,3 +731,34 @@ CPU seconds are one ngspice thread.
   buffers, with self-heating off in a scratch copy, and with reltol 3e-3, abstol 1e-9, vntol 1e-4,
   gmin 1e-10 or rshunt 1e10; 3 during the first 3 ns of the power-up. Its cause is not found; two
   iterations a point would halve every whole-circuit bench.
+
+## Core layout
+
+The divider drawn from SG13_dev's PCells (layout/divider.py, `make layout`), checked with signoff's
+drc and lvs on a configuration that lists the divider alone, and simulated in the core bench at tt
+with the divider extracted and the input buffer from its schematic.
+
+- LVS, port ref_s open (and DRC Pin.f_M2): its label lay past the end of the ref_s line. Cause: the
+  label's box was placed by hand beyond the line. Fix: the label on the line.
+- DRC TGO.e (thick-oxide space 0.86 um): the three PMOS PCells each draw their own ThickGateOx,
+  0.6 um apart. Fix: one ThickGateOx box over the three.
+- DRC V1.b (Via1 space 0.22 um, 14 places): the replica and degeneration resistors' lower ends had a
+  via array of their own under the ret bus's array. Fix: the bus's Metal1 covers those ends; their
+  own vias were taken out.
+- LVS, port ib open (and DRC Pin.f_M4): ib has no track in the bottom channel (no row-0 base is ib),
+  so its column starts higher, and the label at row 0's height lay off the metal. Fix: each column's
+  label at the middle channel's height.
+- Latch swing lost to the output tracks: the first extraction put 48 to 64 fF on each latch output,
+  19 to 24 fF of it between i and ib and between q and qb (tracks 0.5 um apart in the order i ib q qb,
+  and columns on both sides in the same order); the two sides of a pair swing apart, so their
+  coupling counts twice. The core bench at tt read a least output swing of 545.5 mVppd against
+  674.8 mVppd on the schematic (20 good periods in both). Fix: tracks ordered i q ib qb in every
+  channel at a 2 um pitch, each track only as long as its stubs need, one Metal4 column per net:
+  16 to 21 fF a net, least swing 594.4 mVppd.
+- What is left of the loss (594.4 against 674.8 mVppd, core bench at tt): the same run repeated by
+  hand on its own deck with groups of the extracted capacitors taken out gave 674.8 mVppd with none,
+  631.2 without those on the four drive bases (5.5 to 8.4 fF each), 649.8 without the bases' and
+  ck's and ckb's (7.3 fF each to ground, 6.1 fF between them where the two lines are stacked),
+  622.3 without the latch outputs', 598.0 without the emitter nodes'. The drive bases are the
+  sensitive nodes, about 4 to 5 mV of swing per fF; the lower caps' base lines (about 40 um of Metal3
+  down the cluster's sides) and the stacked clock trunk are where the layout adds it. Open.

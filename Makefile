@@ -8,7 +8,7 @@ SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist schematics sim test pytest signoff detsearch clean
+.PHONY: all netlist schematics layout sim test pytest signoff detsearch clean
 
 all: netlist
 
@@ -30,6 +30,17 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $*.sch
 	@grep -q '^\.ends' $@ || { echo "$@: netlist cut off"; rm -f $@; exit 1; }
 
+# the drawn input buffer, from its KLayout script on the kit's PCells
+layout: build/gds/inbuf.gds
+
+build/gds/inbuf.gds: layout/inbuf.py
+	@mkdir -p build/gds
+	$(PYTHON) layout/inbuf.py $@
+
+# its figure in doc/, rendered from that GDS (made on demand, like sim's plot)
+doc/inbuf_layout.png: build/gds/inbuf.gds layout/render.py
+	$(PYTHON) layout/render.py build/gds/inbuf.gds $@
+
 # the HBT terminals that the whole-circuit benches save for their largest-VCE figure
 build/benches/part_saves.spice: benches/chip.spice benches/hbt_saves.py measure/netlist.py $(NETLISTS) $(wildcard spice/*.spice)
 	$(PYTHON) benches/hbt_saves.py benches/chip.spice $@
@@ -49,7 +60,7 @@ detsearch: netlist
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; done
 

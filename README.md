@@ -83,6 +83,14 @@ checked in the same run (1.03 times 4kTR for two rppd in series).
 
 ![outputs at tt](doc/func_tt.png)
 
+The input buffer's layout (below; `make layout` writes build/gds/inbuf.gds from layout/inbuf.py,
+`make doc/inbuf_layout.png` renders it) passes DRC and matches its schematic in LVS (27 devices, 19
+nets, 7 ports): `signoff run --only drc,lvs,pex` on a configuration of kind analog that lists inbuf
+alone. Magic's extraction gives 4770.5 um2 and 184.4 fF of wiring capacitance. The divider's layout
+and the extracted core bench (signoff/core.toml) are not part of this figure.
+
+![input buffer layout](doc/inbuf_layout.png)
+
 ## Use
 
 `make sim` netlists every cell and runs the whole circuit at tt with a 16 GHz, 200 mVpp sine from
@@ -103,4 +111,5 @@ signoff/pending, which CI prints.
 | measure | the measurement package (raw files, crossings, phase order, swing, quadrature error, wake time, VCE, power, noise) |
 | tests | pytest tests of the measurement package; tests/cases holds the inputs the project writes |
 | signoff | the sign-off configuration, the copy of the locked limits, and the pending list |
+| layout | KLayout scripts that draw the drawn cells from the kit's PCells (inbuf.py), render.py for their figures |
 | doc | the review table (design_review.rst), failures, the crossings (corners.md), plots |

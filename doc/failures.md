@@ -731,3 +731,25 @@ CPU seconds are one ngspice thread.
   buffers, with self-heating off in a scratch copy, and with reltol 3e-3, abstol 1e-9, vntol 1e-4,
   gmin 1e-10 or rshunt 1e10; 3 during the first 3 ns of the power-up. Its cause is not found; two
   iterations a point would halve every whole-circuit bench.
+
+## Input buffer layout
+
+layout/inbuf.py draws cell inbuf from the kit's PCells; each entry is from `signoff run` with
+`--only drc,lvs` on a temporary configuration of kind analog that lists inbuf alone (schematic
+build/xschem/inbuf.spice, layout build/gds/inbuf.gds). No PCell broke a rule alone; every failure
+came from two devices placed too close or a tie too few. LVS matched from the first full drawing
+(27 devices, 19 nets, 7 ports), so there is no mismatch to note.
+- Sal.b (salicide block space 0.42 um): XRINP, XRINN and XRBOT, 0.5 um wide, side by side at a
+  1.3 um pitch. The rppd PCell draws its SalBlock 0.2 um beyond the body on each side, which left
+  0.4 um between blocks. Fix: a 1.4 um pitch, 0.5 um between blocks.
+- TGO.e (thick-gate-oxide space 0.86 um): the mirror's XMNG, XNTD and XNT2 each carry their own
+  ThickGateOx 0.27 um beyond the diffusion, and 1.37 and 1.39 um between their diffusions left
+  0.83 and 0.85 um of gap. Fix: one ThickGateOx rectangle over the three. Its first lower edge, at
+  22.50 um, sat 0.02 um above the PCells' own oxide (22.48 um) and left a notch under 0.86 um; it
+  now starts at 22.45 um.
+- TGO.b (thick oxide to an Activ outside it, 0.27 um): XPG's n-well tie was 0.24 um from XPG's
+  oxide. Fix: at least 0.38 um (the ties moved with the next fix).
+- LU.a (every P+ Activ in an n-well within 20 um of an n-well tie): XPG's diffusion is 19.3 um
+  wide and had one tie, at its right end, so its left end was farther than 20 um from it. Fix: a tie
+  at each end, each on the vcc line that feeds XPG's sources; XPG moved 1.5 um right and the ground
+  strip's riser to the right side to make room for the left tie.

@@ -12,11 +12,10 @@ import klayout.db as db
 # ---- drawing helpers, to be folded into layout/parts.py (same names and signatures as there)
 
 LAYERS = {
-    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "thickgateox": (44, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
     "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
     "topvia1": (125, 0), "topmetal1": (126, 0), "topvia2": (133, 0), "topmetal2": (134, 0),
-    "thickgateox": (44, 0),
 }
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2"]
 
@@ -105,6 +104,8 @@ class Drawing:
         i, j = METALS.index(lo), METALS.index(hi)
         x1, x2 = min(x1, x2), max(x1, x2)
         y1, y2 = min(y1, y2), max(y1, y2)
+        if i < 5 and (x2 - x1) * (y2 - y1) < 0.145:
+            raise ValueError(f"via box {x2 - x1:.3f} x {y2 - y1:.3f} um is under the thin metals' area (M1.d, Mn.d)")
         for k in range(i, j + 1):
             self.rect(METALS[k], x1, y1, x2, y2)
         for k in range(i, j):
@@ -127,6 +128,9 @@ class Drawing:
                 x = x0 + a * (size + space)
                 y = y0 + b * (size + space)
                 self.rect(cut, x, y, x + size, y + size)
+
+
+# ---- the kit's devices, each returning its terminals in the top cell's um
 
 
 def npn(d, x, y, nx, flip=False):
@@ -234,6 +238,9 @@ def draw(layout):
     def v23(x, y):
         d.via("metal2", "metal3", x - 0.2, y - 0.05, x + 0.2, y + 0.35)
 
+    def sv(s, y):  # via1 on a MOS's source/drain strip, 0.29 x 0.52 um (over Mn.d's 0.145 um2)
+        d.via("metal1", "metal2", s[0] - 0.065, y, s[2] + 0.065, y + 0.52)
+
     # -- rails: ground along the bottom on a substrate tie, vcc along the top, gsw above the footer
     ptap(d, 1.0, 0.1, 86.0, 1.0)
     d.rect("metal1", 0.0, 0.0, XRIGHT, 1.2)
@@ -340,26 +347,26 @@ def draw(layout):
         for s in m["sd"][0::2]:                                   # sources down to the strip
             d.rect("metal1", s[0] - 0.05, 21.9, s[2] + 0.05, s[1] + 0.1)
     for s in nt2["sd"][1::2]:                                     # XNT2's drains: t2
-        d.via("metal1", "metal2", s[0] - 0.065, 29.85, s[2] + 0.065, 30.35)
-    d.rect("metal2", nt2["sd"][1][0] - 0.065, 29.85, nt2["sd"][-2][2] + 0.065, 30.35)
-    d.via("metal2", "metal3", ax2 - 0.3, 29.85, ax2 + 0.3, 30.35)
-    d.rect("metal3", ax2 - 0.3, 29.85, ax2 + 0.3, YQ + 0.5)
+        sv(s, 29.83)
+    d.rect("metal2", nt2["sd"][1][0] - 0.065, 29.83, nt2["sd"][-2][2] + 0.065, 30.35)
+    d.via("metal2", "metal3", ax2 - 0.3, 29.83, ax2 + 0.3, 30.35)
+    d.rect("metal3", ax2 - 0.3, 29.83, ax2 + 0.3, YQ + 0.5)
     g2 = gate_bar(d, nt2)
     gd = gate_bar(d, ntd)
     gm = gate_bar(d, mng)
     d.rect("metal1", gd[0], gd[1], g2[0] + 0.35, gd[3])         # XNTD's gate to XNT2's
     d.rect("metal1", g2[0], g2[1], g2[0] + 0.35, gd[3])
     sd = ntd["sd"][1]                                             # XNTD's drain to its gate
-    d.via("metal1", "metal2", sd[0] - 0.065, 31.3, sd[2] + 0.065, 31.7)
-    d.via("metal1", "metal2", sd[0] - 0.065, gd[1], sd[2] + 0.19, gd[3])
-    d.rect("metal2", sd[0] - 0.065, 31.3, sd[2] + 0.19, gd[3])
+    sv(sd, 31.18)
+    d.via("metal1", "metal2", sd[0] - 0.065, gd[1], sd[2] + 0.25, gd[3])
+    d.rect("metal2", sd[0] - 0.065, 31.18, sd[2] + 0.25, gd[3])
     d.via("metal1", "metal3", gm[0], gm[1], gm[2], gm[3])        # XMNG's gate: gsw
     d.rect("metal3", gm[0], 13.1, gm[2], gm[3])
     d.via("metal2", "metal3", gm[0], 13.1, gm[2], 14.3)
     for s in (ntd["sd"][1], mng["sd"][1]):                        # ng along, to XPG below
-        d.via("metal1", "metal2", s[0] - 0.065, 23.8, s[2] + 0.065, 24.2)
-    d.rect("metal2", 47.3, 23.8, ntd["sd"][1][2] + 0.065, 24.2)
-    d.rect("metal2", 47.3, 18.15, 47.7, 24.2)
+        sv(s, 23.7)
+    d.rect("metal2", 47.3, 23.7, ntd["sd"][1][2] + 0.065, 24.22)
+    d.rect("metal2", 47.3, 18.03, 47.7, 24.22)
 
     # -- XPG, the mirror's reference from vgp, in its n-well under the mirror
     pg = mos(d, "pmosHV", 49.5, 16.6, 16, 2, 8)                   # XPG ng vgp vcc
@@ -368,13 +375,13 @@ def draw(layout):
     # each 0.38 um clear of the device's thick oxide (TGO.b, 0.27)
     nts = [ntap(d, 47.5, 16.6, 1, 1), ntap(d, 70.0, 16.6, 1, 1)]
     for s in pg["sd"][0::2]:                                      # sources: vcc
-        d.via("metal1", "metal2", s[0] - 0.065, 16.65, s[2] + 0.065, 17.05)
+        sv(s, 16.65)
     for s in pg["sd"][1::2]:                                      # drains: ng
-        d.via("metal1", "metal2", s[0] - 0.065, 18.15, s[2] + 0.065, 18.55)
-    d.rect("metal2", 47.3, 18.15, pg["sd"][-2][2] + 0.065, 18.55)
+        sv(s, 18.03)
+    d.rect("metal2", 47.3, 18.03, pg["sd"][-2][2] + 0.065, 18.55)
     for nt in nts:
-        d.via("metal1", "metal2", nt["m1"][0], 16.65, nt["m1"][2], 17.05)
-    d.rect("metal2", nts[0]["m1"][0], 16.65, 86.8, 17.05)         # vcc, over to the vcc line
+        d.via("metal1", "metal2", nt["m1"][0], 16.65, nt["m1"][2], 17.17)
+    d.rect("metal2", nts[0]["m1"][0], 16.65, 86.8, 17.17)         # vcc, over to the vcc line
     gp = gate_bar(d, pg, top=False)
     d.via("metal1", "metal3", 59.7, gp[1], 60.3, gp[3])           # vgp, down to the bottom edge
     d.rect("metal3", 59.7, 0.0, 60.3, gp[3])
@@ -397,15 +404,15 @@ def draw(layout):
     d.via("metal1", "metal3", 85.8, c[1], 86.8, c[3])
     d.rect("metal3", 85.8, 4.6, 86.8, 54.0)                       # vcc line down the right side
     d.via("metal1", "metal3", 85.8, 52.0, 86.8, 54.0)
-    d.via("metal2", "metal3", 85.8, 16.65, 86.8, 17.05)
+    d.via("metal2", "metal3", 85.8, 16.65, 86.8, 17.17)
 
     # -- footer XMF under the first stage: sources to the ground rail, drains up into gsw
     mf = mos(d, "nmosHV", 28.5, 2.0, 200, 0.45, 20)               # XMF gsw eng gnd
     for s in mf["sd"][0::2]:
         d.rect("metal1", s[0] - 0.05, 1.0, s[2] + 0.05, s[1] + 0.1)
     for s in mf["sd"][1::2]:
-        d.via("metal1", "metal2", s[0] - 0.065, 11.3, s[2] + 0.065, 11.7)
-    d.rect("metal2", mf["sd"][1][0] - 0.065, 11.25, mf["sd"][-2][2] + 0.065, 14.4)
+        sv(s, 11.18)
+    d.rect("metal2", mf["sd"][1][0] - 0.065, 11.18, mf["sd"][-2][2] + 0.065, 14.4)
     gf = gate_bar(d, mf)
     rg = rppd(d, 26.6, 2.5, 0.5, 9.6)                             # XRG en eng
     d.rect("metal1", rg["b"][0], gf[1], gf[0] + 0.1, gf[3])
@@ -423,13 +430,13 @@ def draw(layout):
     d.via("metal1", "metal2", gu[0], 1.5, gu[0] + 0.46, 1.9)
     d.rect("metal2", 26.4, 1.5, gu[0] + 0.46, 1.9)                # en along the bottom
     for s in mpu["sd"][0::2]:
-        d.via("metal1", "metal2", s[0] - 0.065, 4.6, s[2] + 0.065, 5.0)
-    d.rect("metal1", ntp["m1"][0], ntp["m1"][1], ntp["m1"][2], 5.0)
-    d.via("metal1", "metal2", ntp["m1"][0], 4.6, ntp["m1"][2], 5.0)
-    d.rect("metal2", mpu["sd"][0][0] - 0.065, 4.6, 86.8, 5.0)
-    d.via("metal2", "metal3", 85.8, 4.6, 86.8, 5.0)
+        sv(s, 4.6)
+    d.rect("metal1", ntp["m1"][0], ntp["m1"][1], ntp["m1"][2], 5.12)
+    d.via("metal1", "metal2", ntp["m1"][0], 4.6, ntp["m1"][2], 5.12)
+    d.rect("metal2", mpu["sd"][0][0] - 0.065, 4.6, 86.8, 5.12)
+    d.via("metal2", "metal3", 85.8, 4.6, 86.8, 5.12)
     s = mpu["sd"][1]
-    d.via("metal1", "metal2", s[0] - 0.065, 6.4, s[2] + 0.065, 6.8)
+    sv(s, 6.4)
     d.rect("metal2", s[0] - 0.065, 6.4, s[2] + 0.065, 14.4)
     return d.top
 

@@ -86,7 +86,7 @@ checked in the same run (1.03 times 4kTR for two rppd in series).
 The input buffer's layout (below; `make layout` writes build/gds/inbuf.gds from layout/inbuf.py,
 `make doc/inbuf_layout.png` renders it) passes DRC and matches its schematic in LVS (27 devices, 19
 nets, 7 ports): `signoff run --only drc,lvs,pex` on a configuration of kind analog that lists inbuf
-alone. Magic's extraction gives 4770.5 um2 and 184.4 fF of wiring capacitance. The divider's layout
+alone. Magic's extraction gives 4770.5 um2 and 185.0 fF of wiring capacitance. The divider's layout
 and the extracted core bench (signoff/core.toml) are not part of this figure.
 
 ![input buffer layout](doc/inbuf_layout.png)

@@ -67,7 +67,7 @@ trimsteps: netlist
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; done
 

@@ -103,4 +103,5 @@ signoff/pending, which CI prints.
 | measure | the measurement package (raw files, crossings, phase order, swing, quadrature error, wake time, VCE, power, noise) |
 | tests | pytest tests of the measurement package; tests/cases holds the inputs the project writes |
 | signoff | the sign-off configuration, the copy of the locked limits, and the pending list |
+| layout | KLayout scripts that draw the core's cells from the kit's PCells (core.py, inbuf.py, divider.py, parts.py), plot.py for the layout's figure |
 | doc | the review table (design_review.rst), failures, the crossings (corners.md), plots |

@@ -314,11 +314,12 @@ Review of the third landing
    * - R4.6
      - CI took 57.6 min on 8 cores and 27,169 s of CPU.
      - high
-     - The detector benches above; untrim from the whole circuit's operating point (75 s a sample
-       against 96 s); startup and bias_wake with KLU. The whole-circuit benches' other starts were
+     - The detector benches above; untrim and trim from the whole circuit's operating point (75 s a
+       sample against 96 s; trim 48 ns of simulated time against 104 ns); startup and bias_wake with KLU. The whole-circuit benches' other starts were
        tried and are recorded (doc/failures.md, Whole-circuit benches' start).
-     - ``.ci/run`` prints its wall time and CPU: 1602 s and 11,425 s in the CI run of 9cf387f, over
-       the 24 minutes and 11,000 s aimed at (signoff/pending, ci_time).
+     - ``.ci/run`` prints its wall time and CPU: 1291 s (21.5 minutes) and 8269 s in the clean-clone
+       CI run of d46c5e8, within the 24 minutes and 11,000 s aimed at, with trim from the operating
+       point (codes 16, 0 and 31; the carries in ``make trimsteps``); 1602 s and 11,425 s on 9cf387f.
    * - R4.7
      - func read no figure between 10 and 13.3 GHz, its record too short for 20 output periods.
      - medium

@@ -29,8 +29,10 @@ The figures below come from one clean-clone run of `.ci/run` (signoff run of sig
 empty HOME) on the schematic netlists of commit 9cf387f, with estimated wire loads and no extracted
 layout. None comes from a model, since the model is not built yet. The run ended SIGNOFF OPEN: every
 failure was on the list in signoff/pending. It took 1602 s of wall time (26.7 minutes) and 11,425 s
-of CPU on 8 cores, over the 24 minutes and 11,000 s that this stage aims at (signoff/pending,
-ci_time); the detector error bench took 28 to 35 s of CPU a sample at tt.
+of CPU on 8 cores. Trim now reads codes 16, 0 and 31 from the operating point: the clean-clone CI
+run of d46c5e8 took 1291 s (21.5 minutes) and 8269 s of CPU, within the 24 minutes and 11,000 s that
+this stage aims at, and its trim rows are in the table; its other rows read as the 9cf387f run's, as
+below. The detector error bench took 28 to 35 s of CPU a sample at tt.
 
 | row | figure | tt | slow_cold | slow_hot | fast_hot | limit |
 |---|---|---|---|---|---|---|
@@ -47,8 +49,8 @@ ci_time); the detector error bench took 28 to 35 s of CPU a sample at tt.
 | pd_current | both supplies in power-down, cal_clk running (uA) | 0.77 | 1.90 | 4.11 | 0.75 | <= 20 |
 | det_gain | detector gain at the comparator input (mV/deg) | 18.0 | 19.2 | 15.0 | 16.3 | >= 10 |
 | det_error | mean and sigma of the detector's error, 12 samples (deg) | 0.042, 0.165 | 0.013, 0.169 | 0.047, 0.211 | 0.079, 0.201 | 3 sigma within 0.5 |
-| trim_down | correction from code 16 to code 0 (deg) | 9.82 | 10.95 | 12.66 | 9.25 | >= 8 |
-| trim_up | correction from code 16 to code 31 (deg) | 9.04 | 9.86 | 11.40 | 8.67 | >= 8 |
+| trim_down | correction from code 16 to code 0 (deg), CI run of d46c5e8 | 9.65 | 10.54 | 12.20 | 9.24 | >= 8 |
+| trim_up | correction from code 16 to code 31 (deg), CI run of d46c5e8 | 9.07 | 9.89 | 11.44 | 8.69 | >= 8 |
 | (no row) | one code, (code 31 - code 0)/31; largest step between adjacent codes (deg) | 0.609; 0.602 | 0.671; 0.662 | 0.776; 0.762 | 0.578; 0.578 | (R3.5: 0.8) |
 | bias_pm | bias loop phase margin (deg) | 73.4 | 77.9 | 75.0 | 68.0 | >= 45 |
 | startup | reference current after a 10 us ramp over a fast start | 1.000 | 1.000 | 1.000 | 1.000 | 0.9 to 1.1 |

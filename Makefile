@@ -40,7 +40,6 @@ build/benches/part_saves.spice: benches/chip.spice benches/hbt_saves.py measure/
 .NOTPARALLEL:
 
 # the core's drawn cells, from the kit's PCells (KLayout finds SG13_dev through KLAYOUT_PATH);
-# layout/core.py fails while layout/inbuf.py is missing
 KLAYOUT ?= klayout
 PYTHON_EXE ?= python3
 layout:

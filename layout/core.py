@@ -4,7 +4,7 @@ Run with the kit's KLayout path set, so that SG13_dev's PCells are there:
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
 Prints figures of what was drawn, against the kit's values (signoff's DRC stays the check):
-  - LU.b: the largest distance from an N+ FET diffusion outside a well to a substrate tie (limit 20 um);
+  - LU.b: the largest distance from an N+ region outside a well to a substrate tie (limit 20 um);
   - the smallest space beside each wide line on Metal1 to Metal5 and TopMetal2.
 """
 
@@ -32,21 +32,20 @@ def region(cell, layout, layer):
 
 
 def latchup(cell, layout):
-    """The largest distance (um) from N+ FET diffusion in the substrate to a contacted p+ tie; None if no N+."""
+    """The largest distance (um) from an N+ region (Activ outside pSD and NWell) in the substrate to a contacted p+ tie; None if no N+."""
     activ, psd, nsd_block = (region(cell, layout, layer) for layer in ((1, 0), (14, 0), (7, 21)))
     nwell, cont = region(cell, layout, (31, 0)), region(cell, layout, (6, 0))
-    gate = region(cell, layout, (5, 0))
     nact = (activ - psd - nsd_block - nwell)
-    nfet = nact.interacting(gate)
+    nplus = nact
     ties = (activ & psd - nwell).interacting(cont)
-    if nfet.is_empty():
+    if nplus.is_empty():
         return None
     if ties.is_empty():
         return float("inf")
     lo, hi = 0, 200000  # nm
     while hi - lo > 50:
         mid = (lo + hi) // 2
-        if (nfet - ties.sized(mid)).is_empty():
+        if (nplus - ties.sized(mid)).is_empty():
             hi = mid
         else:
             lo = mid
@@ -75,8 +74,8 @@ def wide_space(cell, layout, layer, wide, run, space):
 
 def figures(name, cell, layout):
     lu = latchup(cell, layout)
-    print(f"{name}: LU.b largest distance from N+ FET diffusion to a substrate tie: "
-          + ("no N+ FET" if lu is None else f"{lu:.2f} um (limit {LU_B:.0f})"))
+    print(f"{name}: LU.b largest distance from an N+ region outside a well to a substrate tie: "
+          + ("no N+ region" if lu is None else f"{lu:.2f} um (limit {LU_B:.0f})"))
     for metal, layer, wide, run, space in WIDE:
         got, any_wide = wide_space(cell, layout, layer, wide, run, space)
         if not any_wide:
@@ -92,12 +91,8 @@ def main():
     out = os.path.join(ROOT, "build", "gds")
     os.makedirs(out, exist_ok=True)
     import divider
-    cells = [("divider", divider.draw)]
-    if os.path.exists(os.path.join(HERE, "inbuf.py")):
-        import inbuf
-        cells.append(("inbuf", inbuf.draw))
-    else:
-        print("core: layout/inbuf.py is not in the tree; the input buffer is not drawn", file=sys.stderr)
+    import inbuf
+    cells = [("divider", divider.draw), ("inbuf", inbuf.draw)]
     for name, draw in cells:
         layout = db.Layout()
         layout.dbu = 0.001
@@ -108,8 +103,6 @@ def main():
         layout.write(path)
         print(f"{name}: wrote {os.path.relpath(path, ROOT)}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
         figures(name, top, layout)
-    if len(cells) < 2:
-        raise SystemExit(1)
 
 
 main()

@@ -1,3 +1,6 @@
+import os
+import sys
+
 import klayout.db as db
 
 LAYERS = {
@@ -19,6 +22,17 @@ CUTS = [
 ]
 
 LIB = "SG13_dev"
+
+
+def load_kit():
+    """Registers IHP's PCell library when run outside KLayout (KLayout's autorun does it inside)."""
+    if db.Library.library_by_name(LIB) is not None:
+        return
+    tech = os.environ.get("KLAYOUT_PATH") or os.path.join(
+        os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
+    sys.path.append(os.path.join(tech, "python"))
+    sys.path.append(os.path.join(tech, "python/pycell4klayout-api/source/python"))
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
 
 def um(v):
@@ -157,3 +171,22 @@ def ntap(d, x, y, w, l):
     cell = d.pcell("ntap1", w=f"{w}u", l=f"{l}u")
     t = d.place(cell, x, y)
     return {"m1": d.shapes_of(cell, t, "metal1")[0], "bbox": ubox(t * cell.bbox())}
+
+
+def gate_bar(d, m, top=True):
+    """Joins a MOS's gate stripes by a poly bar beyond its diffusion (above, or below), contacted
+    to a Metal1 bar 0.35 um tall that a via1 can land on, and returns that bar. The poly keeps
+    0.07 um to the diffusion (Gat.d), the contacts 0.345 um (Cnt.e, 0.14), the Metal1 0.25 um from
+    the strips' ends; the thick-gate oxide is carried over the bar."""
+    g = m["g"]
+    x1, x2 = g[0][0], g[-1][2]
+    s = 1 if top else -1
+    edge = m["sd"][0][3] if top else m["sd"][0][1]
+    d.rect("gatpoly", x1, edge + s * 0.07, x2, edge + s * 0.75)
+    d.rect("thickgateox", x1 - 0.27, edge, x2 + 0.27, edge + s * 1.05)
+    n = int((x2 - x1 - 0.14 + 0.2) // 0.36)
+    c0 = (x1 + x2) / 2 - (n * 0.36 - 0.2) / 2
+    for k in range(n):
+        cx = round((c0 + k * 0.36) / 0.005) * 0.005
+        d.rect("cont", cx, edge + s * 0.345, cx + 0.16, edge + s * 0.505)
+    return d.rect("metal1", x1, edge + s * 0.25, x2, edge + s * 0.6)

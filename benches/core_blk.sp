@@ -59,7 +59,6 @@ xloadq vs 0 en q qb sampler_load
 
 xwbias 0 vbn vgp en en_div wires_bias
 xwdac 0 ref_m ref_s wires_trimdac
-xwin 0 ck ckb wires_inbuf
 xwdiv 0 il ilb ql qlb wires_divider
 xwout 0 i ib q qb wires_outbuf
 xwdet 0 detp detn wires_qdet

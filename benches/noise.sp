@@ -41,7 +41,6 @@ xloadi vcc 0 en i ib sampler_load
 xloadq vcc 0 en q qb sampler_load
 xwbias 0 vbn vgp en en_div wires_bias
 xwdac 0 ref_m ref_s wires_trimdac
-xwin 0 ck ckb wires_inbuf
 xwdiv 0 il ilb ql qlb wires_divider
 xwout 0 i ib q qb wires_outbuf
 

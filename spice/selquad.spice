@@ -19,10 +19,10 @@ xoutq vcc gnd en ql qlb q qb outbuf
 xdet vcc gnd en vbn i ib q qb detp detn qdet
 xcmp vddl gnd detp detn cal_clk cal_en cmp strongarm
 
-* wire loads
+* wire loads between blocks not drawn yet; the input buffer's ck and ckb meet the divider's
+* clock lines at the drawn core's edge, whose wiring the extracted cells carry
 xwbias gnd vbn vgp en en_div wires_bias
 xwdac gnd ref_m ref_s wires_trimdac
-xwin gnd ck ckb wires_inbuf
 xwdiv gnd il ilb ql qlb wires_divider
 xwout gnd i ib q qb wires_outbuf
 xwdet gnd detp detn wires_qdet

@@ -15,13 +15,15 @@ xcs ref_s gnd cparasitic c=30f
 .ends
 
 .subckt wires_inbuf gnd ck ckb
-* 100 um to the divider's four coupling caps, kept equal
+* 100 um to an undrawn divider's four coupling caps, kept equal: for the noise bench's tail-source
+* latch alone, since the drawn core's clock lines are extracted with its cells
 xcck ck gnd cparasitic c=20f
 xcckb ckb gnd cparasitic c=20f
 .ends
 
 .subckt wires_divider gnd il ilb ql qlb
-* latch outputs to the output followers and the detector's top quads, about 120 um
+* latch outputs from the divider's edge to the output followers and the detector's top quads,
+* about 120 um, outside the drawn cell
 xci il gnd cparasitic c=25f
 xcib ilb gnd cparasitic c=25f
 xcq ql gnd cparasitic c=25f

@@ -11,7 +11,7 @@ SCHEMATICS := $(TYPED:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist schematics layout sim test pytest signoff detsearch trimsteps clean
+.PHONY: all netlist schematics layout sim test pytest signoff detsearch trimsteps logic logic_reset flow clean
 
 all: netlist
 
@@ -62,6 +62,17 @@ detsearch: netlist
 # at tt and slow_hot, outside CI; CI's trim reads codes 0, 16 and 31
 trimsteps: netlist
 	signoff sim benches/outside_ci.toml trimsteps --corner tt,slow_hot
+
+# the calibration logic: the self-checking bench around the model, the reset test on the RTL and
+# the flow's synthesised netlist, and the stock OpenROAD flow (build/flow)
+logic:
+	bash tb/logic.sh
+
+logic_reset:
+	bash tb/reset.sh
+
+flow:
+	$(PYTHON) tb/flow.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -42,14 +42,18 @@ Plan review
      - high
      - One-Iu half cell during compares (the search rounds), Iu a fixed ratio of the latch
        current, reach checked at every corner.
-     - trim_down and trim_up in CI; the rounding is the SAR logic's, not built yet
-       (signoff/pending).
+     - trim_down and trim_up in CI. The rounding is shown by the logic bench around the model (see
+       R2.1).
    * - DR4
      - With cal_clk running in power-down, about 20 flops and an ungated strobe draw 60 uA or more.
      - high
      - Clock gate in sleep except a two-flop synchroniser, strobe only while cal_en.
-     - pd in CI runs cal_clk with the comparator gated; the logic is not built yet, so its current
-       is not counted (signoff/pending).
+     - The logic gates its clock with sg13g2_lgcp_1 once asleep, and its cal_en covers exactly one
+       strobing edge a compare: in the logic bench no gated edge comes in 50 cycles asleep, one
+       comes for a cal_req while asleep, a search strobes five times and no strobe falls outside a
+       search (``signoff sim signoff/selquad.toml logic --corner tt``, commit ee4dd66). pd in CI
+       runs cal_clk with the comparator gated. The synthesised logic is not in the pd bench yet, so
+       its current is not counted (signoff/pending, pd_logic).
    * - DR5
      - Turning the detector off after calibration moves the latch loading by 0.2 deg.
      - medium
@@ -70,7 +74,11 @@ Plan review
      - Sleep in mid-search keeps a trial code, and cal_req while asleep searches a dead detector.
      - high
      - A held-code register written only at a completed search.
-     - the logic bench, not built yet (signoff/pending).
+     - The logic bench (commit ee4dd66) puts sleep at each of the 59 cycles after a request: an
+       aborted search leaves the held code on the pins and valid, and runs again after the wake,
+       while a finished one wakes without a search. Sleep in the first search after reset leaves
+       code 16, not valid. A cal_req while asleep is recorded and searched after the wake, and a
+       reset at four points of a search gives code 16 and a new search. All met.
    * - DR9
      - Skewing master against slave current may move the quadrature far less than 8 deg.
      - high
@@ -85,12 +93,16 @@ Plan review
      - VDDL and reset up before VCC: the search runs on a dead detector.
      - high
      - ana_ok from the sequencer, pulled low on the VDDL side without VCC; no search before it.
-     - startup in CI (VCC ramped after VDDL); the logic is not built yet.
+     - startup in CI (VCC ramped after VDDL). In the logic bench (commit ee4dd66) no search and no
+       ready come while ana_ok is low after a reset or a wake, the first strobe comes 122.5 ns after
+       ana_ok rises, and a drop of ana_ok while idle or in mid-search clears the valid code and is
+       followed by a new search. All met.
    * - DR11
      - A quadratic fit of phase against skew leaves a 1.3 deg cubic bend.
      - medium
      - Cubic fit from five skews in the model.
-     - the agree bench, not built yet (signoff/pending).
+     - The model carries the cubic term (rtl/selquad_model.sv). The fit from five skews and the
+       agree bench are not built yet (signoff/pending).
    * - DR12
      - Settled detector searches as CI benches cost 25 to 60 min.
      - medium
@@ -121,7 +133,10 @@ Review of the first cells
      - high
      - The half cell carries Iu/2 and moves from master to slave while ``half`` is 1, so trial c is
        compared at the midpoint between codes c - 1 and c.
-     - the SAR logic and its check of the nearest code are not built yet (signoff/pending).
+     - The logic bench runs 66 searches on the model's trim DAC, which moves Iu/2 from master to
+       slave while ``half`` is 1, with the comparator's zero placed 0.3 and 0.7 of a code from -0.7
+       to 31.7 (zero crossings of both signs, and beyond both ends). Every search ends at the code
+       nearest the zero, in 54 cycles from cal_req (commit ee4dd66).
    * - R2.2
      - In power-down the drive bases fell to 0 V while the collectors rose towards VCC (2.6 V).
      - high
@@ -136,7 +151,11 @@ Review of the first cells
      - After a wake with a valid code the logic sets ``ready`` 20 ns before the phases are valid.
      - high
      - ``ready`` waits for ``ana_ok``, 20 ns after pd falls and the detector's settling (R3.9).
-     - the logic bench, not built yet (signoff/pending).
+     - The logic counts two cycles from pd falling and takes ana_ok through a two-flop
+       synchroniser. In the logic bench (commit ee4dd66) ready rises 30 ns after pd falls and 25 ns
+       after ana_ok, with the model's ana_ok 5 ns and its detector settled 14 ns after the release.
+       With VCC absent at the wake ready stays low for 1 us, and rises 22.5 ns after ana_ok once
+       VCC comes.
 
 Review of the first landing
 ---------------------------
@@ -242,7 +261,9 @@ Review of the first landing
        and 11 ns after pd falls at tt, slow_cold, slow_hot and fast_hot (wake, CI run of 39ef380),
        under the 20 ns the logic waits. The filter draws 1.4 mA against the plan's 1.0 mA; power
        is 85.74 mW at tt in the same run (limit 100 mW).
-     - wake in CI prints t_det_ns at every corner.
+     - wake in CI prints t_det_ns at every corner. After a wake the logic raises ready 30 ns after
+       pd falls, and a search strobes 90 ns after its first trial code (logic bench, commit
+       ee4dd66).
    * - R3.10
      - No bench gave the noise estimate of use case 4.
      - medium
@@ -370,4 +391,5 @@ mean plus 3 sigma.
      - 0.97
      - met
 
-The row qerr_trimmed itself needs the model and the SAR logic (signoff/pending).
+The row qerr_trimmed itself needs the cal bench, which runs the model and the SAR logic with
+parameters from block simulations (signoff/pending).

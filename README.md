@@ -27,7 +27,7 @@ bias, then the buffers (en), then the divider (en_div), and raises ana_ok on the
 
 The figures below come from one clean-clone run of `.ci/run` (signoff run of signoff/selquad.toml,
 empty HOME) on the schematic netlists of commit 9cf387f, with estimated wire loads and no extracted
-layout. None comes from a model, since the model is not built yet. The run ended SIGNOFF OPEN: every
+layout. None comes from the model. The run ended SIGNOFF OPEN: every
 failure was on the list in signoff/pending. It took 1602 s of wall time (26.7 minutes) and 11,425 s
 of CPU on 8 cores. Trim now reads codes 16, 0 and 31 from the operating point: the clean-clone CI
 run of d46c5e8 took 1291 s (21.5 minutes) and 8269 s of CPU, within the 24 minutes and 11,000 s that
@@ -85,10 +85,74 @@ checked in the same run (1.03 times 4kTR for two rppd in series).
 
 ![outputs at tt](doc/func_tt.png)
 
+## Calibration logic
+
+rtl/selquad_cal.sv runs the trim search and keeps the code. It runs on cal_clk (100 MHz). After reset
+it holds code 16 with no valid code and keeps the analog part off (pd = 1) until it sees sleep low.
+Once awake it waits for ana_ok, and it runs a search whenever no valid code is held or cal_req has
+asked for one. The search sets bits 4 to 0 in turn with half on. Each trial code is set, the
+detector's filter is given 9 cycles, the comparator is strobed once, and the bit is kept or cleared
+on the next edge. While half is 1 the trim DAC moves Iu/2 from master to slave, so trial code c is
+compared at the midpoint between codes c - 1 and c and the search ends at the nearest code. From a
+cal_req edge the search takes 54 cycles against the specification's 64: three to take the request
+through its synchroniser, one to start, and 50 for the five bits, the last of which writes the code.
+
+| port | dir | meaning |
+|---|---|---|
+| clk | in | cal_clk, 100 MHz, free-running |
+| rst_n | in | asynchronous reset, to be released away from a clock edge |
+| sleep | in | 1 = power down, through a two-flop synchroniser |
+| cal_req | in | a rising edge asks for a search; held two cycles or more; two-flop synchroniser |
+| cmp | in | the comparator's decision, 1 = the I-to-Q phase is above 90 deg |
+| ana_ok | in | the analog part is up, through a two-flop synchroniser cleared while pd is 1 |
+| code_ovr_en, code_ovr[4:0] | in | put code_ovr on the code pins and hold searches off |
+| pd | out | 1 = analog part off |
+| cal_en | out | high over exactly one rising edge of cal_clk a compare, launched on the falling edge |
+| code[4:0], half | out | trim code and half cell |
+| ready | out | awake, ana_ok seen, two cycles (20 ns) past pd falling, a valid or overridden code, no search |
+| cal_done | out | a valid code is held and no search is running |
+
+The code lives in a held register that is written and marked valid only when a search completes.
+Sleep aborts a search, puts the held code back on the pins and leaves the search owed, so it runs
+again after the wake. A wake with a valid code and no request sets ready without a search. A cal_req
+while asleep opens the gated clock for the one edge that records it, and the search runs after the
+wake. A drop of ana_ok while awake clears the valid code, and a new search follows once ana_ok
+returns. In sleep the clock is gated by the kit's sg13g2_lgcp_1 (a behavioural latch and gate in
+simulation, chosen by the define KIT_CLOCK_GATE that the flow sets), and only the synchronisers of
+sleep and cal_req stay clocked.
+
+rtl/selquad_model.sv is the real-number model of the analog part that the logic sees. The trim DAC
+gives dI = I_master - I_slave from each bit's own current, the fixed element on the slave and the
+half cell, (2 code - 31) Iu nominally. The divider's quadrature error is phi_u + k1 dI + k2 dI^2 +
+k3 dI^3, and its I, Q, IB and QB outputs toggle at 8 GHz with Q delayed by 90 deg plus that error.
+The detector's two Gilbert cells give gain_a (err + skew_a) + vos_a and gain_b (err - skew_b) + vos_b,
+which sum into a filter whose output v follows (target - v)/tau from t_det_ns after pd falls. The
+comparator decides cmp = (v + vos_cmp > 0) t_decide_ns after each strobe, and ana_ok rises
+t_ana_ok_ns after pd falls while VCC is present. Every parameter is a module parameter, and a file
+of "name value" lines given by +model=FILE overrides any of them. tests/cases/model_tt.txt holds
+typical figures typed in from the project's runs at tt (a code of 0.61 deg, reach 9.65 and 9.07 deg,
+detector gain 18 mV/deg, tau 12 ns, valid phases 6.4 ns and the detector settled 14 ns after the
+release), not a fit from block simulations.
+
+The logic's rows, from `signoff sim signoff/selquad.toml BENCH --corner tt` on commit ee4dd66:
+
+| row | figure | value | limit | CPU |
+|---|---|---|---|---|
+| logic_bench | failed checks of the 169 in the logic bench, around the model | 0 | 0 | 2.7 s |
+| logic_reset | output bits unknown after reset, on the RTL and on the flow's synthesised netlist | 0, 0 | 0 | 5.6 s |
+| flow_setup | worst setup slack of the routed logic, slow corner; fast 2.404 (ns) | 1.740 | >= 0 | 68 s for the flow |
+| flow_hold | worst hold slack of the routed logic, fast corner; slow 0.291 (ns) | 0.065 | >= 0 | |
+| flow_violations | detailed-route DRC markers, antenna nets and unrouted nets | 0 | 0 | |
+
+The flow (tb/flow.py, in build/flow) places and routes 247 cells, 36 of them flip-flops and one the
+clock gate, in 3739 um2 of cells on a 19,286 um2 die, and takes about 63 s of wall time on one thread.
+
 ## Use
 
 `make sim` netlists every cell and runs the whole circuit at tt with a 16 GHz, 200 mVpp sine from
-50 ohm, prints its figures and writes doc/func_tt.png. `make test` runs the Python tests and
+50 ohm, prints its figures and writes doc/func_tt.png. `make logic`, `make logic_reset` and `make flow` run the calibration logic's bench, its reset
+test and the stock OpenROAD flow (Icarus 13, yosys with read_slang, and the flow in $FLOW_HOME).
+`make test` runs the Python tests and
 `signoff run` on every configuration in signoff/. The project needs `signoff`, the sign-off tool
 installed on the machine, with xschem, ngspice and the IHP SG13G2 PDK under $PDK_ROOT. Only a last
 line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the list in
@@ -103,7 +167,10 @@ signoff/pending, which CI prints.
 | spice | hand-written levels above the leaf cells: selquad.spice (top), qdet.spice, wire-load estimates |
 | benches | ngspice decks of the transistor benches, the part in its application (chip.spice), post scripts; outside_ci.toml holds the runs made outside CI (core, hold, detector wake, the settled detector search of `make detsearch`, crossings) |
 | measure | the measurement package (raw files, crossings, phase order, swing, quadrature error, wake time, VCE, power, noise) |
-| tests | pytest tests of the measurement package; tests/cases holds the inputs the project writes |
+| tests | pytest tests of the measurement package; tests/cases holds the inputs the project writes (model_tt.txt, the model's typical parameters); tests/faults holds the planted faults |
+| rtl | the calibration logic (selquad_cal.sv) and the real-number model (selquad_model.sv) |
+| tb | the Icarus logic bench and reset test, the flow script and its timing report (`make logic`, `make logic_reset`, `make flow`) |
+| flow | the stock OpenROAD flow's configuration for the logic: config.mk, the SDC, track pitches and routing adjustment |
 | signoff | the sign-off configuration, the copy of the locked limits, and the pending list |
 | layout | KLayout scripts that draw the core's cells from the kit's PCells (core.py, inbuf.py, divider.py, parts.py), plot.py for the layout's figure |
 | doc | the review table (design_review.rst), failures, the crossings (corners.md), plots |

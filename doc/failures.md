@@ -791,3 +791,24 @@ came from two devices placed too close or a tie too few. LVS matched from the fi
   wide and had one tie, at its right end, so its left end was farther than 20 um from it. Fix: a tie
   at each end, each on the vcc line that feeds XPG's sources; XPG moved 1.5 um right and the ground
   strip's riser to the right side to make room for the left tie.
+
+## Logic
+
+The calibration logic, its model and its benches, run with `signoff sim signoff/selquad.toml BENCH
+--corner tt` (BENCH logic, reset, flow) and `make logic`. The design passed its checks on the first
+complete run; the failures below were the benches' own.
+
+- The reset test on the RTL first read one unknown output bit (cal_en), and the logic bench counted a
+  strobe 5 ns after time zero. Both benches held rst_n low by a declaration initializer, which
+  gives no falling edge, so the RTL's asynchronous reset, written as `negedge rst_n`, never fired and
+  cal_en stayed X until its first clock. The synthesised netlist passed, since the kit's flip-flop
+  models take the reset as a level. Fix: each bench drives rst_n from X to 0 at time zero, as a
+  real reset arrives.
+- The logic bench first counted 55 cycles from cal_req to cal_done against the 54 of the design. It
+  read cal_done at the clock edge before the edge's updates. Fix: the count reads 1 ps after each
+  edge.
+- The planted fault sar_lsb_kept (tests/faults) keeps the last trial bit whatever its compare says.
+  The logic bench catches it with 100 failures: every search whose nearest code is even ends one
+  code high. A filter wait one cycle short (8 in place of 9) was tried the same way by hand in a copy.
+  It fails two checks, the filter-wait monitor (80 ns from a code change to a strobe against 90 ns)
+  and one wake after a reset search cut at cycle 44.

@@ -811,4 +811,5 @@ complete run; the failures below were the benches' own.
   The logic bench catches it with 100 failures: every search whose nearest code is even ends one
   code high. A filter wait one cycle short (8 in place of 9) was tried the same way by hand in a copy.
   It fails two checks, the filter-wait monitor (80 ns from a code change to a strobe against 90 ns)
-  and one wake after a reset search cut at cycle 44.
+  and the sleep at cycle 44 of the first search after reset, which the shorter search had already
+  finished.

@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
 # drawn schematics are their own source; the other leaf cells are typed out of xschem/src
-DRAWN := inbuf divider outbuf bias sequencer gilbert detfilt strongarm sampler_load
+DRAWN := inbuf divider outbuf bias sequencer gilbert detfilt strongarm sampler_load detcouple
 TYPED := $(basename $(notdir $(wildcard xschem/src/*.cir)))
 CELLS := $(DRAWN) $(TYPED)
 SCHEMATICS := $(TYPED:%=xschem/%.sch)

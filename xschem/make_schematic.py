@@ -6,11 +6,11 @@ each size after a semicolon. This script places the devices on a grid, joins the
 labels, writes the reason beside each device, and writes xschem/CELL.sch and xschem/CELL.sym.
 The .sch and .sym files of those cells are generated: edit the .cir and run `make schematics`.
 
-The cells in DRAWN (inbuf, divider, outbuf, bias, sequencer, gilbert, detfilt, strongarm and
-sampler_load) are drawn in xschem as circuits: xschem/CELL.sch is their source, they have no device
-list, and this script refuses them so that a stray .cir cannot overwrite a drawing. Their .sym files
-were written by this script and are kept as they are. The cells still typed out are detcouple and
-the trim DAC (trimdac.cir, itself typed out by src/make_trimdac.py).
+The cells in DRAWN (inbuf, divider, outbuf, bias, sequencer, gilbert, detfilt, strongarm,
+sampler_load and detcouple) are drawn in xschem as circuits: xschem/CELL.sch is their source, they
+have no device list, and this script refuses them so that a stray .cir cannot overwrite a drawing.
+Their .sym files were written by this script and are kept as they are. The one cell still typed out
+is the trim DAC (trimdac.cir, itself typed out by src/make_trimdac.py).
 """
 import re
 import sys
@@ -29,7 +29,7 @@ DEVICES = {
     "sg13_hv_nmos": ("sg13g2_pr/sg13_hv_nmos.sym", [("D", 20, -30), ("G", -20, 0), ("S", 20, 30), ("B", 20, 0)]),
     "sg13_hv_pmos": ("sg13g2_pr/sg13_hv_pmos.sym", [("D", 20, 30), ("G", -20, 0), ("S", 20, -30), ("B", 20, 0)]),
 }
-DRAWN = {"inbuf", "divider", "outbuf", "bias", "sequencer", "gilbert", "detfilt", "strongarm", "sampler_load"}
+DRAWN = {"inbuf", "divider", "outbuf", "bias", "sequencer", "gilbert", "detfilt", "strongarm", "sampler_load", "detcouple"}
 MOS_FORMAT = "@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 COLUMNS = 6
 PITCH_X, PITCH_Y = 420, 260

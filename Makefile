@@ -3,11 +3,11 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-# drawn schematics are their own source; the other leaf cells are typed out of xschem/src
+# drawn schematics are their own source; the trim DAC's regular array is typed out by a script
 DRAWN := inbuf divider outbuf bias sequencer gilbert detfilt strongarm sampler_load detcouple
-TYPED := $(basename $(notdir $(wildcard xschem/src/*.cir)))
+TYPED := trimdac
 CELLS := $(DRAWN) $(TYPED)
-SCHEMATICS := $(TYPED:%=xschem/%.sch)
+SCHEMATICS := xschem/trimdac.sch xschem/trimdac.sym
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
@@ -18,16 +18,14 @@ all: netlist
 schematics: $(SCHEMATICS)
 
 # the trim DAC's regular array is typed out by a script, committed beside its output
-xschem/src/trimdac.cir: xschem/src/make_trimdac.py
+xschem/trimdac.sch xschem/trimdac.sym &: xschem/src/make_trimdac.py
 	$(PYTHON) $<
-
-xschem/%.sch: xschem/src/%.cir xschem/make_schematic.py
-	$(PYTHON) xschem/make_schematic.py $<
 
 # one xschem at a time: parallel starts can exit 1 with no netlist
 netlist: $(NETLISTS) build/benches/part_saves.spice
 
-build/xschem/%.spice: xschem/%.sch
+# xschem takes the .subckt port order from the cell's symbol
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $*.sch

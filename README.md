@@ -98,8 +98,8 @@ signoff/pending, which CI prints.
 
 | folder | contents |
 |---|---|
-| xschem | inbuf, divider, outbuf, bias, sequencer, gilbert, detfilt, strongarm, sampler_load and detcouple, drawn as circuits (their own source, each size with its reason on the sheet); trimdac's schematic and all symbols, typed out by make_schematic.py (generated, committed) |
-| xschem/src | trimdac.cir, typed out by make_trimdac.py (its regular array) |
+| xschem | inbuf, divider, outbuf, bias, sequencer, gilbert, detfilt, strongarm, sampler_load and detcouple, drawn as circuits with their symbols (their own source, each size with its reason on the sheet); trimdac.sch and trimdac.sym, the trim DAC's regular array typed out by src/make_trimdac.py (generated, committed) |
+| xschem/src | make_trimdac.py, the generator of the trim DAC's array (`make schematics`; edit it, not trimdac.sch) |
 | spice | hand-written levels above the leaf cells: selquad.spice (top), qdet.spice, wire-load estimates |
 | benches | ngspice decks of the transistor benches, the part in its application (chip.spice), post scripts; outside_ci.toml holds the runs made outside CI (core, hold, detector wake, the settled detector search of `make detsearch`, crossings) |
 | measure | the measurement package (raw files, crossings, phase order, swing, quadrature error, wake time, VCE, power, noise) |

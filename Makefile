@@ -1,5 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
@@ -22,7 +24,7 @@ xschem/trimdac.sch xschem/trimdac.sym &: xschem/src/make_trimdac.py
 	$(PYTHON) $<
 
 # one xschem at a time: parallel starts can exit 1 with no netlist
-netlist: $(NETLISTS) build/benches/part_saves.spice
+netlist: $(NETLISTS) build/benches/part_saves.spice build/logic/selquad_cal.spice
 
 # xschem takes the .subckt port order from the cell's symbol
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
@@ -30,6 +32,17 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $*.sch
 	@grep -q '^\.ends' $@ || { echo "$@: netlist cut off"; rm -f $@; exit 1; }
+
+# the calibration logic as the kit's cell transistors, for the pd bench: the stock flow's synthesis
+# (a short TMPDIR, since abc hangs on a long one), then one SPICE line a cell
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+build/logic/selquad_cal.spice: rtl/selquad_cal.sv flow/config.mk flow/selquad_cal.sdc benches/logic_spice.py
+	@rm -rf build/logic && mkdir -p build/logic
+	TMPDIR=$$(mktemp -d /tmp/sql.XXXX) $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(CURDIR)/build/logic/synth SELQUAD_ROOT=$(CURDIR) NUM_CORES=1 synth > build/logic/synth.log 2>&1 \
+	  || { tail -20 build/logic/synth.log; exit 1; }
+	$(PYTHON) benches/logic_spice.py build/logic/synth/results/ihp-sg13g2/selquad_cal/base/1_2_yosys.v \
+	  $(STDCELL_SPICE) $@
 
 # the HBT terminals that the whole-circuit benches save for their largest-VCE figure
 build/benches/part_saves.spice: benches/chip.spice benches/hbt_saves.py measure/netlist.py $(NETLISTS) $(wildcard spice/*.spice)

@@ -1,34 +1,17 @@
-* the part as the transceiver uses it: supplies, the pll clock from 50 ohm, logic pins from the
-* kit's buffers on their own supply, and a cdr sampler on every output pair
-* with up=1 the supplies stand at their full value from time zero, and a run starts from the whole
-* circuit's operating point. with up=0 they rise from zero (tran uic) along a raised cosine, because
-* the kink at the top of a straight ramp stopped runs with 8 ps steps on a too small timestep
-.include spice/selquad.spice
+* the part with its logic pins from the kit's buffers on their own supply (benches/chip_part.spice
+* holds the part, its supplies, clock and sampler loads)
+.include benches/chip_part.spice
 
-.param fin=16e9 code=16 half=0
-.param pd_from=0 pd_to=0 t_pd=1u cal_en=0 cal_clock=0 cdr_on=1 t_clock=1n t_back=2u
-.param t_ramp=2n up=0
+.param code=16 half=0
+.param pd_from=0 pd_to=0 t_pd=1u cal_en=0 cal_clock=0 t_back=2u
 
 * code sequence: c1 from the start, c2 from t2 and so on; unused steps lie beyond any run
 .param c1={code} c2={c1} c3={c2} c4={c3} c5={c4} c6={c5} c7={c6} c8={c7}
 .param t2=1 t3=2 t4=3 t5=4 t6=5 t7=6 t8=7
 .func codebit(c, w) {floor(c/w) - 2*floor(c/(2*w))}
-.func rise(x) {max(up, 0.5 - 0.5*cos(3.14159265*x))}
 
-vcc vcc 0 pwl(0 {vdd*rise(0)} {1*t_ramp/8} {vdd*rise(1/8)} {2*t_ramp/8} {vdd*rise(2/8)} {3*t_ramp/8} {vdd*rise(3/8)}
-+ {4*t_ramp/8} {vdd*rise(4/8)} {5*t_ramp/8} {vdd*rise(5/8)} {6*t_ramp/8} {vdd*rise(6/8)}
-+ {7*t_ramp/8} {vdd*rise(7/8)} {t_ramp} {vdd})
-vddl vddl 0 pwl(0 {vddl*rise(0)} {1*t_ramp/4} {vddl*rise(1/4)} {2*t_ramp/4} {vddl*rise(2/4)}
-+ {3*t_ramp/4} {vddl*rise(3/4)} {t_ramp} {vddl})
 vlogic vlogic 0 pwl(0 {vddl*rise(0)} {1*t_ramp/4} {vddl*rise(1/4)} {2*t_ramp/4} {vddl*rise(2/4)}
 + {3*t_ramp/4} {vddl*rise(3/4)} {t_ramp} {vddl})
-vsampler vs 0 pwl(0 {vdd*rise(0)} {1*t_ramp/4} {vdd*rise(1/4)} {2*t_ramp/4} {vdd*rise(2/4)} {3*t_ramp/4} {vdd*rise(3/4)}
-+ {t_ramp} {vdd})
-vcdr cdr_en 0 pwl(0 {vdd*cdr_on*rise(0)} {1*t_ramp/4} {vdd*cdr_on*rise(1/4)} {2*t_ramp/4} {vdd*cdr_on*rise(2/4)}
-+ {3*t_ramp/4} {vdd*cdr_on*rise(3/4)} {t_ramp} {vdd*cdr_on})
-
-vclk clk_src 0 dc 0 ac 1 sin(0 0.1 {fin} {t_clock})
-rclk clk_src clk_in 50
 
 vpd pd_in 0 pwl(0 {vddl*pd_from} {t_pd} {vddl*pd_from} {t_pd+50p} {vddl*pd_to} {t_back} {vddl*pd_to}
 + {t_back+50p} {vddl*pd_from})
@@ -85,8 +68,5 @@ xbcode2 code2 code2_in vlogic 0 sg13g2_buf_2
 xbcode3 code3 code3_in vlogic 0 sg13g2_buf_2
 xbcode4 code4 code4_in vlogic 0 sg13g2_buf_2
 
-xdut vcc vddl 0 clk_in i ib q qb pd cal_en code0 code1 code2 code3 code4 half cal_clk cmp ana_ok selquad
-xloadi vs 0 cdr_en i ib sampler_load
-xloadq vs 0 cdr_en q qb sampler_load
 xloadcmp cmp_n cmp vlogic 0 sg13g2_inv_1
 xloadok ana_ok_n ana_ok vlogic 0 sg13g2_inv_1

@@ -1,0 +1,144 @@
+# selquad: self-calibrating quadrature divide-by-two, IHP SG13G2
+
+Reference manual of the IP. Figures name the run that made them and say whether they come from the
+schematic, the extracted layout of the input buffer and divider, or the model.
+
+## 1. Function
+
+selquad takes a PLL's 16 GHz clock, single-ended, and gives a half-rate CDR four phases at 8 GHz:
+I, Q, IB and QB, with I leading Q by 90 deg. It divides any input from 2 to 16 GHz. A master-slave
+pair of CML latches divides by two; each latch's track and hold pairs sit on their own
+common-emitter drive devices, voltage-driven at their bases by the limited clock through coupling
+capacitors (the emitter drive of "A low phase noise and wide-bandwidth BiCMOS SiGe:C 0.25 um digital
+frequency divider for an on-chip phase-noise measurement circuit", Godet et al., section III). A
+5-bit trim DAC skews the master's reference current against the slave's and so moves the quadrature
+error; a swapped-port pair of Gilbert cells reads the error, a StrongARM comparator decides its sign,
+and the calibration logic runs a successive-approximation search at start-up. The analog part
+powers down to microamps while the logic keeps the code, and wakes within 20 ns without a new search.
+
+## 2. Block diagram
+
+```
+                 VCC 2.5 V                                                            |  VDDL 1.2 V
+ clk_in -> [inbuf] --ck/ckb--> [divider] --il ilb ql qlb--> [outbuf] x2 -> i ib q qb -> CDR sampler
+ 50 ohm                         ^ref_m ^ref_s                    |
+ [bias] --vbn vgp en en_div--> [trimdac] <- code[4:0], half     [qdet: detcouple, gilbert A + B, detfilt] -> [strongarm] -> cmp
+   ^ pd                                   ^                                                 ^ cal_clk, cal_en
+   +--> ana_ok ---------------------------+-- [selquad_cal: SAR search, held code, clock gate] <-- cmp
+```
+
+The drawn core is the input buffer and the divider (layout/core.py); the other blocks are xschem
+schematics, and the routes between blocks are wire-load estimates (spice/wires.spice).
+
+## 3. Pins
+
+Analog part (spice/selquad.spice):
+
+| pin | dir | level | meaning |
+|---|---|---|---|
+| vcc | supply | 2.5 V +-5 % | analog supply |
+| vddl | supply | 1.2 V +-10 % | comparator, level shifts and the calibration logic |
+| gnd | supply | 0 | |
+| clk_in | in | 200 mVpp sine, 2 to 16 GHz, from 50 ohm | single-ended clock, AC-coupled on chip (400 fF) |
+| i, ib, q, qb | out | 400 mVppd or more a pair | 8 GHz phases into the CDR sampler; I leads Q by 90 deg |
+| pd | in | 1.2 V CMOS | 1 = analog (VCC) domain off |
+| cal_en | in | 1.2 V CMOS | 1 = the comparator is strobed by cal_clk |
+| code[4:0], half | in | 1.2 V CMOS | trim code (16 mid, 0 and 31 the ends); half adds half a step during compares |
+| cal_clk | in | 1.2 V CMOS, 100 MHz | comparator strobe |
+| cmp | out | 1.2 V CMOS | 1 = the I-to-Q phase is above 90 deg |
+| ana_ok | out | 1.2 V CMOS | 1 = bias up and VCC present; held low on the VDDL side when VCC is absent |
+
+Calibration logic (rtl/selquad_cal.sv), on vddl and cal_clk:
+
+| pin | dir | meaning |
+|---|---|---|
+| clk | in | cal_clk, 100 MHz, free-running |
+| rst_n | in | asynchronous reset: held code 16, no valid code, pd 1; release away from a clock edge |
+| sleep | in | 1 = power down; two-flop synchroniser |
+| cal_req | in | a rising edge asks for a search; held two cycles or more; two-flop synchroniser |
+| cmp, ana_ok | in | from the analog part; ana_ok through a two-flop synchroniser |
+| code_ovr_en, code_ovr[4:0] | in | put code_ovr on the code pins and hold searches off |
+| pd, cal_en, code[4:0], half | out | to the analog part |
+| ready | out | awake, ana_ok seen, 20 ns past pd falling, a valid or overridden code, no search |
+| cal_done | out | a valid code is held and no search runs |
+
+## 4. Power-down and wake
+
+- Entry: sleep high; two cal_clk edges later the synchroniser passes it, and the logic raises pd at
+  the next edge. A search in progress is aborted and the held code goes back on the pins. Inside the
+  analog part the sequencer lowers en_div (the divider's footer), then en (input and output buffers,
+  detector), then the bias; the footers let each stack float up to VCC, so no HBT holds its collector
+  far above its emitter.
+- In power-down the logic keeps its code; its clock is gated (sg13g2_lgcp_1) except the synchronisers
+  of sleep and cal_req, and the comparator is not strobed.
+- Wake: sleep low; the logic lowers pd after its synchroniser. The bias starts first (its replicas on
+  the unswitched ground), then en releases the buffers and en_div the divider, and ana_ok rises on the
+  VDDL side. Valid phases follow within the wake row's time (section 6). ready rises once ana_ok is
+  seen, two cal_clk cycles (20 ns) have passed since pd fell, and a valid code is held; a wake with a
+  valid code runs no search.
+- A drop of ana_ok while awake (VCC lost) clears the valid code; a new search follows once ana_ok
+  returns.
+
+## 5. Trim procedure
+
+The quadrature error moves by one step of about 0.6 deg a code (section 6, trim rows), 9 deg or more
+each way from mid code. The logic's search, from a cal_req edge or the first wake after reset:
+
+1. Cycles 1 to 3: the request passes the two-flop synchroniser; the search waits while ana_ok is low.
+2. Cycle 4: half is set (the trim DAC moves half a step from master to slave during compares), the
+   code starts from 0 with bit 4 as the first trial.
+3. For each bit from 4 to 0, ten cycles: set the bit (trial code), wait 9 cycles for the detector's
+   filter (tau about 12 ns), strobe the comparator once (cal_en over one rising edge), and keep the
+   bit if the phase is below 90 deg, clear it otherwise.
+4. After bit 0 the code is written into the held register, marked valid, half is cleared and
+   cal_done rises: 54 cycles from the request, 540 ns at 100 MHz, against 64 cycles allowed.
+
+Since every trial is compared half a step away, the search ends at the code nearest to zero error.
+code_ovr_en puts code_ovr on the pins instead, for test.
+
+## 6. Figures
+
+<!-- figures: generated by doc/datasheet_figures.py -->
+
+Figures of `signoff run` on the clean-clone CI run of d46c5e8; 'from' says whether each comes from the schematic, the
+extracted layout of the input buffer and divider, or the model. Where a row takes mismatch
+samples, a cell gives the least and greatest of its figures.
+
+| row | what | condition | tt | slow_cold | slow_hot | fast_hot | limit | unit | from |
+|---|---|---|---|---|---|---|---|---|---|
+| divide_tt | four phases in order at 8 GHz from a 16 GHz 200 mVpp sine, whole circuit | fin 16 GHz | 20 |  |  |  | >= 20 | periods | schematic |
+| divide | four phases in order at 8 GHz from a 16 GHz 200 mVpp sine, whole circuit, every corner | fin 16 GHz | 20 | 20 | 20 | 20 | >= 20 | periods | schematic |
+| swing | least differential swing of any output into the CDR sampler load, input 2 to 16 GHz | fin 2 GHz | 694.5 | 624.8 | 534.1 | 749 | >= 400 | mVppd | schematic |
+| swing | least differential swing of any output into the CDR sampler load, input 2 to 16 GHz | fin 8 GHz | 683.1 | 608 | 527.5 | 745.2 | >= 400 | mVppd | schematic |
+| swing | least differential swing of any output into the CDR sampler load, input 2 to 16 GHz | fin 16 GHz | 690.9 | 583.6 | 473.5 | 762.8 | >= 400 | mVppd | schematic |
+| qerr_untrimmed | untrimmed quadrature error at mid code, transistors, reported |  | -4.528 to 5.631 |  |  |  | reported (3sigma), stretch | deg | schematic |
+| wake | power-down release to valid phases, trim code on pins, transistors |  | 6.392 | 8.273 | 7.898 | 5.639 | <= 20 | ns | schematic |
+| power | power from both supplies, 16 GHz input, detector on | fin 16 GHz | 90.57 |  |  |  | <= 100 | mW | schematic |
+| pd_current | current of both supplies in power-down, logic holding its code; the fast corner is at 85 C |  | 0.7682 | 1.897 | 4.105 | 0.754 | <= 20 | uA | schematic |
+| det_gain | quadrature detector gain at the comparator input, around 90 degrees at 8 GHz |  | 18.04 | 19.19 | 15.01 | 16.33 | >= 10 | mV/deg | schematic |
+| det_error | phase error that the detector and comparator add, mean plus or minus three sigma |  | -0.4528 to 0.5365 | -0.4936 to 0.5199 | -0.5869 to 0.6809 | -0.5245 to 0.6827 | >= -0.5 and <= 0.5 (3sigma) | deg | schematic |
+| trim_down | quadrature correction from mid code (16) to code 0 |  | 9.654 | 10.54 | 12.2 | 9.237 | >= 8 | deg | schematic |
+| trim_up | quadrature correction from mid code (16) to code 31 |  | 9.073 | 9.889 | 11.44 | 8.685 | >= 8 | deg | schematic |
+| vce_max | largest collector-emitter voltage of any HBT while dividing at 16 GHz | fin 16 GHz | 1.387 | 1.446 | 1.347 | 1.337 | <= 1.5 | V | schematic |
+| vce_max_wake | largest collector-emitter voltage of any HBT in power-down, at its release and while waking |  | 1.424 | 1.439 | 1.34 | 1.374 | <= 1.5 | V | schematic |
+| vce_max_powerup | largest collector-emitter voltage of any HBT of the bias and sequencer while the supplies ramp up |  | 1.401 | 1.405 | 1.285 | 1.309 | <= 1.5 | V | schematic |
+| bias_pm | phase margin of the bias feedback loop (beta-helper mirror), loop broken and injected |  | 73.45 | 77.86 | 74.98 | 67.95 | >= 45 | deg | schematic |
+| startup | bias reference current after a 10 us supply ramp, over its value after a fast start |  | 1 | 1 | 1 | 1 | >= 0.9 and <= 1.1 | ratio | schematic |
+| noise_floor | estimated phase-noise floor at 8 GHz, from .noise and the crossing slope; an estimate |  | -163 | -161.5 | -152 | -163.9 | <= -155, stretch | dBc/Hz | schematic |
+| jitter_estimate | estimated added rms jitter, from .noise and the crossing slope; an estimate |  | 17.77 | 21.24 | 63.36 | 16 | reported, stretch | fs | schematic |
+
+<!-- end of generated figures -->
+
+## 7. Noise
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise
+figures are an estimate from .noise at one operating point of the latches, divided by the crossing
+slope from a transient (section 6, noise_floor and jitter_estimate rows, stretch). It leaves out the
+noise the drive devices add while they switch, its folding by the clock, upconverted flicker noise,
+supply noise and the detector's load.
+
+## 8. Layout
+
+`make layout` draws the input buffer and the divider from the kit's PCells (layout/core.py) and
+writes build/gds/inbuf.gds and divider.gds; signoff/core.toml checks DRC, LVS and the extracted
+core dividing at every corner.

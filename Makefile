@@ -13,7 +13,7 @@ SCHEMATICS := xschem/trimdac.sch xschem/trimdac.sym
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist schematics layout sim test pytest signoff detsearch trimsteps logic logic_reset flow clean
+.PHONY: all netlist schematics layout plots sim test pytest signoff detsearch trimsteps logic logic_reset flow clean
 
 all: netlist
 
@@ -61,7 +61,13 @@ doc/layout_core.png: layout/plot.py build/gds/divider.gds
 
 sim: netlist
 	signoff sim signoff/selquad.toml func --corner tt --at fin=16e9
-	$(PYTHON) benches/plot_phases.py build/signoff/selquad.sim.func/spec/func doc/func_tt.png
+	$(PYTHON) benches/plot_phases.py build/signoff/selquad.sim.func/spec/func/tt_fin_16000000000.0 doc/func_tt.png
+
+# the datasheet's plots from a whole signoff run of signoff/selquad.toml (make test, or CI's)
+RUN ?= build/signoff/selquad/spec
+plots:
+	$(PYTHON) benches/plot_phases.py $(RUN)/func/tt_fin_16000000000.0 doc/func_tt.png
+	$(PYTHON) benches/plot_wake.py $(RUN)/wake/tt doc/wake_tt.png
 
 # the settled search of the detector error against the held-phase bench, four samples at tt, outside CI
 detsearch: netlist

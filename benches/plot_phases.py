@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots the four output phases of a func run: plot_phases.py RUN_FOLDER PNG."""
+"""Plots the four output phases of a func run at 16 GHz, code 16: plot_phases.py RUN_FOLDER PNG."""
 import sys
 from pathlib import Path
 
@@ -11,24 +11,27 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import raw  # noqa: E402
+from benches.post import deck_parameter  # noqa: E402
 
 PERIODS = 4
 
 
 def main(folder, picture):
-    found = sorted(Path(folder).rglob("func_code16.raw"))
+    """folder: one func run at 16 GHz; code 16 runs from t_first to t_first + t_step."""
+    found = sorted(Path(folder).rglob("func.raw"))
     if len(found) != 1:
-        raise SystemExit(f"{folder}: expected one func_code16.raw, found {len(found)}")
+        raise SystemExit(f"{folder}: expected one func.raw, found {len(found)}")
     trace = raw.read(found[0])
+    fin = deck_parameter(found[0].parent, "fin")
+    end = deck_parameter(found[0].parent, "t_first") + deck_parameter(found[0].parent, "t_step")
     t = trace.time
-    fin = 16e9
-    keep = t >= t[-1] - PERIODS * 2 / fin
+    keep = (t >= end - PERIODS * 2 / fin) & (t <= end)
     figure, axis = plt.subplots(figsize=(7, 3.2))
     for name in ("i", "q", "ib", "qb"):
         axis.plot(1e12 * (t[keep] - t[keep][0]), trace.vector(f"v({name})")[keep], label=name.upper())
     axis.set_xlabel("time (ps)")
     axis.set_ylabel("output (V)")
-    axis.set_title("selquad outputs at tt, 16 GHz in, code 16 (func bench, schematic)")
+    axis.set_title("selquad outputs at tt, 16 GHz in, code 16 (func bench)")
     axis.legend(ncol=4, loc="upper right", fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -39,14 +39,15 @@ build/benches/part_saves.spice: benches/chip.spice benches/hbt_saves.py measure/
 
 .NOTPARALLEL:
 
-# the core's drawn cells, from the kit's PCells (KLayout finds SG13_dev through KLAYOUT_PATH);
+# the core's drawn cells, from the kit's PCells (KLayout finds SG13_dev through KLAYOUT_PATH), and
+# build/gds/core.gds, the two placed as they abut, which doc/layout_core.png shows
 KLAYOUT ?= klayout
 PYTHON_EXE ?= python3
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/core.py
 
-doc/layout_core.png: layout/plot.py build/gds/divider.gds
-	$(PYTHON_EXE) layout/plot.py build/gds/divider.gds $@ 900
+doc/layout_core.png: layout/plot.py build/gds/core.gds
+	$(PYTHON_EXE) layout/plot.py build/gds/core.gds $@ 1200
 
 sim: netlist
 	signoff sim signoff/selquad.toml func --corner tt --at fin=16e9

@@ -1,4 +1,6 @@
-"""make layout: draw the core's cells (divider, inbuf) and write build/gds/CELL.gds.
+"""make layout: draw the core's cells (divider, inbuf) and write build/gds/CELL.gds, and
+build/gds/core.gds with the two placed side by side as they abut (a view for the figure only;
+signoff judges the two cells apart).
 
 Run with the kit's KLayout path set, so that SG13_dev's PCells are there:
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
@@ -103,6 +105,27 @@ def main():
         layout.write(path)
         print(f"{name}: wrote {os.path.relpath(path, ROOT)}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
         figures(name, top, layout)
+    core(out)
+
+
+def core(out):
+    """The input buffer at the origin, the divider against its right edge, raised so that the
+    buffer's ck and ckb (inbuf.YQ, inbuf.YQN) meet the divider's entries (divider.YCK, divider.YCKB)."""
+    import divider
+    import inbuf
+    if abs((inbuf.YQ - inbuf.YQN) - (divider.YCK - divider.YCKB)) > 1e-6:
+        raise SystemExit("core: the divider's ck and ckb entries are not as far apart as the buffer's outputs")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cells = {"inbuf": inbuf.draw(layout), "divider": divider.draw(layout)}
+    top = layout.create_cell("core")
+    dy = inbuf.YQN - divider.YCKB
+    for name, x, y in (("inbuf", 0.0, 0.0), ("divider", inbuf.XRIGHT, dy)):
+        top.insert(db.CellInstArray(cells[name].cell_index(), db.Trans(parts.um(x), parts.um(y))))
+    path = os.path.join(out, "core.gds")
+    layout.write(path)
+    print(f"core: wrote {os.path.relpath(path, ROOT)}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um; "
+          f"divider at ({inbuf.XRIGHT:.1f}, {dy:.1f}) um, ck at y = {inbuf.YQ:.1f} um and ckb at y = {inbuf.YQN:.1f} um")
 
 
 main()

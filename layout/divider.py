@@ -1,45 +1,66 @@
 """Cell "divider": the master and slave latches with their emitter drive, drawn from the kit's PCells.
 
-Floorplan (x to the right, y up; the input buffer sits at the left edge):
+Floorplan (x to the right, y up; the input buffer abuts the left edge):
 
     vcc rail                 load resistors RLM1 RLM2 RLS1 RLS2
     top channel              i q ib qb on Metal3 (row 1's bases, the loads)
     row 1 (collectors down)  D  TS2 HM2 HS2 TM2  D       right block:
-    middle channel           i q ib qb (both rows' collectors)       PMOS (vcc side) | footer XMF | RRET
-    row 0 (collectors up)    D  TM1 HS1 HM1 TS1  D                   ret caps CR1..CR4, 2 x 2,
-    bottom channel           i q qb (row 0's bases)                  top plates ret on TopMetal2,
-    emitter buses            tm hm ts hs on Metal5                   bottom plates gnd
-    drive row                QRM  QDSH QDMT | QDMH QDST  QRS
-    degeneration, ret bus    RE under each drive, ret on Metal1-2 (Metal3 too beyond QRS)
-    base feeds               RB under each drive, ref_m on the left, ref_s on the right
-    coupling caps            CCMT CCMH over CCSH CCST; ck (TopMetal2) and ckb (TopMetal1)
-                             stacked from the left edge to the cluster's middle, then split up
-                             and down by the same length, ck to the left column, ckb to the right
-    gnd                      a substrate-tie ring round the cell, ties beside the array
+    middle channel           i q ib qb, a substrate-tie row   PMOS (vcc side) | footer XMF | RRET
+    row 0 (collectors up)    D  TM1 HS1 HM1 TS1  D           ret caps CR1..CR4, 2 x 2,
+    bottom channel           i q qb (row 0's bases)          top plates ret on TopMetal2,
+    emitter buses            tm hm ts hs on Metal5           bottom plates gnd
+    ret bus, ref_s, ref_m    Metal1-2, Metal3, Metal2
+    drive row                QRM  QDMH QDMT | QDSH QDST  QRS, each drive with its 33 ohm (RE) on
+                             the outer side and its 2 kohm base feed (RB) on the inner side
+    tie row                  a substrate-tie row under the drives
+    coupling caps            CCMH CCMT | CCSH CCST (ckb ck | ck ckb), each right under its drive,
+                             its bottom plate (the base) reached by 3.5 um of Metal5 from one pad
+                             beyond the base strip's inner end; the outer pair SPREAD farther out,
+                             so that the facing ck and ckb plates couple less
+    clock lines              ck and ckb side by side on TopMetal2 from the left edge to the axis;
+                             ck up the axis onto the two inner caps, ckb down the axis and out by
+                             equal lengths to the two outer caps (TopMetal1 risers); ck's trunk
+                             goes on past the axis into an open-ended stub that evens the two loads
+    gnd                      a substrate-tie ring round the cell (Metal1 only on the left side,
+                             where ck and ckb enter on Metal2)
 
 Each output net's tracks join on one Metal4 column (i and q left of the array, ib and qb right),
 which carries its port label.
 The latch array is common-centroid: each emitter net's two devices sit point-symmetric about the
 array's centre, each row reads track hold hold track, and master and slave alternate along both
 axes. Dummies at the row ends have collector, base and emitter joined to a substrate tie (gnd).
+The drive stage is mirror-symmetric about the same axis (XC).
 """
 
 import parts
 from parts import npn, rppd, cmim, mos, ptap, ntap
 
 # ---- where things are, in um
-XC = 48.0            # the latch array's and the coupling caps' vertical axis
-YC = 28.0            # the coupling-cap cluster's middle, where ck and ckb enter
-GAP = 6.0            # between the coupling caps' MIMs: room for the stacked clock lines
+SPREAD = 4.0         # extra room between each ck cap and its ckb neighbour (their plates couple)
+XC = 52.0 + SPREAD   # the latch array's, the drive row's and the coupling caps' vertical axis
+# ck and ckb enter at the left edge where the input buffer's ck and ckb leave its right edge
+# (inbuf.YQ and inbuf.YQN, 10.7 um apart) when the divider's origin sits 9.3 um above the buffer's
+YCKB = 20.0          # ckb entry and trunk
+YCK = YCKB + 10.7    # ck entry and trunk
+YBR = YCKB - 4.5     # ckb's branch line to the outer caps (below its own trunk, away from ck)
+X_OUT = 24.0 + SPREAD  # ckb's risers onto the outer caps, each this far from the axis
 CAP = 18.2           # coupling cap side (0.5 pF)
-YB = YC + 23.5       # base-feed resistors (their lower end, on the ref lines)
-YD = YC + 36.5       # drive devices' emitter middles
-Y0 = YD + 24.0       # latch row 0
+PITCH = 21.0         # drive and coupling-cap pitch (the cap's Metal5 plate is 19.4 um wide)
+X_DRIVE = [-1.5 * PITCH - SPREAD, -0.5 * PITCH, 0.5 * PITCH, 1.5 * PITCH + SPREAD]   # from XC
+X_REP = 43.0 + SPREAD  # the replicas QRM and QRS, each this far from the axis
+YCAP = 33.3          # coupling caps' lower MIM edge (Metal5 plates 32.7 to 52.1)
+YT = 52.8            # the tie row under the drives (its middle)
+YD = 57.0            # drive devices' emitter middles
+Y_REFM = YD + 4.2    # ref_m line (Metal2), 0.7 um high
+Y_REFS = YD + 5.6    # ref_s line (Metal3), 0.7 um high
+Y_RET = YD + 7.2     # ret bus (Metal1-2), 2 um high
+Y0 = 88.5            # latch row 0
 Y1 = Y0 + 12.0       # latch row 1 (mirrored, collectors down)
 YL = Y1 + 10.5       # load resistors' bodies
 PX = 9.0             # latch column pitch (an Nx=2 device is 8.55 um wide)
-XR = XC + 50.0       # ret caps' left MIM edge
+XR = XC + 50.0 + SPREAD  # ret caps' left MIM edge
 RET_CAP = 40.0       # ret cap side (2.4 pF each)
+YRC = 6.8            # ret caps' lower MIM edge
 
 W_TRACK = 0.8        # latch output tracks: up to 4.8 mA, 2.4 mA on average
 W_EMIT = 1.6         # emitter lines and buses: up to 4.5 mA at the clock peak
@@ -58,9 +79,11 @@ TOP = {"i": Y1 + 3.0, "q": Y1 + 5.0, "ib": Y1 + 7.0, "qb": Y1 + 9.0}
 # one column joins each net's tracks: i and q on the left, ib and qb on the right (signed x from XC)
 SIDE = {"i": -29.0, "q": -31.5, "ib": 29.0, "qb": 31.5}
 BUS = {"tm": Y0 - 11.5, "hm": Y0 - 14.5, "ts": Y0 - 17.5, "hs": Y0 - 20.5}
-# drives: name, x, emitter net (collector), base net, its cap (name, top plate, corner), reference
-DRIVES = [("XQDSH", XC - 25.1, "hs", "ref_m", "bl"), ("XQDMT", XC - 12.1, "tm", "ref_m", "tl"),
-          ("XQDMH", XC + 12.1, "hm", "ref_s", "tr"), ("XQDST", XC + 25.1, "ts", "ref_s", "br")]
+# the drive row, left to right: name, emitter net (its collector), its reference, its clock.
+# Clocks read ckb ck ck ckb: ckb enters below ck, so it takes the outer caps and its branch
+# line stays below both trunks; the one crossing is ckb's left riser under ck's trunk.
+DRIVES = [("XQDMH", "hm", "ref_s", "ckb"), ("XQDMT", "tm", "ref_m", "ck"),
+          ("XQDSH", "hs", "ref_m", "ck"), ("XQDST", "ts", "ref_s", "ckb")]
 LOADS = [("XRLM1", "i", XC - 13.5), ("XRLM2", "ib", XC - 4.5), ("XRLS1", "q", XC + 4.5), ("XRLS2", "qb", XC + 13.5)]
 
 
@@ -133,6 +156,10 @@ def array_ties(d):
         t = ptap(d, x - 0.5, Y0 - 2.0, 1.0, Y1 - Y0 + 4.0)
         m = t["m1"]
         d.rect("metal1", min(m[0], x - 0.3), m[1], max(m[2], x + 0.3), m[3])
+    # a row between the two latch rows, from side tie to side tie, under the middle channel's
+    # tracks (between those of q and ib): no collector is farther than 5 um from a tie
+    m = ptap(d, XC - 26.8, Y0 + 5.6, 53.6, 0.8)["m1"]
+    d.rect("metal1", XC - 27.7, m[1], XC + 27.7, m[3])
 
 
 def emitter_buses(d, ends):
@@ -142,112 +169,134 @@ def emitter_buses(d, ends):
 
 
 def drives(d, ends):
-    """Drive devices, their degeneration to ret, base feeds from the references, base lines to the caps."""
-    caps = {}
-    for name, x, emit, ref, corner in DRIVES:
-        q = npn(d, x, YD, 3)
-        # collector: up to Metal4, a column to its emitter bus (beside the array's own columns)
-        vx = x - 0.8 if corner in ("bl", "br") else (x + 1.0 if x < XC else x - 2.6)
-        d.via("metal1", "metal4", vx, YD + 1.02, vx + W_EMIT, YD + 1.46)
-        d.rect("metal4", vx, YD + 1.02, vx + W_EMIT, BUS[emit] + 1.0)
-        d.via("metal4", "metal5", vx, BUS[emit] - 1.0, vx + W_EMIT, BUS[emit] + 1.0)
-        ends[emit].append((vx, vx + W_EMIT))
-        # emitter: a Metal2 column down to its own 33 ohm, whose lower end is on the ret bus
-        re = rppd(d, x - 3.0, YD - 5.0, 6, 0.5)
-        top = re["b"] if re["b"][1] > re["a"][1] else re["a"]
-        d.rect("metal2", x - 1.5, top[1], x + 1.5, YD)
-        d.via("metal1", "metal2", x - 1.5, top[1], x + 1.5, top[3])
-        # base: pads at both strip ends, Metal3 lines down to the base feed's upper end
-        for s in (-1, 1):
-            px = x + s * 2.3
-            d.rect("metal1", px - 0.5, YD - 1.45, px + 0.5, YD - 1.02)
-            d.via("metal1", "metal3", px - 0.5, YD - 1.45, px + 0.5, YD - 1.02)
-            d.rect("metal3", px - 0.5, YC + 27.0, px + 0.5, YD - 1.02)
-        d.rect("metal3", x - 2.8, YC + 27.0, x + 2.8, YC + 28.0)
-        rb = rppd(d, x - 0.25, YB, 0.5, 3.67)
+    """The four drives in a row, each with its 33 ohm on the outer side, its base feed on the inner side,
+    and its coupling cap right below it."""
+    caps = []
+    for k, (name, emit, ref, clock) in enumerate(DRIVES):
+        x = XC + X_DRIVE[k]
+        s = -1 if x < XC else 1            # the outer side: RE there, RB on the inner side
+        npn(d, x, YD, 3)
+        # collector: up to Metal4 in the device's middle, a column to its emitter bus
+        d.via("metal1", "metal4", x - W_EMIT / 2, YD + 1.02, x + W_EMIT / 2, YD + 1.46)
+        d.rect("metal4", x - W_EMIT / 2, YD + 1.02, x + W_EMIT / 2, BUS[emit] + 1.0)
+        d.via("metal4", "metal5", x - W_EMIT / 2, BUS[emit] - 1.0, x + W_EMIT / 2, BUS[emit] + 1.0)
+        ends[emit].append((x - W_EMIT / 2, x + W_EMIT / 2))
+        # emitter: Metal2 out to RE (turned, ends left and right, 0.5 um from the device's pSD)
+        re = rppd(d, x + s * 6.55 + 0.25, YD - 3.0, 6, 0.5, rot=1)
+        near, far = (re["a"], re["b"]) if s > 0 else (re["b"], re["a"])
+        d.rect("metal2", min(x + s * 2.7, near[0], near[2]), YD - 0.785,
+               max(x + s * 2.7, near[0], near[2]), YD + 0.77)
+        d.via("metal1", "metal2", near[0], YD - 0.785, near[2], YD + 0.77)
+        # RE's far end: a Metal1 strap 1.37 um wide up to the ret bus
+        d.rect("metal1", min(far[0], far[2] + s * 1.07), far[1], max(far[2], far[0] + s * 1.07), Y_RET + 0.8)
+        # base: one pad beyond the base strip's inner end, clear of the emitter's Metal2, up to Metal5
+        # and down 3.5 um onto the cap's plate
+        px = x - s * 3.4
+        d.via("metal1", "metal5", px - 0.5, YD - 1.45, px + 0.5, YD - 1.02)
+        d.rect("metal5", px - 0.5, YCAP + CAP + 0.1, px + 0.5, YD - 1.02)
+        # base feed: RB upright on the inner side, its lower end on the base strip, its upper end
+        # up to its reference line
+        x1 = x - s * 6.05 - 0.25
+        rb = rppd(d, x1, YD - 0.83, 0.5, 3.67)
         lo, hi = sorted((rb["a"], rb["b"]), key=lambda b: b[1])
-        d.via("metal1", "metal3", x - 0.23, hi[1] - 0.15, x + 0.23, hi[3] + 0.0)
-        d.via("metal1", "metal2", x - 0.23, lo[1] - 0.05, x + 0.23, lo[3] + 0.05)
-        # the inner base line goes on to the cap (Metal5 bottom plate)
-        s = 1 if x < XC else -1
-        caps[corner] = (x + s * 2.3, ref)
+        d.rect("metal1", min(x - s * 2.5, lo[0], lo[2]), YD - 1.26, max(x - s * 2.5, lo[0], lo[2]), YD - 1.02)
+        if ref == "ref_m":
+            d.rect("metal1", hi[0], hi[1], hi[2], Y_REFM + 0.7)
+            d.via("metal1", "metal2", hi[0], Y_REFM, hi[2], Y_REFM + 0.7)
+        else:
+            d.rect("metal1", hi[0], hi[1], hi[2], Y_REFS + 0.7)
+            d.via("metal1", "metal3", hi[0], Y_REFS, hi[2], Y_REFS + 0.7)
+        caps.append((x, clock))
     return caps
 
 
 def replicas(d):
-    """QRM and QRS: collector and base on the reference line, emitter through 500 ohm to ret."""
-    for name, x, side in (("XQRM", XC - 37.5, -1), ("XQRS", XC + 37.5, 1)):
+    """QRM and QRS at the row's ends: collector and base on their reference line, emitter through 500 ohm to ret."""
+    for name, x, inner, ref in (("XQRM", XC - X_REP, 1, "ref_m"), ("XQRS", XC + X_REP, -1, "ref_s")):
         q = npn(d, x, YD, 1)
-        bx = x + side * 1.6
-        d.rect("metal1", bx - 0.3, YD - 1.26, bx + 0.3, YD + 1.25)
+        bx = x + inner * 1.6
+        top = (Y_REFM if ref == "ref_m" else Y_REFS) + 0.7
+        d.rect("metal1", bx - 0.3, YD - 1.26, bx + 0.3, top)
         for strip in (q["c"], q["b"]):
             d.rect("metal1", min(strip[0], bx), strip[1], max(strip[2], bx), strip[3])
-        d.via("metal1", "metal3", bx - 0.3, YD - 0.3, bx + 0.3, YD + 0.3)
-        lx = x + side * 4.0
-        d.rect("metal3", min(bx, lx) - 0.3, YD - 0.3, max(bx, lx) + 0.3, YD + 0.3)
-        d.rect("metal3", lx - 0.5, YB - 0.75, lx + 0.5, YD + 0.3)
-        d.via("metal2", "metal3", lx - 0.5, YB - 0.75, lx + 0.5, YB - 0.05)
-        rr = rppd(d, x - 0.25, YD - 5.2, 0.5, 0.7)
-        top = rr["b"] if rr["b"][1] > rr["a"][1] else rr["a"]
-        d.rect("metal2", x - 0.3, top[1], x + 0.3, YD)
-        d.via("metal1", "metal2", x - 0.23, top[1], x + 0.23, top[3] + 0.2)
+        if ref == "ref_m":
+            d.via("metal1", "metal2", bx - 0.3, Y_REFM, bx + 0.3, Y_REFM + 0.7)
+        else:
+            d.via("metal1", "metal3", bx - 0.3, Y_REFS, bx + 0.3, Y_REFS + 0.7)
+        # RRM / RRS upright on the outer side: lower end to the emitter on Metal2, upper end up to ret
+        rr = rppd(d, x - inner * 4.3 - 0.25, YD - 0.35, 0.5, 0.7)
+        lo, hi = sorted((rr["a"], rr["b"]), key=lambda b: b[1])
+        pad = (lo[0] - 0.07, YD - 0.83, lo[2] + 0.07, YD - 0.43)
+        d.via("metal1", "metal2", *pad)
+        d.rect("metal2", min(pad[0], x), pad[1], max(pad[2], x), pad[3])
+        d.rect("metal1", hi[0], hi[1], hi[2], Y_RET + 0.8)
 
 
 def ret_bus(d):
-    """ret: Metal1-2 under the drives' degeneration, Metal1-3 beyond them, up to TopMetal2 at the ret caps."""
-    y1, y2 = YD - 8.4, YD - 5.13
-    d.via("metal1", "metal2", XC - 38.5, y1, XR - 2.0, y2)
-    d.via("metal2", "metal3", XC + 43.0, y1, XR - 2.0, y2)
+    """ret: Metal1-2 over the drive row from RRM to the ret caps (Metal3 too beyond QRS), up to TopMetal2 there."""
+    y1, y2 = Y_RET, Y_RET + 2.0
+    d.via("metal1", "metal2", XC - X_REP - 5.0, y1, XR - 2.0, y2)
+    d.via("metal2", "metal3", XC + X_REP + 4.0, y1, XR - 2.0, y2)
     d.via("metal3", "topmetal2", XR - 7.0, y1, XR - 2.0, y2)
 
 
 def ref_lines(d):
-    y1, y2 = YB - 0.75, YB - 0.05
-    d.rect("metal2", XC - 42.0, y1, XC - 7.0, y2)
-    d.label("metal2", "ref_m", (XC - 42.0, y1, XC - 40.0, y2))
-    d.rect("metal2", XC + 10.0, y1, XC + 42.0, y2)
-    d.label("metal2", "ref_s", (XC + 40.0, y1, XC + 42.0, y2))
-    # ref_m crosses to the right block on Metal4, ref_s climbs to Metal4 past it
-    d.via("metal2", "metal4", XC - 8.0, y1, XC - 7.0, YB + 2.2)
-    d.rect("metal4", XC - 8.0, YB + 1.2, XR - 9.0, YB + 2.2)
-    d.rect("metal4", XR - 10.0, YB + 1.2, XR - 9.0, YC + 70.5)
-    d.rect("metal2", XR - 12.0, y1, XR - 11.0, YB + 4.0)
-    d.via("metal2", "metal4", XR - 12.0, YB + 3.0, XR - 11.0, YB + 4.0)
-    d.rect("metal4", XR - 12.0, YB + 3.0, XR - 11.0, YC + 68.5)
+    """ref_m on Metal2 from QRM to the right block, ref_s on Metal3 from the outer left RB to QRS;
+    each climbs to Metal4 there, up to its PMOS."""
+    d.rect("metal2", XC - X_REP - 0.3, Y_REFM, XR - 9.0, Y_REFM + 0.7)
+    d.label("metal2", "ref_m", (XC - X_REP - 0.3, Y_REFM, XC - X_REP + 1.7, Y_REFM + 0.7))
+    d.via("metal2", "metal4", XR - 10.0, Y_REFM, XR - 9.0, Y_REFM + 0.7)
+    d.rect("metal4", XR - 10.0, Y_REFM, XR - 9.0, 98.5)
+    x_first = XC + X_DRIVE[0] + 5.8
+    d.rect("metal3", x_first, Y_REFS, XC + X_REP - 1.3, Y_REFS + 0.7)
+    d.label("metal3", "ref_s", (XC + X_REP - 3.3, Y_REFS, XC + X_REP - 1.3, Y_REFS + 0.7))
+    d.via("metal3", "metal4", XR - 12.0, Y_REFS, XR - 11.0, Y_REFS + 0.7)
+    d.rect("metal4", XR - 12.0, Y_REFS, XR - 11.0, 96.5)
 
 
 def couplers(d, caps):
-    """Four 0.5 pF caps in a 2 x 2 cluster; the clock lines from the left edge, stacked, split by equal lengths."""
-    h = GAP / 2
-    where = {"tl": (XC - h - CAP, YC + h), "tr": (XC + h, YC + h),
-             "bl": (XC - h - CAP, YC - h - CAP), "br": (XC + h, YC - h - CAP)}
-    for corner, (x, y) in where.items():
-        c = cmim(d, x, y, CAP, CAP)
-        bx, ref = caps[corner]
-        bot = c["bot"]
-        if corner in ("tl", "tr"):
-            # the base line comes straight down onto a tab of the bottom plate
-            d.rect("metal5", bx - 0.5, bot[3] - 0.6, bx + 0.5, bot[3] + 1.2)
-            d.rect("metal3", bx - 0.5, bot[3] + 0.2, bx + 0.5, YC + 27.0)
-            d.via("metal3", "metal5", bx - 0.5, bot[3] + 0.2, bx + 0.5, bot[3] + 1.2)
-        else:
-            # the outer drives' base lines run down beside the cluster to the plate's middle
-            ym = (bot[1] + bot[3]) / 2
-            edge = bot[0] if corner == "bl" else bot[2]
-            d.rect("metal3", bx - 0.5, ym - 0.5, bx + 0.5, YC + 27.0)
-            d.via("metal3", "metal5", bx - 0.5, ym - 0.5, bx + 0.5, ym + 0.5)
-            d.rect("metal5", min(bx, edge), ym - 0.5, max(bx, edge), ym + 0.5)
-    # ck on TopMetal2 over ckb on TopMetal1: from the left edge to the middle, up and down by A,
-    # then ck left onto the left column's plates and ckb right onto the right column's
-    w, a = 2.0, CAP / 2 + h
-    for metal, name, s in (("topmetal2", "ck", -1), ("topmetal1", "ckb", 1)):
-        d.rect(metal, 0.0, YC - w / 2, XC + w / 2, YC + w / 2)
-        d.rect(metal, XC - w / 2, YC - a - w / 2, XC + w / 2, YC + a + w / 2)
-        d.label(metal, name, (0.0, YC - w / 2, 2.0, YC + w / 2))
-    for y in (YC - a, YC + a):
-        d.rect("topmetal1", XC, y - w / 2, XC + h + 3.0, y + w / 2)
-        d.rect("topmetal2", XC - h - 3.0, y - w / 2, XC, y + w / 2)
-        d.via("topmetal1", "topmetal2", XC - h - 2.5, y - w / 2, XC - h - 0.5, y + w / 2)
+    """The four 0.5 pF caps in a row under their drives, and the clock lines to their top plates."""
+    for x, clock in caps:
+        cmim(d, x - CAP / 2, YCAP, CAP, CAP)
+    # ck and ckb: in on Metal2 at the left edge, up to TopMetal2, side by side to the axis, each 2 um
+    # wide and of one length (2.5 to XC + 1 um). No grounded line between them: 8.7 um apart over
+    # 54 um they couple about 1.2 fF, which counts twice as they swing apart (2.4 fF on each), and a
+    # 2 um line midway, 3.35 um from each, would put about 2.4 fF on each to ground instead (TopMetal2
+    # sidewall 227 aF/um over the space plus 1.9 um, from the kit's Magic extraction rules, whose
+    # 8 um halo leaves the 8.7 um space out of the extracted netlist)
+    for name, y in (("ck", YCK), ("ckb", YCKB)):
+        d.rect("metal2", 0.0, y - 0.5, 4.5, y + 0.5)
+        d.label("metal2", name, (0.0, y - 0.5, 1.0, y + 0.5))
+        d.via("metal2", "topmetal2", 2.5, y - 1.0, 4.5, y + 1.0)
+        d.rect("topmetal2", 2.5, y - 1.0, XC + 1.0, y + 1.0)
+    # ck's trunk goes on past the axis to the ret column, then down, back and up, open-ended: a load
+    # that balances ckb's longer branch line and risers (an unequal load on ck and ckb moves the
+    # clock's crossing); it passes over ckb's right riser as the trunk passes over the left one
+    d.rect("topmetal2", XC + 1.0, YCK - 1.0, XR - 9.0, YCK + 1.0)
+    d.rect("topmetal2", XR - 11.0, 4.0, XR - 9.0, YCK + 1.0)
+    d.rect("topmetal2", XC + X_OUT + 5.0, 4.0, XR - 9.0, 6.0)
+    d.rect("topmetal2", XC + X_OUT + 5.0, 4.0, XC + X_OUT + 7.0, YCK - 5.0)
+    # ck: up the axis to a bar over the two inner caps' facing edges, a TopVia2 onto each plate
+    y_bar = YCAP + 0.5                   # 2 um above ck's trunk (TM2.b), on the plates (from YCAP + 0.28)
+    d.rect("topmetal2", XC - 1.0, YCK - 1.0, XC + 1.0, y_bar + 2.0)
+    d.rect("topmetal2", XC - 3.68, y_bar, XC + 3.68, y_bar + 2.0)
+    for s in (-1, 1):
+        xa, xb = sorted((XC + s * 1.68, XC + s * 3.68))
+        d.via("topmetal1", "topmetal2", xa, y_bar, xb, y_bar + 2.0)
+    # ckb: down the axis to a branch line, out by X_OUT each way, up on TopMetal1 into the outer
+    # caps' plates (the left riser passes under both trunks)
+    d.rect("topmetal2", XC - 1.0, YBR - 1.0, XC + 1.0, YCKB + 1.0)
+    d.rect("topmetal2", XC - X_OUT - 1.0, YBR - 1.0, XC + X_OUT + 1.0, YBR + 1.0)
+    for s in (-1, 1):
+        xr = XC + s * X_OUT
+        d.via("topmetal1", "topmetal2", xr - 1.0, YBR - 1.0, xr + 1.0, YBR + 1.0)
+        d.rect("topmetal1", xr - 1.0, YBR - 1.0, xr + 1.0, YCAP + 1.5)
+
+
+def tie_row(d):
+    """A substrate-tie row under the drives and replicas, joined to the ring's left side on Metal1."""
+    m = ptap(d, 2.0, YT - 0.4, XC + X_REP + 2.0, 0.8)["m1"]
+    d.rect("metal1", 0.5, m[1], m[2], m[3])
 
 
 def loads(d, reach):
@@ -262,7 +311,7 @@ def loads(d, reach):
 
 def ret_block(d):
     """ret caps (top plates ret on TopMetal2 bands, bottom plates gnd), the footer, RRET and the PMOS switches."""
-    y0 = YC - CAP - GAP / 2 + 0.0
+    y0 = YRC
     tops = []
     for j in range(2):
         for k in range(2):
@@ -315,7 +364,7 @@ def right_top(d, y0):
     d.rect("metal1", hi[0], hi[1], hi[2], hi[1] + 2.6)
     d.via("metal1", "topmetal2", hi[0], hi[1] + 0.3, hi[2], hi[1] + 2.6)
     d.rect("topmetal2", XR - 7.0, hi[1] + 0.3, hi[2], hi[1] + 2.6)
-    d.rect("topmetal2", XR - 7.0, YC - 3.7, XR - 2.0, hi[1] + 2.6)
+    d.rect("topmetal2", XR - 7.0, YRC + RET_CAP / 2 - 2.5, XR - 2.0, hi[1] + 2.6)
     # PMOS in one well under the vcc rail: MPM, MPS (2 um) and MPR (16 um, 4 fingers); gates at the bottom
     ya = YL - 4.0
     d.rect("nwell", XR + 0.0, ya - 3.0, XR + 18.0, YL + 0.0)
@@ -339,12 +388,12 @@ def right_top(d, y0):
         return cx
     for s in mpr["sd"][1::2]:
         drain(s, ym + 11.0)
-    cx = drain(mpm["sd"][1], YC + 69.5)
-    d.rect("metal2", XR - 10.0, YC + 69.5, cx + 0.145, YC + 70.5)
-    d.via("metal2", "metal4", XR - 10.0, YC + 69.5, XR - 9.0, YC + 70.5)
-    cx = drain(mps["sd"][1], YC + 67.5)
-    d.rect("metal2", XR - 12.0, YC + 67.5, cx + 0.145, YC + 68.5)
-    d.via("metal2", "metal4", XR - 12.0, YC + 67.5, XR - 11.0, YC + 68.5)
+    cx = drain(mpm["sd"][1], 97.5)
+    d.rect("metal2", XR - 10.0, 97.5, cx + 0.145, 98.5)
+    d.via("metal2", "metal4", XR - 10.0, 97.5, XR - 9.0, 98.5)
+    cx = drain(mps["sd"][1], 95.5)
+    d.rect("metal2", XR - 12.0, 95.5, cx + 0.145, 96.5)
+    d.via("metal2", "metal4", XR - 12.0, 95.5, XR - 11.0, 96.5)
     # gates: one poly bar under the three devices, on to the footer's gate bar (en_div) on Metal3
     gl, gr = mpm["g"][0], mpr["g"][-1]
     d.rect("gatpoly", gl[0], ya - 0.78, XR + 14.0, gl[1] + 0.0)
@@ -363,25 +412,29 @@ def right_top(d, y0):
     return ym, (mpm, mps, mpr), ya
 
 
-def ring(d, x2, y2):
-    """gnd: a substrate-tie ring round the cell, Metal1 and Metal2; the lower ret caps' plates drop onto it."""
+def ring(d, x2, y2, y_gnd):
+    """gnd: a substrate-tie ring round the cell, Metal1 and Metal2 (Metal1 alone on the left side,
+    which ck and ckb cross on Metal2); the lower ret caps' plates drop onto it."""
     w = 1.2
     sides = [(0.5, 0.5, x2, 0.5 + w), (0.5, y2 - w, x2, y2),
              (0.5, 0.5 + w + 0.4, 0.5 + w, y2 - w - 0.4), (x2 - w, 0.5 + w + 0.4, x2, y2 - w - 0.4)]
-    for x1, y1, xb, yb in sides:
+    for k, (x1, y1, xb, yb) in enumerate(sides):
         ptap(d, x1 + 0.1, y1 + 0.1, round(xb - x1 - 0.2, 2), round(yb - y1 - 0.2, 2))
-        d.via("metal1", "metal2", x1, y1, xb, yb)
-    for x1, y1, xb, yb in sides[2:]:
-        d.rect("metal1", x1, y1 - 0.5, xb, yb + 0.5)
-        d.rect("metal2", x1, y1 - 0.5, xb, yb + 0.5)
+        if k == 2:
+            d.rect("metal1", x1, y1 - 0.5, xb, yb + 0.5)
+        else:
+            d.via("metal1", "metal2", x1, y1, xb, yb)
+    x1, y1, xb, yb = sides[3]
+    d.rect("metal1", x1, y1 - 0.5, xb, yb + 0.5)
+    d.rect("metal2", x1, y1 - 0.5, xb, yb + 0.5)
     d.label("metal2", "gnd", (0.5, 0.5, 4.0, 0.5 + w))
-    # the array's left ties to the ring, and the lower ret caps' bottom plates
+    # the array's left ties to the ring, the right ties to the gnd bus under the footer
     for y in (Y0, Y1):
         d.rect("metal1", 0.5, y - 0.3, XC - 27.4, y + 0.3)
-    d.via("metal1", "metal2", XC + 27.2, YC + 62.4, XC + 28.2, YC + 63.8)
+    d.via("metal1", "metal2", XC + 27.2, y_gnd, XC + 28.2, y_gnd + 1.4)
     for k in range(2):
         x = XR + k * (RET_CAP + 2.0)
-        d.via("metal2", "metal5", x + 1.0, 0.5, x + RET_CAP - 1.0, YC - CAP - GAP / 2 - 0.05)
+        d.via("metal2", "metal5", x + 1.0, 0.5, x + RET_CAP - 1.0, YRC - 0.05)
 
 
 def draw(layout):
@@ -391,10 +444,11 @@ def draw(layout):
     caps = drives(d, ends)
     emitter_buses(d, ends)
     replicas(d)
+    tie_row(d)
     ret_bus(d)
     ref_lines(d)
     couplers(d, caps)
     y0, _ = ret_block(d)
-    right_top(d, y0)
-    ring(d, XR + 2 * RET_CAP + 6.0, YL + 5.5)
+    ym, _, _ = right_top(d, y0)
+    ring(d, XR + 2 * RET_CAP + 6.0, YL + 5.5, ym - 2.0)
     return d.top

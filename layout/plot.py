@@ -1,6 +1,6 @@
 """A small PNG of a drawn cell with the kit's layer colours.
 
-    $PYTHON_EXE layout/plot.py build/gds/divider.gds doc/layout_core.png [width_px]
+    $PYTHON_EXE layout/plot.py build/gds/core.gds doc/layout_core.png [width_px]
 """
 
 import os

@@ -768,7 +768,62 @@ with the divider extracted and the input buffer from its schematic.
   ck's and ckb's (7.3 fF each to ground, 6.1 fF between them where the two lines are stacked),
   622.3 without the latch outputs', 598.0 without the emitter nodes'. The drive bases are the
   sensitive nodes, about 4 to 5 mV of swing per fF; the lower caps' base lines (about 40 um of Metal3
-  down the cluster's sides) and the stacked clock trunk are where the layout adds it. Open.
+  down the cluster's sides) and the stacked clock trunk are where the layout adds it. The drive
+  stage was redrawn for it (second round, below).
+
+Second round: the drive stage redrawn, substrate ties added, and ck and ckb entering where the input
+buffer's leave (layout/divider.py). Each check below is `signoff run --only drc,lvs` on a temporary
+configuration of kind analog that lists inbuf and divider with their layouts; each swing is the core
+bench at tt through `signoff sim` on that configuration, with both cells extracted, or with the
+divider extracted and the input buffer from its schematic (a second temporary configuration), or
+with `--schematic`.
+
+- LU.b (the figure that `make layout` prints): 24.56 um from an N+ region outside a well to a
+  substrate tie, against 20. The far regions were the collector contacts of the drive row (y 65.5 um,
+  up to 30 um from the ring along the row) and of latch row 0's middle devices (y 89.5 um, 21 um from
+  the array's side ties). Fix: a tie row under the drive row, joined to the ring's left side, and a
+  tie row between the two latch rows from side tie to side tie (under the middle channel, between
+  the q and ib tracks, so the array stays symmetric): 11.03 um.
+- DRC CntB.a, CntB.b, M1.c1 (12, 41 and 6 places at x 0.8 to 1.7 um, y 52.7 um): the new tie row
+  under the drives began inside the ring's left tie, so the two ptap1 PCells' contact bars
+  overlapped. Fix: the row starts 0.4 um clear of the ring's tie and joins it on Metal1.
+- DRC Cnt.b and M1.b (x 24.8 and 79.2 um, y 94.2 um): the tie row between the latch rows ran into the
+  side ties in the same way. Fix: the row ends 0.4 um short of each side tie; a Metal1 bar joins them.
+- DRC TM2.b (TopMetal2 space 2.0 um): ck's bar over the two inner caps sat 1.88 um above ck's trunk
+  beside the axis. Fix: the bar 2.1 um above the trunk, still on the plates. LVS matched from the first
+  drawing (41 devices, 11 ports).
+- Swing before and after (core bench at tt, 20 good periods in every run; the quadrature error is
+  read from each run's core.raw over the same 20 periods with measure/phases.py's
+  quadrature_error_deg): 674.8 mVppd and 0.38 deg on the schematic; the first round's divider
+  594.4 mVppd and 1.22 deg with the input buffer from its schematic, 595.8 and 1.50 with both
+  extracted; the redrawn divider 608.0 mVppd and 1.24 deg with the input buffer from its schematic,
+  607.5 mVppd and 1.51 deg with both extracted. Extracted, each drive base now
+  carries 8.0 to 8.2 fF (12.2 to 15.0 before): 5.3 to 5.8 to ground, nearly all the cap's own bottom
+  plate, 1.4 to its own clock, 0.5 to its emitter; each cap sits right under its drive and its plate
+  is reached by 3.5 um of Metal5 from one pad beyond the base strip's end, clear of the emitter line.
+  ck and ckb carry 20.6 and 21.1 fF (14.7 and 15.4 to ground, 2.3 between them, 2.8 to 2.9 to their
+  own drives' bases) against 16.5 and 17.9 fF (7.4 and 7.3 to ground, 6.1 between them) before: side
+  by side in place of stacked, their coupling fell, but ckb's branch line and risers to the outer caps
+  and ck's balancing stub (next entry) added ground; counted with the coupling twice, the clock load
+  is about what it was, and the gain is the bases'.
+- Quadrature error from unequal clock loads: the redrawn divider with nothing on ck past the axis
+  read 2.14 deg (609.1 mVppd) with both cells extracted, against 1.50 for the first round. ckb, which
+  feeds the outer caps through a 58 um branch line and two 20 um TopMetal1 risers, carried 15.5 fF to
+  ground against ck's 8.7; the same run with the extracted capacitors on ck and ckb taken out read
+  1.42 deg, and with 5 fF added from ck to ground in the extracted netlist 1.40 deg at the same swing.
+  Fix: ck's trunk goes on past the axis and into an open-ended TopMetal2 stub (down the ret column's
+  side, back and up), 14.7 fF to ground: 1.51 deg, 607.5 mVppd. The steps on the way, both cells
+  extracted: a pad at each end of each base strip and the four caps at one 21 um pitch, 605.4 mVppd
+  and 2.10 deg; one pad, 606.4; the outer drives and caps 4 um farther out (SPREAD), which took the
+  coupling of the facing ck and ckb cap plates from 2.2 to 1.4 fF, 609.1 and 2.14; the trunk past the
+  axis alone, 607.6 and 1.89; with the stub down and back, 607.7 and 1.62.
+- What is left of the loss (607.5 against 674.8 mVppd, both cells extracted): the same run repeated
+  on its own deck with groups of the divider's extracted capacitors taken out gave 672.9 mVppd with
+  none (the input buffer's wiring accounts for the rest), 627.4 without those on the four drive bases
+  (8.0 to 8.2 fF each), 647.4 without the bases' and ck's and ckb's, 636.5 without the latch
+  outputs'. The bases' remaining load is mostly the caps' own bottom plates (5.3 to 5.8 fF each); the
+  clocks' is their lines and ck's balancing stub; the latch outputs' is the channel tracks of the
+  first round. Open.
 
 ## Input buffer layout
 

@@ -776,7 +776,10 @@ buffer's leave (layout/divider.py). Each check below is `signoff run --only drc,
 configuration of kind analog that lists inbuf and divider with their layouts; each swing is the core
 bench at tt through `signoff sim` on that configuration, with both cells extracted, or with the
 divider extracted and the input buffer from its schematic (a second temporary configuration), or
-with `--schematic`.
+with `--schematic`. On the finished drawing, `signoff run signoff/core.toml --only
+lock,drc,lvs,pex,lef,rebuilt,goals,faults` passed: DRC clean and LVS matched for both cells, 436.1 fF
+of the divider's wiring extracted, and the planted fault (tests/faults/latch_emitter_open.patch)
+caught by LVS; its spec row (the core bench at every corner) was not run.
 
 - LU.b (the figure that `make layout` prints): 24.56 um from an N+ region outside a well to a
   substrate tie, against 20. The far regions were the collector contacts of the drive row (y 65.5 um,

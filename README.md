@@ -23,6 +23,41 @@ bias, then the buffers (en), then the divider (en_div), and raises ana_ok on the
    +--> ana_ok
 ```
 
+## Drawn core
+
+The input buffer and the divider are drawn from the kit's PCells by layout/core.py (`make layout`,
+KLayout's Python; parts.py holds the drawing helpers, inbuf.py and divider.py each cell's floorplan)
+and checked by signoff/core.toml. The divider's eight latch devices sit in a common-centroid array,
+two rows of four interleaved ABBA along both axes, each emitter net's two devices point-symmetric
+about the centre, with shorted dummies at the row ends. The four drive devices sit in a row with
+each 0.5 pF coupling capacitor right under its drive, the caps in the order ckb, ck, ck, ckb, and ck
+and ckb run side by side from the cell's edge to the axis with trunks of equal length. The input
+buffer's ck and ckb leave its right edge where the divider's enter, so the two cells abut
+(build/gds/core.gds, the figure below).
+
+`signoff run signoff/core.toml` on a74a6ff: DRC no violation, LVS a match for both cells (divider 41
+devices and 11 ports, input buffer 27 and 7), the layout fault (a latch device's emitter left
+unconnected, tests/faults/latch_emitter_open.patch) caught by LVS, core_divide 20 good periods at
+every corner on the extracted core; SIGNOFF PASS. Areas 22,736 um2 (divider, 196 x 116 um) and
+4770.5 um2 (input buffer, 88 x 54.2 um). `make layout` prints the largest distance from an N+ region
+outside a well to a substrate tie, 11.03 um (divider) and 19.29 um (input buffer) against 20 (LU.b),
+and the smallest space beside a wide line against the kit's value: Metal1 0.40 and 0.82 um (0.22),
+Metal2 0.25 and 0.40 um (0.24), Metal3 1.20 and 0.70 um, Metal4 0.40 um and none within 2 um,
+Metal5 0.80 and 0.60 um (0.24; 0.6 where width and run pass 10 um), no TopMetal2 line wider than
+5 um.
+
+The core bench (the extracted core from the whole circuit's operating point, least swing over the
+last 20 output periods before 16 ns) reads 631.4, 543.6, 426.9 and 694.7 mVppd at tt, slow_cold,
+slow_hot and fast_hot. The extraction costs swing: at tt the same bench reads 674.8 mVppd on the
+schematic, most of the loss on the drive bases (8.0 to 8.2 fF each, about 5.3 to 5.8 fF of it the
+coupling capacitor's own bottom plate) and the latch outputs (doc/failures.md, Core layout). At
+slow_hot the func bench's least swing at 16 GHz falls from 473.5 mVppd (schematic, CI run of
+d46c5e8) to 406.8 (extracted, signoff sim func at slow_hot on a74a6ff), against 400. The extracted
+core also reads a quadrature error of 1.51 deg at mid code against 0.38 on the schematic (core
+bench at tt, no mismatch); the trim takes it up, and its cause is not traced.
+
+![the drawn core: input buffer (left) and divider](doc/layout_core.png)
+
 ## Results
 
 The figures below come from one clean-clone run of `.ci/run` (signoff run of signoff/selquad.toml,

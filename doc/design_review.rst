@@ -52,8 +52,9 @@ Plan review
        strobing edge a compare: in the logic bench no gated edge comes in 50 cycles asleep, one
        comes for a cal_req while asleep, a search strobes five times and no strobe falls outside a
        search (``signoff sim signoff/selquad.toml logic --corner tt``, commit ee4dd66). pd in CI
-       runs cal_clk with the comparator gated. The synthesised logic is not in the pd bench yet, so
-       its current is not counted (signoff/pending, pd_logic).
+       holds the logic as the kit's cell transistors (synthesised by the stock flow, 197 cells) with
+       cal_clk running: the logic wakes the part and puts it to sleep, and both supplies draw 8.79 uA
+       at tt and 11.22 uA at fast_hot against 20 (``signoff sim`` of pd on 141c266).
    * - DR5
      - Turning the detector off after calibration moves the latch loading by 0.2 deg.
      - medium

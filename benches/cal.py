@@ -1,0 +1,362 @@
+#!/usr/bin/env python3
+"""The model's parameters from block simulations of one corner and mismatch sample, then the model
+with the calibration logic in Icarus (cal), or the model against the whole circuit (agree).
+
+Block simulations, each through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
+  caldac.sp    the bias and trim DAC: each bit's current, the half cell, the fixed part, and the
+               references' and vgp's output impedance
+  calclock.sp  the clock path, its references from the DAC's figures: quadrature error at five
+               master-slave skews
+  deterr.sp    the detector and comparator: each Gilbert cell's gain and zero, the filter's
+               transimpedance, offset and time constant, the comparator's trip and decision time
+"""
+import contextlib
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import deterr  # noqa: E402
+from measure import deck, phases, raw  # noqa: E402
+
+RTL = ["tb/selquad_cal_run.sv", "rtl/selquad_cal.sv", "rtl/selquad_model.sv"]
+AC_HZ = 100e6
+MID_CURRENT_A = 0.5e-6  # the dac's mid-code current off the line of its output conductance
+# the references' level at mid skew while the divider runs, where the dac deck first holds them
+HOLD_V = {"tt": 1.515, "slow_cold": 1.515, "slow_hot": 1.515, "fast_hot": 1.515}
+FIT_RESIDUAL_DEG = 0.05
+
+# wake timing that no block simulation here reaches, typed in: the wake bench's figures at each
+# corner (release to ana_ok, valid phases, comparator inputs settled) from the clean-clone CI run of
+# d46c5e8, on the schematic core, rounded up
+WAKE = {
+    "tt": {"t_ana_ok_ns": 4.2, "t_wake_ns": 6.4, "t_det_ns": 14.0},
+    "slow_cold": {"t_ana_ok_ns": 4.6, "t_wake_ns": 8.3, "t_det_ns": 16.0},
+    "slow_hot": {"t_ana_ok_ns": 5.4, "t_wake_ns": 7.9, "t_det_ns": 16.0},
+    "fast_hot": {"t_ana_ok_ns": 3.7, "t_wake_ns": 5.7, "t_det_ns": 10.0},
+}
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"{name} is not set")
+    return value
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def compose(folder, source, name, overrides):
+    """The bench deck with the corner's header and netlist, its includes from the project, and
+    the overrides as the deck's last parameters."""
+    lines = (ROOT / source).read_text().splitlines()
+    # the header inline, so the deck's text holds the corner's parameters (vdd, vddl)
+    header = Path(environment("SIGNOFF_HEADER")).read_text().splitlines()
+    out = [lines[0]] + header + [f".include {environment('SIGNOFF_NETLIST')}"]
+    for line in lines[1:]:
+        match = re.match(r"\.include\s+(\S+)\s*$", line, re.I)
+        if match and not os.path.isabs(match[1]):
+            line = f".include {ROOT / match[1]}"
+        if line.lower().startswith(".control") and overrides:
+            out.append(".param " + " ".join(f"{key}={value:.9g}" for key, value in overrides.items()))
+        out.append(line)
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(out) + "\n")
+    return path
+
+
+def expanded(text):
+    """The deck's text with the project's includes inline, for its parameters."""
+    def inline(match):
+        path = Path(match[1])
+        if path.is_file() and ROOT in path.parents:
+            return expanded(path.read_text())
+        return match[0]
+    return re.sub(r"^\.include\s+(\S+)\s*$", inline, text, flags=re.M | re.I)
+
+
+def simulate(folder, source, name, overrides=None):
+    path = compose(folder, source, name, overrides or {})
+    start = cpu_seconds()
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    print(f"{name}: {cpu_seconds() - start:.1f} s of CPU")
+    failed = [line for line in log.splitlines()
+              if re.match(r"\s*(error|.*\berror:|.*simulation\(s\) aborted|.*timestep too small)", line, re.I)]
+    if result.returncode != 0 or failed:
+        raise SystemExit(f"{name}: ngspice failed (exit {result.returncode}): {' | '.join(failed[:3])}")
+    return expanded(path.read_text())
+
+
+def trim_dac(folder, name, hold):
+    """Each bit's current and the half cell in uA, as the model's dI = I_master - I_slave counts
+    them; the mid code's currents, and each reference's output conductance and capacitance, with
+    the references held at `hold`."""
+    text = simulate(folder, "benches/caldac.sp", name, {"v_hold": hold})
+    sweep = raw.read(folder / "caldac.raw")
+    if sweep.points != 9:
+        raise SystemExit(f"caldac.raw holds {sweep.points} points of the sweep's 9")
+    master = 1e6 * sweep.vector("i(i_m)")
+    slave = 1e6 * sweep.vector("i(i_s)")
+    skew = master - slave
+    bits = [(skew[k + 1] - skew[0]) / 2 for k in range(5)]
+    half = (skew[0] - skew[6]) / 2
+    fixed = -skew[0] + half - sum(bits)
+    mid = -fixed + half + bits[4] - sum(bits[:4])
+    for k, value in enumerate(bits):
+        print(f"bit {k}: {value:.4f} uA")
+    print(f"half cell {half:.4f} uA, fixed part {fixed:.4f} uA")
+    print(f"mid code: dI {skew[7]:.4f} uA, {mid:.4f} uA from the bits")
+    if abs(mid - skew[7]) > 0.05:
+        raise SystemExit(f"the trim DAC does not add up: mid code {skew[7]:.4f} uA against "
+                         f"{mid:.4f} uA from its bits")
+
+    hold = deck.parameter(text, "v_hold")
+    step = deck.parameter(text, "dv_hold")
+    omega = 2 * math.pi * AC_HZ
+    y_m = complex(raw.read(folder / "caldac_m.raw").vector("i(y_m)")[0])
+    y_s = complex(raw.read(folder / "caldac_s.raw").vector("i(y_s)")[0])
+    z_gp = complex(raw.read(folder / "caldac_gp.raw").vector("v(vgp)")[0])
+    y_gp = 1 / z_gp
+    figures = {
+        "i_bits": bits, "i_half": half, "i_fixed": fixed,
+        "clock": {
+            "i_m": master[7] * 1e-6, "i_s": slave[7] * 1e-6, "v_hold": hold,
+            "r_m": step / ((master[7] - master[8]) * 1e-6), "r_s": step / ((slave[7] - slave[8]) * 1e-6),
+            "c_m": y_m.imag / omega, "c_s": y_s.imag / omega,
+            "v_gp": float(sweep.vector("v(vgp)")[7]), "r_gp": 1 / y_gp.real, "c_gp": y_gp.imag / omega,
+        },
+    }
+    for key, value in figures["clock"].items():
+        print(f"clock path {key}: {value:.6g}")
+    return figures
+
+
+def clock_path(folder, dac):
+    """Quadrature error at each skew, against the dI that reaches the divider, and the fit."""
+    text = simulate(folder, "benches/calclock.sp", "calclock", dac["clock"])
+    fin = deck.parameter(text, "fin")
+    first = deck.parameter(text, "t_first")
+    step = deck.parameter(text, "t_skew")
+    count = int(round(deck.parameter(text, "n_skews")))
+    period = 2 / fin
+    trace = raw.read(folder / "calclock.raw")
+    ends = [first + k * step for k in range(count)]
+    trace.require_end(ends[-1])
+    t = trace.time
+    outputs = [trace.vector(name) for name in ("v(i)", "v(ib)", "v(q)", "v(qb)")]
+    skew = 1e6 * (trace.vector("i(vrm)") - trace.vector("i(vrs)"))
+    errors, currents = [], []
+    for k, end in enumerate(ends):
+        keep = t <= end + 1e-15
+        try:
+            error, change = phases.settled_quadrature_deg(t[keep], *[v[keep] for v in outputs], period)
+        except phases.NotSettled as failure:
+            raise SystemExit(f"skew {k}: {failure}")
+        current = phases.time_average(t, skew, end - 8 * period, end)
+        references = [phases.time_average(t, trace.vector(n), end - 8 * period, end) for n in ("v(ref_m)", "v(ref_s)")]
+        print(f"skew {k}: dI {current:+8.3f} uA, quadrature error {error:+.4f} deg "
+              f"({change:+.4f} from the window before), references {references[0]:.4f} and {references[1]:.4f} V")
+        errors.append(error)
+        currents.append(current)
+        if k == 0:
+            running = float(np.mean(references))
+    k3, k2, k1, phi_u = np.polyfit(currents, errors, 3)
+    residual = np.array(errors) - np.polyval([k3, k2, k1, phi_u], currents)
+    print(f"fit residual, largest {np.max(np.abs(residual)):.4f} deg")
+    if np.max(np.abs(residual)) > FIT_RESIDUAL_DEG:
+        raise SystemExit(f"the cubic leaves {np.max(np.abs(residual)):.4f} deg at a skew")
+    return {"phi_u": phi_u, "k1": k1, "k2": k2, "k3": k3}, running
+
+
+def detector(folder):
+    """Each cell's gain and skew against the output phase, the filter's offset and time
+    constant, and the comparator's trip and decision time, in the model's terms: v is the
+    comparator's input in the sense in which it decides 1."""
+    text = simulate(folder, "benches/deterr.sp", "deterr")
+    # the detector bench's own lines go to its log, so that cal prints only its own figures
+    with open(folder / "deterr_figures.log", "w") as log, contextlib.redirect_stdout(log):
+        search = deterr.search_figures(folder, text)
+        theta, late, early = deterr.held_figures(folder, text)
+
+    totals = lambda windows: [sum(w["cells"].values()) - search["trip_total"] for w in windows]  # noqa: E731
+    _, trip_late = deterr.line(theta, totals(late))
+    _, trip_early = deterr.line(theta, totals(early))
+    if abs(trip_late - trip_early) > deterr.SETTLED_DEG:
+        raise SystemExit(f"the trip phase moved {trip_late - trip_early:.4f} deg between the last two windows")
+    shift = float(np.mean([w["output_deg"] + 90.0 - th for w, th in zip(late, theta)]))
+
+    sense = 1.0 if search["r_in"] > 0 else -1.0
+    r_in = abs(search["r_in"])
+    figures = {}
+    for cell in ("a", "b"):
+        gain, zero = deterr.line(theta, [w["cells"][cell] for w in late])
+        zero_out = zero - 90.0 + shift
+        figures[f"gain_{cell}"] = r_in * gain
+        figures[f"skew_{cell}"] = -zero_out if cell == "a" else zero_out
+        print(f"cell {cell}: {gain:.4f} uA/deg, zero at {zero_out:+.4f} deg of output error")
+    figures["vos_a"] = sense * search["filter_offset"]
+    figures["vos_b"] = 0.0
+    figures["vos_cmp"] = -sense * search["cmp_offset"]
+    print(f"detector trip at {trip_late - 90.0 + shift:+.4f} deg of output error")
+
+    trace = raw.read(folder / "deterr_search.raw")
+    t = trace.time
+    vin = 1e3 * (trace.vector("v(outp)") - trace.vector("v(outn)"))
+    step_at = deck.parameter(text, "t_step")
+    before = phases.time_average(t, vin, deck.parameter(text, "t_p1"), step_at)
+    width = deck.parameter(text, "t_pw")
+    after = phases.time_average(t, vin, deck.parameter(text, "t_p2"), deck.parameter(text, "t_p2") + width)
+    level = before + (1 - math.exp(-1)) * (after - before)
+    moved = (vin - level) * np.sign(after - before) >= 0
+    past = np.flatnonzero(moved & (t > step_at))
+    if not len(past):
+        raise SystemExit("the comparator input never answers the filter's step")
+    k = past[0]
+    crossing = t[k - 1] + (level - vin[k - 1]) / (vin[k] - vin[k - 1]) * (t[k] - t[k - 1])
+    # the step ramps over 1 ns, so it is counted from the ramp's middle
+    figures["tau_ns"] = 1e9 * (crossing - step_at - 0.5e-9)
+    print(f"filter: {before:.3f} to {after:.3f} mV, time constant {figures['tau_ns']:.3f} ns")
+
+    strobe_first = deck.parameter(text, "t_first")
+    strobe_step = deck.parameter(text, "t_dec")
+    count = int(round(deck.parameter(text, "n_dec")))
+    cmp = trace.vector("v(cmp)")
+    half_supply = deck.parameter(text, "vddl") / 2
+    delays = []
+    for k in range(count):
+        strobe = strobe_first + k * strobe_step
+        edges = np.concatenate([phases.crossings(t, cmp, half_supply, True),
+                                phases.crossings(t, cmp, half_supply, False)])
+        inside = edges[(edges > strobe) & (edges < strobe + strobe_step / 2)]
+        if len(inside):
+            delays.append(inside.min() - strobe)
+    if not delays:
+        raise SystemExit("the comparator's output never changes at a strobe")
+    figures["t_decide_ns"] = 1e9 * max(delays)
+    print(f"comparator: {len(delays)} changed decisions, slowest {figures['t_decide_ns']:.3f} ns after the strobe")
+    return figures
+
+
+def parameters(folder, corner):
+    # the dac's mid-code current and impedance feed the clock path's references; its bits are
+    # read again with the references where the clock path runs them at mid skew
+    first = trim_dac(folder, "caldac", HOLD_V[corner])
+    fit, running = clock_path(folder, first)
+    dac = trim_dac(folder, "caldac_run", running)
+    for side in ("i_m", "i_s"):
+        moved = dac["clock"][side] - (first["clock"][side] + (HOLD_V[corner] - running) / first["clock"]["r" + side[1:]])
+        if abs(moved) > MID_CURRENT_A:
+            raise SystemExit(f"the dac's {side} at {running:.4f} V is {1e6 * moved:.3f} uA off its "
+                             f"output conductance's line from {HOLD_V[corner]:.4f} V")
+    model = dict(fit)
+    for k, value in enumerate(dac["i_bits"]):
+        model[f"i_bit{k}"] = value
+    model["i_half"] = dac["i_half"]
+    model["i_fixed"] = dac["i_fixed"]
+    model.update(detector(folder))
+    model.update(WAKE[corner])
+    model["f_out_ghz"] = 8.0
+    path = folder / "model.txt"
+    path.write_text("".join(f"{name} {value:.9g}\n" for name, value in model.items()))
+    return path
+
+
+def icarus(folder, model):
+    binary = folder / "cal_run.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(ROOT / f) for f in RTL], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary), f"+model={model}"], capture_output=True, text=True)
+    (folder / "icarus.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "$finish" not in result.stdout + result.stderr:
+        raise SystemExit(f"the Icarus run failed:\n{result.stdout}{result.stderr}")
+    return result.stdout
+
+
+def corner_name():
+    corner = environment("SIGNOFF_CORNER").split("_sample")[0]
+    if corner not in WAKE or corner not in HOLD_V:
+        raise SystemExit(f"no wake timing or reference level for corner {corner}")
+    return corner
+
+
+def model_errors(out):
+    found = dict(re.findall(r"^code (\d+): phase_err_deg (\S+)$", out, re.M))
+    if len(found) != 32:
+        raise SystemExit(f"the Icarus run printed the model's error at {len(found)} codes of 32")
+    return {int(code): float(value) for code, value in found.items()}
+
+
+def whole_circuit(folder):
+    """Settled quadrature error of the whole circuit at each code of benches/agree.sp."""
+    text = simulate(folder, "benches/agree.sp", "agree")
+    return settled_codes(folder, text)
+
+
+def settled_codes(folder, text):
+    fin = deck.parameter(text, "fin")
+    count = int(round(deck.parameter(text, "n_codes")))
+    codes = [int(round(deck.parameter(text, f"c{k}"))) for k in range(1, count + 1)]
+    ends = [deck.parameter(text, f"t{k}") for k in range(2, count + 1)] + [deck.parameter(text, "t_stop")]
+    trace = raw.read(folder / "trim.raw")
+    trace.require_end(ends[-1])
+    t = trace.time
+    outputs = [trace.vector(name) for name in ("v(i)", "v(ib)", "v(q)", "v(qb)")]
+    errors = {}
+    for code, end in zip(codes, ends):
+        keep = t <= end + 1e-15
+        try:
+            error, change = phases.settled_quadrature_deg(t[keep], *[v[keep] for v in outputs], 2 / fin)
+        except phases.NotSettled as failure:
+            raise SystemExit(f"code {code}: {failure}")
+        print(f"code {code}: transistors {error:+.4f} deg ({change:+.4f} from the window before)")
+        errors[code] = error
+    return errors
+
+
+def agree():
+    folder = Path(environment("SIGNOFF_DIR"))
+    model = parameters(folder, corner_name())
+    print(model.read_text(), end="")
+    predicted = model_errors(icarus(folder, model))
+    measured = whole_circuit(folder)
+    for code, value in measured.items():
+        print(f"code{code}_transistors_deg = {value:.4f}")
+        print(f"code{code}_model_deg = {predicted[code]:.4f}")
+    worst = max(measured, key=lambda code: abs(predicted[code] - measured[code]))
+    print(f"largest difference at code {worst}")
+    print(f"max_err_deg = {abs(predicted[worst] - measured[worst]):.4f}")
+
+
+def cal():
+    folder = Path(environment("SIGNOFF_DIR"))
+    model = parameters(folder, corner_name())
+    print(model.read_text(), end="")
+    out = icarus(folder, model)
+    for line in out.splitlines():
+        if line.startswith(("code found", "cal_done not seen")):
+            print(line)
+    for name in ("code", "cycles", "qerr_deg"):
+        match = re.search(rf"^{name} = (\S+)$", out, re.M)
+        if not match:
+            raise SystemExit(f"the Icarus run printed no {name}")
+        print(f"{name} = {match[1]}")
+
+
+if __name__ == "__main__":
+    benches = {"cal": cal, "agree": agree}
+    if len(sys.argv) != 2 or sys.argv[1] not in benches:
+        raise SystemExit(f"usage: cal.py {'|'.join(benches)}")
+    benches[sys.argv[1]]()

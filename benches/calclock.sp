@@ -1,0 +1,67 @@
+selquad cal clock path: quadrature error against the master-slave reference skew
+.include spice/wires.spice
+
+* skews: dI from the bench's sources s1 to s5 (uA), one every t_skew after a first window of
+* t_first; each window ends where the next skew starts. mid skew first, where the operating point
+* leaves the least of ret's 7.3 ns settling (doc/failures.md, whole-circuit benches' start)
+.param fin=16e9 s1=0 s2=-60 s3=-120 s4=60 s5=120
+.param t_first=10n t_skew=5n n_skews=5
+.param t_stop={t_first + (n_skews-1)*t_skew}
+.csparam fin={fin}
+.csparam t_stop={t_stop}
+
+* each step of the skew leads with a decaying overshoot of lead times the step, which moves the
+* drive bases behind their 2 kohm feed and 0.5 pF coupling (1.7 ns) at once, so a 6 deg step
+* settles in 4 ns, not 9; lead = 1.7 ns / tau_lead - 1. the settled check holds what is read
+.param lead=3.15 tau_lead=0.4n
+.func jump(k, d) {d*0.5u*(time > t_first+(k-1)*t_skew ? 1 + lead*exp(-(time-t_first-(k-1)*t_skew)/tau_lead) : 0)}
+
+vcc vcc 0 {vdd}
+vs vs 0 {vdd}
+ven en 0 {vdd}
+ven_div en_div 0 {vdd}
+
+vclk clk_src 0 dc 0 sin(0 0.1 {fin} 0)
+rclk clk_src clk_in 50
+
+* bias and trim dac replaced by what benches/caldac.sp reads of them: vgp behind the bias's output
+* resistance and capacitance, wire included, and each reference as the dac's mid-code current at
+* v_hold behind its output conductance and capacitance; the skew source moves current from the slave reference to the master's and
+* the ammeters read what reaches the divider
+.param v_gp=0.66 r_gp=5.9k c_gp=150f i_m=209u i_s=205u v_hold=1.56 r_m=220k r_s=220k c_m=88f c_s=88f
+vgp_src vgp_in 0 {v_gp}
+rgp vgp_in vgp {r_gp}
+cgp vgp 0 {c_gp}
+im vcc dac_m {i_m}
+is vcc dac_s {i_s}
+vhold hold 0 {v_hold}
+rm dac_m hold {r_m}
+rs dac_s hold {r_s}
+cm dac_m 0 {c_m}
+cs dac_s 0 {c_s}
+bskew dac_s dac_m i={s1*0.5u} + jump(1, s2-s1) + jump(2, s3-s2) + jump(3, s4-s3) + jump(4, s5-s4)
+vrm dac_m ref_m 0
+vrs dac_s ref_s 0
+
+* clock path and its loads
+xin vcc 0 vgp en clk_in ck ckb inbuf
+xdiv vcc 0 ck ckb ref_m ref_s en_div il ilb ql qlb divider
+xouti vcc 0 en il ilb i ib outbuf
+xoutq vcc 0 en ql qlb q qb outbuf
+xloadi vs 0 vs i ib sampler_load
+xloadq vs 0 vs q qb sampler_load
+xwdac 0 ref_m ref_s wires_trimdac
+xwdiv 0 il ilb ql qlb wires_divider
+xwout 0 i ib q qb wires_outbuf
+
+.nodeset v(ref_m)=1.38 v(ref_s)=1.38
+
+.control
+set filetype=binary
+option method=trap reltol=1e-3 rshunt=1e10
+let tmax = 2p
+save v(i) v(ib) v(q) v(qb) i(vrm) i(vrs) v(ref_m) v(ref_s)
+tran $&tmax $&t_stop 0 $&tmax
+write calclock.raw
+.endc
+.end

@@ -11,7 +11,7 @@ SCHEMATICS := $(TYPED:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist schematics layout sim test pytest signoff detsearch trimsteps logic logic_reset flow clean
+.PHONY: all netlist schematics layout sim test pytest signoff detsearch trimsteps cal agree logic logic_reset flow clean
 
 all: netlist
 
@@ -65,6 +65,14 @@ trimsteps: netlist
 
 # the calibration logic: the self-checking bench around the model, the reset test on the RTL and
 # the flow's synthesised netlist, and the stock OpenROAD flow (build/flow)
+# the model's parameters from block simulations, then the SAR in Icarus: two samples at tt; and the
+# model against the whole circuit at eight codes
+cal: netlist layout
+	signoff sim signoff/selquad.toml cal --corner tt --samples 2 --seed 1
+
+agree: netlist layout
+	signoff sim signoff/selquad.toml agree --corner tt --samples 0
+
 logic:
 	bash tb/logic.sh
 

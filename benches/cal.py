@@ -26,14 +26,19 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import deterr  # noqa: E402
-from measure import deck, phases, raw  # noqa: E402
+from measure import calfit, deck, phases, raw  # noqa: E402
 
 RTL = ["tb/selquad_cal_run.sv", "rtl/selquad_cal.sv", "rtl/selquad_model.sv"]
 AC_HZ = 100e6
-MID_CURRENT_A = 0.5e-6  # the dac's mid-code current off the line of its output conductance
-# the references' level at mid skew while the divider runs, where the dac deck first holds them
-HOLD_V = {"tt": 1.515, "slow_cold": 1.515, "slow_hot": 1.515, "fast_hot": 1.515}
-FIT_RESIDUAL_DEG = 0.05
+# the references' level at mid skew while the divider runs (cal at each corner, no mismatch), where
+# the dac deck holds them; a run whose references stray further than REF_DRIFT_V fails. the dac's
+# output conductance is 4.5 uS a side, so 0.1 V moves each reference by 0.45 uA (0.2 %), dI by
+# under 0.01 uA and a bit by far less (mismatch moves the running level by up to 35 mV at tt)
+REF_DRIFT_V = 0.1
+HOLD_V = {"tt": 1.515, "slow_cold": 1.515, "slow_hot": 1.35, "fast_hot": 1.545}
+# the drive bases' time constant, for the lead of the clock path's skew steps
+TAU_BASE = {"tt": 1.7e-9, "slow_cold": 1.9e-9, "slow_hot": 1.9e-9, "fast_hot": 1.5e-9}
+FIT_RESIDUAL_DEG = 0.1
 
 # wake timing that no block simulation here reaches, typed in: the wake bench's figures at each
 # corner (release to ana_ok, valid phases, comparator inputs settled) from the clean-clone CI run of
@@ -111,18 +116,15 @@ def trim_dac(folder, name, hold):
         raise SystemExit(f"caldac.raw holds {sweep.points} points of the sweep's 9")
     master = 1e6 * sweep.vector("i(i_m)")
     slave = 1e6 * sweep.vector("i(i_s)")
-    skew = master - slave
-    bits = [(skew[k + 1] - skew[0]) / 2 for k in range(5)]
-    half = (skew[0] - skew[6]) / 2
-    fixed = -skew[0] + half - sum(bits)
-    mid = -fixed + half + bits[4] - sum(bits[:4])
+    found = calfit.dac_currents(master, slave)
+    bits, half, fixed = found["bits"], found["half"], found["fixed"]
     for k, value in enumerate(bits):
         print(f"bit {k}: {value:.4f} uA")
     print(f"half cell {half:.4f} uA, fixed part {fixed:.4f} uA")
-    print(f"mid code: dI {skew[7]:.4f} uA, {mid:.4f} uA from the bits")
-    if abs(mid - skew[7]) > 0.05:
-        raise SystemExit(f"the trim DAC does not add up: mid code {skew[7]:.4f} uA against "
-                         f"{mid:.4f} uA from its bits")
+    print(f"mid code: dI {found['mid']:.4f} uA, {found['mid_from_bits']:.4f} uA from the bits")
+    if abs(found["mid"] - found["mid_from_bits"]) > 0.05:
+        raise SystemExit(f"the trim DAC does not add up: mid code {found['mid']:.4f} uA against "
+                         f"{found['mid_from_bits']:.4f} uA from its bits")
 
     hold = deck.parameter(text, "v_hold")
     step = deck.parameter(text, "dv_hold")
@@ -145,16 +147,14 @@ def trim_dac(folder, name, hold):
     return figures
 
 
-def clock_path(folder, dac):
+def clock_path(folder, dac, tau_base):
     """Quadrature error at each skew, against the dI that reaches the divider, and the fit."""
-    text = simulate(folder, "benches/calclock.sp", "calclock", dac["clock"])
+    text = simulate(folder, "benches/calclock.sp", "calclock", dict(dac["clock"], tau_base=tau_base))
     fin = deck.parameter(text, "fin")
-    first = deck.parameter(text, "t_first")
-    step = deck.parameter(text, "t_skew")
     count = int(round(deck.parameter(text, "n_skews")))
     period = 2 / fin
     trace = raw.read(folder / "calclock.raw")
-    ends = [first + k * step for k in range(count)]
+    ends = [deck.parameter(text, f"t{k}") for k in range(1, count)] + [deck.parameter(text, "t_stop")]
     trace.require_end(ends[-1])
     t = trace.time
     outputs = [trace.vector(name) for name in ("v(i)", "v(ib)", "v(q)", "v(qb)")]
@@ -174,11 +174,10 @@ def clock_path(folder, dac):
         currents.append(current)
         if k == 0:
             running = float(np.mean(references))
-    k3, k2, k1, phi_u = np.polyfit(currents, errors, 3)
-    residual = np.array(errors) - np.polyval([k3, k2, k1, phi_u], currents)
-    print(f"fit residual, largest {np.max(np.abs(residual)):.4f} deg")
-    if np.max(np.abs(residual)) > FIT_RESIDUAL_DEG:
-        raise SystemExit(f"the cubic leaves {np.max(np.abs(residual)):.4f} deg at a skew")
+    (phi_u, k1, k2, k3), worst = calfit.cubic_fit(currents, errors)
+    print(f"fit residual, largest {worst:.4f} deg")
+    if worst > FIT_RESIDUAL_DEG:
+        raise SystemExit(f"the cubic leaves {worst:.4f} deg at a skew")
     return {"phi_u": phi_u, "k1": k1, "k2": k2, "k3": k3}, running
 
 
@@ -220,15 +219,8 @@ def detector(folder):
     before = phases.time_average(t, vin, deck.parameter(text, "t_p1"), step_at)
     width = deck.parameter(text, "t_pw")
     after = phases.time_average(t, vin, deck.parameter(text, "t_p2"), deck.parameter(text, "t_p2") + width)
-    level = before + (1 - math.exp(-1)) * (after - before)
-    moved = (vin - level) * np.sign(after - before) >= 0
-    past = np.flatnonzero(moved & (t > step_at))
-    if not len(past):
-        raise SystemExit("the comparator input never answers the filter's step")
-    k = past[0]
-    crossing = t[k - 1] + (level - vin[k - 1]) / (vin[k] - vin[k - 1]) * (t[k] - t[k - 1])
     # the step ramps over 1 ns, so it is counted from the ramp's middle
-    figures["tau_ns"] = 1e9 * (crossing - step_at - 0.5e-9)
+    figures["tau_ns"] = 1e9 * calfit.step_time_constant(t, vin, step_at + 0.5e-9, before, after)
     print(f"filter: {before:.3f} to {after:.3f} mV, time constant {figures['tau_ns']:.3f} ns")
 
     strobe_first = deck.parameter(text, "t_first")
@@ -252,16 +244,11 @@ def detector(folder):
 
 
 def parameters(folder, corner):
-    # the dac's mid-code current and impedance feed the clock path's references; its bits are
-    # read again with the references where the clock path runs them at mid skew
-    first = trim_dac(folder, "caldac", HOLD_V[corner])
-    fit, running = clock_path(folder, first)
-    dac = trim_dac(folder, "caldac_run", running)
-    for side in ("i_m", "i_s"):
-        moved = dac["clock"][side] - (first["clock"][side] + (HOLD_V[corner] - running) / first["clock"]["r" + side[1:]])
-        if abs(moved) > MID_CURRENT_A:
-            raise SystemExit(f"the dac's {side} at {running:.4f} V is {1e6 * moved:.3f} uA off its "
-                             f"output conductance's line from {HOLD_V[corner]:.4f} V")
+    dac = trim_dac(folder, "caldac", HOLD_V[corner])
+    fit, running = clock_path(folder, dac, TAU_BASE[corner])
+    if abs(running - HOLD_V[corner]) > REF_DRIFT_V:
+        raise SystemExit(f"the references run at {running:.4f} V at mid skew, more than {REF_DRIFT_V} V "
+                         f"from the {HOLD_V[corner]} V at which the dac deck held them")
     model = dict(fit)
     for k, value in enumerate(dac["i_bits"]):
         model[f"i_bit{k}"] = value

@@ -1,20 +1,21 @@
 selquad cal clock path: quadrature error against the master-slave reference skew
 .include spice/wires.spice
 
-* skews: dI from the bench's sources s1 to s5 (uA), one every t_skew after a first window of
-* t_first; each window ends where the next skew starts. mid skew first, where the operating point
-* leaves the least of ret's 7.3 ns settling (doc/failures.md, whole-circuit benches' start)
-.param fin=16e9 s1=0 s2=-60 s3=-120 s4=60 s5=120
-.param t_first=10n t_skew=5n n_skews=5
-.param t_stop={t_first + (n_skews-1)*t_skew}
+* skews: dI from the bench's sources s1 to s5 (uA); skew k+1 starts at t<k>, where window k ends,
+* and the last window ends at t_stop. mid skew first, where the operating point leaves the least of
+* ret's 7.3 ns settling (doc/failures.md, whole-circuit benches' start); the jump from -120 to +60
+* (22 deg at slow_cold) gets 8 ns, the others 6
+.param fin=16e9 s1=0 s2=-60 s3=-120 s4=60 s5=120 n_skews=5
+.param t1=14n t2=20n t3=26n t4=34n t_stop=40n
 .csparam fin={fin}
 .csparam t_stop={t_stop}
 
-* each step of the skew leads with a decaying overshoot of lead times the step, which moves the
-* drive bases behind their 2 kohm feed and 0.5 pF coupling (1.7 ns) at once, so a 6 deg step
-* settles in 4 ns, not 9; lead = 1.7 ns / tau_lead - 1. the settled check holds what is read
-.param lead=3.15 tau_lead=0.4n
-.func jump(k, d) {d*0.5u*(time > t_first+(k-1)*t_skew ? 1 + lead*exp(-(time-t_first-(k-1)*t_skew)/tau_lead) : 0)}
+* each step of the skew leads with a decaying overshoot, which moves the drive bases behind their
+* 2 kohm feed and 0.5 pF coupling at once: the step times (1 + s tau_base)/(1 + s tau_lead), with
+* tau_base the bases' time constant at the corner (1.7 ns at tt), so a 6 deg step settles in 4 ns,
+* not 9. the settled check holds what is read
+.param tau_base=1.7n tau_lead=0.4n
+.func jump(at, d) {d*0.5u*(time > at ? 1 + (tau_base/tau_lead - 1)*exp(-(time-at)/tau_lead) : 0)}
 
 vcc vcc 0 {vdd}
 vs vs 0 {vdd}
@@ -39,7 +40,7 @@ rm dac_m hold {r_m}
 rs dac_s hold {r_s}
 cm dac_m 0 {c_m}
 cs dac_s 0 {c_s}
-bskew dac_s dac_m i={s1*0.5u} + jump(1, s2-s1) + jump(2, s3-s2) + jump(3, s4-s3) + jump(4, s5-s4)
+bskew dac_s dac_m i={s1*0.5u} + jump(t1, s2-s1) + jump(t2, s3-s2) + jump(t3, s4-s3) + jump(t4, s5-s4)
 vrm dac_m ref_m 0
 vrs dac_s ref_s 0
 

@@ -43,7 +43,7 @@ Plan review
      - One-Iu half cell during compares (the search rounds), Iu a fixed ratio of the latch
        current, reach checked at every corner.
      - trim_down and trim_up in CI. The rounding is shown by the logic bench around the model (see
-       R2.1).
+       R2.1), and by cal (qerr_trimmed) with the model's parameters from block simulations.
    * - DR4
      - With cal_clk running in power-down, about 20 flops and an ungated strobe draw 60 uA or more.
      - high
@@ -101,8 +101,9 @@ Plan review
      - A quadratic fit of phase against skew leaves a 1.3 deg cubic bend.
      - medium
      - Cubic fit from five skews in the model.
-     - The model carries the cubic term (rtl/selquad_model.sv). The fit from five skews and the
-       agree bench are not built yet (signoff/pending).
+     - The cal and agree benches fit phi_u, k1, k2 and k3 on five skews of the clock path (-120 to
+       +120 uA) in every run; the cubic leaves at most 0.022 deg at a skew. agree at tt: max_err
+       0.1451 deg over eight codes from 0 to 31 (README, signoff sim on branch helper-C-1).
    * - DR12
      - Settled detector searches as CI benches cost 25 to 60 min.
      - medium
@@ -235,7 +236,8 @@ Review of the first landing
        window to window; both now take trapezoidal steps of 2 ps, which read one untrim sample
        within 0.005 deg of a 1 ps gear run (doc/failures.md).
      - func, trim and untrim in CI, all settled at every corner (CI run of 39ef380);
-       tests/test_phases.py tests the check.
+       tests/test_phases.py tests the check. cal holds each of its five skew windows and agree each
+       of its eight codes to the same check.
    * - R3.7
      - The divider was not voltage driven: each latch's two drive devices shared one emitter
        resistor, a clock pair on a resistor tail.
@@ -391,5 +393,7 @@ mean plus 3 sigma.
      - 0.97
      - met
 
-The row qerr_trimmed itself needs the cal bench, which runs the model and the SAR logic with
-parameters from block simulations (signoff/pending).
+The row qerr_trimmed itself is read by the cal bench, which runs the model and the SAR logic with
+parameters from block simulations of each corner and sample. On two samples a corner it read 0.04 to
+0.88 deg (README), where a code now moves 0.64 to 1.17 deg with the extracted core, more than the
+0.58 to 0.78 deg of the schematic core in the table above.

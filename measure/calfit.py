@@ -1,0 +1,55 @@
+import math
+
+import numpy as np
+
+
+def dac_currents(master, slave):
+    """Each bit's current, the half cell and the fixed part of the trim DAC in the model's terms,
+    dI = I_master - I_slave, from a sweep whose point 0 is code 0, points 1 to 5 set bit 0 to bit 4
+    alone, point 6 sets half alone and point 7 is mid code. A bit set moves its current from the
+    slave to the master, so it moves dI by twice the current."""
+    master = np.asarray(master, dtype=float)
+    slave = np.asarray(slave, dtype=float)
+    if master.shape != slave.shape or master.ndim != 1 or len(master) < 8:
+        raise ValueError(f"a sweep of {master.shape} and {slave.shape} points, not two of 8 or more")
+    if not (np.all(np.isfinite(master)) and np.all(np.isfinite(slave))):
+        raise ValueError("a current of the sweep is not finite")
+    skew = master - slave
+    bits = [(skew[k + 1] - skew[0]) / 2 for k in range(5)]
+    half = (skew[0] - skew[6]) / 2
+    fixed = -skew[0] + half - sum(bits)
+    return {"bits": bits, "half": half, "fixed": fixed, "mid": skew[7],
+            "mid_from_bits": -fixed + half + bits[4] - sum(bits[:4])}
+
+
+def cubic_fit(currents, errors):
+    """(phi_u, k1, k2, k3) of error = phi_u + k1 dI + k2 dI^2 + k3 dI^3, least squares over five or
+    more distinct skews, and the largest residual."""
+    currents = np.asarray(currents, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if currents.shape != errors.shape or currents.ndim != 1:
+        raise ValueError(f"{currents.shape} skews against {errors.shape} errors")
+    if len(np.unique(currents)) < 5:
+        raise ValueError(f"{len(np.unique(currents))} distinct skews, a cubic fit needs five")
+    if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(errors))):
+        raise ValueError("a skew or an error is not finite")
+    k3, k2, k1, phi_u = np.polyfit(currents, errors, 3)
+    residual = errors - np.polyval([k3, k2, k1, phi_u], currents)
+    return (phi_u, k1, k2, k3), float(np.max(np.abs(residual)))
+
+
+def step_time_constant(t, v, start, before, after):
+    """Time from `start` until v has covered 1 - 1/e of its step from `before` to `after`."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or len(t) < 2:
+        raise ValueError(f"{t.shape} times against {v.shape} values")
+    if after == before:
+        raise ValueError("the step has no height")
+    level = before + (1 - math.exp(-1)) * (after - before)
+    past = np.flatnonzero(((v - level) * np.sign(after - before) >= 0) & (t > start))
+    if not len(past) or past[0] == 0:
+        raise ValueError("the record never covers 1 - 1/e of the step after its start")
+    k = past[0]
+    crossing = t[k - 1] + (level - v[k - 1]) / (v[k] - v[k - 1]) * (t[k] - t[k - 1])
+    return crossing - start

@@ -129,10 +129,11 @@ The detector's two Gilbert cells give gain_a (err + skew_a) + vos_a and gain_b (
 which sum into a filter whose output v follows (target - v)/tau from t_det_ns after pd falls. The
 comparator decides cmp = (v + vos_cmp > 0) t_decide_ns after each strobe, and ana_ok rises
 t_ana_ok_ns after pd falls while VCC is present. Every parameter is a module parameter, and a file
-of "name value" lines given by +model=FILE overrides any of them. tests/cases/model_tt.txt holds
-typical figures typed in from the project's runs at tt (a code of 0.61 deg, reach 9.65 and 9.07 deg,
-detector gain 18 mV/deg, tau 12 ns, valid phases 6.4 ns and the detector settled 14 ns after the
-release), not a fit from block simulations.
+of "name value" lines given by +model=FILE overrides any of them. The cal and agree benches write
+that file from block simulations in each run (below). tests/cases/model_tt.txt, which the logic bench
+reads, holds typical figures typed in from the project's runs at tt on the schematic core (a code of
+0.61 deg, reach 9.65 and 9.07 deg, detector gain 18 mV/deg, tau 12 ns, valid phases 6.4 ns and the
+detector settled 14 ns after the release), not a fit from block simulations.
 
 The logic's rows, from `signoff sim signoff/selquad.toml BENCH --corner tt` on commit ee4dd66:
 
@@ -147,11 +148,76 @@ The logic's rows, from `signoff sim signoff/selquad.toml BENCH --corner tt` on c
 The flow (tb/flow.py, in build/flow) places and routes 247 cells, 36 of them flip-flops and one the
 clock gate, in 3739 um2 of cells on a 19,286 um2 die, and takes about 63 s of wall time on one thread.
 
+## Calibration bench and model agreement
+
+The cal bench runs once for each corner and mismatch sample. benches/cal.py runs three block
+simulations through the corner's header and the sample's netlist (the input buffer and divider
+extracted), writes the model's parameter file from their figures, and runs rtl/selquad_model.sv with
+rtl/selquad_cal.sv in Icarus (tb/selquad_cal_run.sv) from a wake with no valid code to cal_done.
+
+| block deck | what it simulates | model parameters |
+|---|---|---|
+| benches/caldac.sp | bias and trim DAC, references held at their running level; a DC sweep over code 0, each bit alone, half alone and mid code, and AC at 100 MHz | i_bit0 to i_bit4, i_half, i_fixed; the DAC's mid-code currents and output impedance and vgp's source impedance for the clock path |
+| benches/calclock.sp | input buffer, divider, output buffers and sampler loads, the references fed by the DAC's figures and a bench skew source; settled quadrature error at dI about 0, -60, -120, +60 and +120 uA | phi_u, k1, k2, k3 (cubic least squares on the five skews, against the dI that the ammeters read) |
+| benches/deterr.sp | the detector bench: each cell at two held phases, the comparator's search, the filter's step | gain_a, gain_b, skew_a, skew_b (each cell's zero, referred to the output phase), vos_a (the filter's offset), vos_cmp (the comparator's trip), tau_ns (the 1 - 1/e point of the filter's step), t_decide_ns (slowest decision) |
+
+t_ana_ok_ns, t_wake_ns and t_det_ns are typed in for each corner from the wake bench
+(signoff/pending, model_wake). cal prints qerr_deg, the magnitude of the model's quadrature error at
+the code found with half off, and cycles, the cal_clk cycles from sleep falling (the wake) to
+cal_done; from a wake the search takes 57 cycles, three more than from a cal_req while awake.
+
+The clock path leaves out the detector's load on the outputs, which moves the quadrature error by
+0.031 deg at tt. Each step of the skew leads with a decaying overshoot matched to the drive bases'
+1.7 ns (1.5 ns at fast_hot, 1.9 ns at the slow corners), so that a step settles in 4 to 6 ns; every
+window is held to the settled check (doc/failures.md, Calibration bench).
+
+Figures from the model (`signoff sim signoff/selquad.toml cal --corner CORNER --samples 2 --seed 1`
+on this branch's last commit; tt also without mismatch). Each sample's block simulations took 79 to
+95 s of CPU with two samples running side by side, and the tt run without mismatch took 60.5 s
+alone (caldac 1.6 s, calclock 32.8 s, deterr 23.7 s).
+
+| corner | sample | code found (least error at) | qerr_deg | cycles | detector trip (deg) | phi_u (deg), k1 (deg/uA) |
+|---|---|---|---|---|---|---|
+| tt | no mismatch | 14 (14) | 0.0996 | 57 | +0.002 | 1.090, 0.1006 |
+| tt | 10001 | 13 (12) | 0.8824 | 57 | +0.499 | 3.023, 0.1027 |
+| tt | 10002 | 13 (13) | 0.0794 | 57 | -0.046 | 2.027, 0.0983 |
+| slow_cold | 10001 | 13 (13) | 0.4145 | 57 | | |
+| slow_cold | 10002 | 13 (13) | 0.0381 | 57 | | |
+| slow_hot | 10001 | 13 (13) | 0.2918 | 57 | +0.605 | 2.995, 0.1490 |
+| slow_hot | 10002 | 13 (13) | 0.0563 | 57 | -0.056 | 2.547, 0.1402 |
+| fast_hot | 10001 | 12 (11) | 0.6009 | 57 | +0.455 | 3.357, 0.0864 |
+| fast_hot | 10002 | 13 (13) | 0.2016 | 57 | +0.017 | 1.736, 0.0824 |
+
+Where the code found is not the code of least error, the detector's own error (its trip, as the
+detector bench reads it for that sample) put the search's threshold past the midpoint of two codes;
+qerr_deg then lies near the trip plus half a code. A code moves 0.64 to 1.17 deg (k1 times 7.88 uA)
+with the extracted core, against 0.58 to 0.78 deg on the schematic core, so slow_hot's half code is
+0.59 deg. Both rows are met on these samples; the stretch row of 0.7 deg is missed at tt sample
+10001.
+
+agree (tt, no mismatch) takes the same block simulations and compares the model's quadrature error
+with the whole circuit's at codes 16, 23, 24, 31, 15, 8, 7 and 0, stepped in that order from the
+operating point (benches/agree.sp), each settled.
+
+Figures of `signoff sim signoff/selquad.toml agree --corner tt` on this branch's last commit: the
+transistors' windows moved at most 0.023 deg from the window before, and the run took 496 s of CPU
+(436 s of it the whole circuit's 80.5 ns).
+
+| code | 16 | 23 | 24 | 31 | 15 | 8 | 7 | 0 |
+|---|---|---|---|---|---|---|---|---|
+| transistors (deg) | 1.535 | 7.139 | 7.939 | 13.728 | 0.705 | -4.924 | -5.723 | -11.520 |
+| model (deg) | 1.487 | 7.056 | 7.859 | 13.582 | 0.694 | -4.892 | -5.700 | -11.474 |
+
+max_err_deg is 0.1451 at code 31 (row agree, 0.5). The model reads low on the side of positive
+skew, by 0.05 deg at mid code, of which the detector's load (0.031 deg at tt) is left out of the
+clock path.
+
 ## Use
 
 `make sim` netlists every cell and runs the whole circuit at tt with a 16 GHz, 200 mVpp sine from
 50 ohm, prints its figures and writes doc/func_tt.png. `make logic`, `make logic_reset` and `make flow` run the calibration logic's bench, its reset
 test and the stock OpenROAD flow (Icarus 13, yosys with read_slang, and the flow in $FLOW_HOME).
+`make cal` runs the cal bench on two mismatch samples at tt and `make agree` the agree bench.
 `make test` runs the Python tests and
 `signoff run` on every configuration in signoff/. The project needs `signoff`, the sign-off tool
 installed on the machine, with xschem, ngspice and the IHP SG13G2 PDK under $PDK_ROOT. Only a last

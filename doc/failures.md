@@ -813,3 +813,49 @@ complete run; the failures below were the benches' own.
   It fails two checks, the filter-wait monitor (80 ns from a code change to a strobe against 90 ns)
   and the sleep at cycle 44 of the first search after reset, which the shorter search had already
   finished.
+
+## Calibration bench
+
+The cal and agree benches (benches/cal.py) take the model's parameters from block simulations of
+one corner and sample. Runs named here are `signoff sim signoff/selquad.toml BENCH` on branch
+helper-C-1 from 02f1c33, with the extracted input buffer and divider; CPU seconds are one ngspice
+thread.
+
+- The clock path first ran with the bias cell and the trim DAC as transistors: 136 s of CPU for
+  44 ns at tt (3.1 s a ns), most of it the DAC's and bias's 330 PSP devices in the matrix load,
+  although they hold still while the divider runs. Fix: benches/caldac.sp reads the DAC and bias
+  from a DC sweep and three AC points (1.1 s at tt, 3.5 to 12 s at the other corners), and the clock
+  path (benches/calclock.sp) feeds each reference with the DAC's mid-code current behind its
+  output conductance (4.5 uS) and capacitance (82 to 88 fF), and vgp behind the bias's 5.9 kohm and
+  148 fF: 0.75 s a ns. The same 12 ns from the operating point read the references within 0.6 mV
+  of the run with the DAC and bias as transistors, and its quadrature error at mid code (+1.496
+  deg at +3.85 uA) is within 0.03 deg of untrim's (+1.517 deg, tt, no mismatch), the detector's
+  load on the outputs, which the clock path leaves out (0.031 deg in a run with and without it).
+- A skew step of 60 uA (6 deg at tt) took 9 ns to settle within 0.05 deg between windows: the
+  drive bases follow the reference through their 2 kohm feed and 0.5 pF coupling with 1.66 ns.
+  Five skews at that pace were 52 ns (43 s). Fix: each step of the bench's skew source leads with
+  a decaying overshoot, (1 + s tau_base)/(1 + s 0.4 ns), so the bases move at once; a 6 deg step
+  settles in 4 ns. tau_base is the bases' time constant at the corner: with 1.7 ns at every corner
+  the steps over-shot by 0.19 deg at fast_hot and crept at slow_hot, and a step moved 0.10 to 0.13
+  deg between its last windows; 1.5 ns at fast_hot and 1.9 ns at the slow corners leave at most
+  0.03 deg.
+- With the first window at the -120 uA end from the operating point, tt sample 10001 still moved
+  0.0495 deg between its last windows at 12 ns (from -13.2 deg at 3 ns): the operating point lies
+  far from the running state at the ends. Fix: mid skew first, read at 14 ns (0.006 deg between
+  windows), then -60, -120, +60 and +120 uA. At 10 ns the mid window still moved 0.039 deg in both
+  samples and its reading lay 0.05 deg from the same skew read later in the run.
+- The jump from -120 to +60 uA (22 deg at slow_cold) moved 0.053 and 0.059 deg between its last
+  windows after 6 ns in both slow_cold samples. Fix: 8 ns for that step (0.016 and 0.022 deg).
+- The DAC deck first held the references at 1.56 V, the level of a run on the schematic core; the
+  extracted core runs them at 1.515 V at tt and 1.35 V at slow_hot, and mismatch moves them by up
+  to 35 mV. Fix: a hold level for each corner, and a run whose references stray more than 0.1 V
+  from it fails. 0.1 V moves each reference by 0.45 uA and dI by under 0.01 uA.
+- agree's first sequence gave a seven-code step 8.5 ns, and code 23 moved 0.065 deg between its
+  last windows: the whole circuit's code steps also settle the DAC's own nodes. With 12, 9 and
+  14 ns (92 ns in all) every code settled within 0.009 deg and max_err read 0.1724 deg, but the run
+  took 637 s of CPU; the windows now take 9.5, 7 and 11.5 ns (73.5 ns).
+- The bench's own faults: ngspice names a vector made by `let` from a branch current i(NAME), so
+  the DAC's raw file had no i_m; the DC branch current of a holding source is the DAC's output
+  current, while the AC admittance is its negative; and the detector figures of deterr.py read vddl
+  and fin from the deck's text, which first held the header and chip.spice as includes. The deck
+  now holds the header inline and the script reads the included project files.

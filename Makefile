@@ -13,7 +13,7 @@ SCHEMATICS := xschem/trimdac.sch xschem/trimdac.sym
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist schematics layout plots sim test pytest signoff detsearch trimsteps logic logic_reset flow clean
+.PHONY: all netlist schematics layout plots sim test pytest signoff detsearch trimsteps cal agree logic logic_reset flow clean
 
 all: netlist
 
@@ -80,6 +80,14 @@ detsearch: netlist
 # at tt and slow_hot, outside CI; CI's trim reads codes 0, 16 and 31
 trimsteps: netlist
 	signoff sim benches/outside_ci.toml trimsteps --corner tt,slow_hot
+
+# the model's parameters from block simulations, then the SAR in Icarus: two samples at tt; and the
+# model against the whole circuit at eight codes
+cal: netlist layout
+	signoff sim signoff/selquad.toml cal --corner tt --samples 2 --seed 1
+
+agree: netlist layout
+	signoff sim signoff/selquad.toml agree --corner tt --samples 0
 
 # the calibration logic: the self-checking bench around the model, the reset test on the RTL and
 # the flow's synthesised netlist, and the stock OpenROAD flow (build/flow)

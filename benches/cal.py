@@ -264,7 +264,7 @@ def parameters(folder, corner):
 
 def icarus(folder, model):
     binary = folder / "cal_run.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(ROOT / f) for f in RTL], check=True)
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(binary)] + [str(ROOT / f) for f in RTL], check=True)
     result = subprocess.run(["vvp", "-n", str(binary), f"+model={model}"], capture_output=True, text=True)
     (folder / "icarus.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "$finish" not in result.stdout + result.stderr:

@@ -18,12 +18,9 @@ PERIODS = 4
 
 def main(folder, picture):
     """folder: one func run at 16 GHz; code 16 runs from t_first to t_first + t_step."""
-    found = sorted(Path(folder).rglob("func.raw"))
-    if len(found) != 1:
-        raise SystemExit(f"{folder}: expected one func.raw, found {len(found)}")
-    trace = raw.read(found[0])
-    fin = deck_parameter(found[0].parent, "fin")
-    end = deck_parameter(found[0].parent, "t_first") + deck_parameter(found[0].parent, "t_step")
+    path, trace = raw.read_one(folder, "func.raw")
+    fin = deck_parameter(path.parent, "fin")
+    end = deck_parameter(path.parent, "t_first") + deck_parameter(path.parent, "t_step")
     t = trace.time
     keep = (t >= end - PERIODS * 2 / fin) & (t <= end)
     figure, axis = plt.subplots(figsize=(7, 3.2))
@@ -36,7 +33,7 @@ def main(folder, picture):
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(picture, dpi=90)
-    print(f"wrote {picture} from {found[0]}")
+    print(f"wrote {picture} from {path}")
 
 
 if __name__ == "__main__":

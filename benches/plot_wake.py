@@ -17,11 +17,8 @@ from benches.post import deck_parameter  # noqa: E402
 
 
 def main(folder, picture):
-    found = sorted(Path(folder).rglob("wake.raw"))
-    if len(found) != 1:
-        raise SystemExit(f"{folder}: expected one wake.raw, found {len(found)}")
-    trace = raw.read(found[0])
-    release = deck_parameter(found[0].parent, "t_back")
+    path, trace = raw.read_one(folder, "wake.raw")
+    release = deck_parameter(path.parent, "t_back")
     t = 1e9 * (trace.time - release)
     keep = t >= -3
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True,
@@ -42,7 +39,7 @@ def main(folder, picture):
                   fontsize=9)
     figure.tight_layout()
     figure.savefig(picture, dpi=90)
-    print(f"wrote {picture} from {found[0]}")
+    print(f"wrote {picture} from {path}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import os
+import pathlib
 import re
 
 import numpy as np
@@ -279,3 +280,11 @@ def _check_values(path, names, data, is_complex):
     if names[0] == "time" and np.any(np.diff(scale) < 0):
         point = int(np.argmax(np.diff(scale) < 0)) + 1
         raise RawError(f"{path}: time runs backward at point {point}")
+
+
+def read_one(folder, name):
+    """The one raw file called name below folder, read; none or several is an error."""
+    found = sorted(pathlib.Path(folder).rglob(name))
+    if len(found) != 1:
+        raise SystemExit(f"{folder}: expected one {name}, found {len(found)}")
+    return found[0], read(found[0])

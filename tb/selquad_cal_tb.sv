@@ -9,25 +9,7 @@ module selquad_cal_tb;
     logic       rst_n;
     logic       sleep = 1'b0;
     logic       cal_req = 1'b0;
-    logic       vcc_ok = 1'b1;
-    logic       code_ovr_en = 1'b0;
-    logic [4:0] code_ovr = 5'd0;
-    logic       cmp, ana_ok, pd, cal_en, half, ready, cal_done;
-    logic [4:0] code;
-    logic       i, ib, q, qb;
-
-    always #(PERIOD_PS / 2) clk = ~clk;
-
-    selquad_cal dut (
-        .clk(clk), .rst_n(rst_n), .sleep(sleep), .cal_req(cal_req), .cmp(cmp), .ana_ok(ana_ok),
-        .code_ovr_en(code_ovr_en), .code_ovr(code_ovr), .pd(pd), .cal_en(cal_en), .code(code),
-        .half(half), .ready(ready), .cal_done(cal_done)
-    );
-
-    selquad_model model (
-        .pd(pd), .vcc_ok(vcc_ok), .code(code), .half(half), .cal_clk(clk), .cal_en(cal_en),
-        .cmp(cmp), .ana_ok(ana_ok), .i(i), .ib(ib), .q(q), .qb(qb)
-    );
+    `include "selquad_pair.svh"
 
     // results
     int failures = 0;
@@ -83,29 +65,36 @@ module selquad_cal_tb;
     int taken_list[4] = '{4, 19, 37, 52};
 
     // helpers
-    function automatic real magnitude(input real x);
-        return x < 0.0 ? -x : x;
-    endfunction
-
     task automatic cycles(input int n);
         repeat (n) @(posedge clk);
         #(PERIOD_PS / 4);
     endtask
 
-    task automatic wait_ready(input int limit, output int taken);
+    // waits up to limit cycles for ready (done = 0) or cal_done (done = 1)
+    task automatic wait_for(input bit done, input int limit, output int taken);
         taken = 0;
-        while (!ready && taken < limit) begin
+        while (!(done ? cal_done : ready) && taken < limit) begin
             @(posedge clk);
             taken++;
         end
         #(PERIOD_PS / 4);
     endtask
 
+    task automatic wait_ready(input int limit, output int taken);
+        wait_for(1'b0, limit, taken);
+    endtask
+
     task automatic wait_done(input int limit, output int taken);
-        taken = 0;
-        while (!cal_done && taken < limit) begin
+        wait_for(1'b1, limit, taken);
+    endtask
+
+    // cal_req raised for three cycles, then k cycles from its rise, a quarter period past the edge
+    task automatic request_then_cycles(input int k);
+        @(negedge clk);
+        cal_req = 1'b1;
+        for (int c = 0; c < k; c++) begin
             @(posedge clk);
-            taken++;
+            if (c == 2) cal_req = 1'b0;
         end
         #(PERIOD_PS / 4);
     endtask
@@ -253,13 +242,7 @@ module selquad_cal_tb;
             end
             set_target(25.7);
             rises_before = ready_rises;
-            @(negedge clk);
-            cal_req = 1'b1;
-            for (int c = 0; c < k; c++) begin
-                @(posedge clk);
-                if (c == 2) cal_req = 1'b0;
-            end
-            #(PERIOD_PS / 4);
+            request_then_cycles(k);
             sleep = 1'b1;
             cycles(3);
             cal_req = 1'b0;
@@ -382,13 +365,7 @@ module selquad_cal_tb;
             set_target(17.7);
             calibrate_to(17.7, ok);
             set_target(8.3);
-            @(negedge clk);
-            cal_req = 1'b1;
-            for (int c = 0; c < k; c++) begin
-                @(posedge clk);
-                if (c == 2) cal_req = 1'b0;
-            end
-            #(PERIOD_PS / 4);
+            request_then_cycles(k);
             cal_req = 1'b0;
             rst_n = 1'b0;
             cycles(3);

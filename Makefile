@@ -13,7 +13,7 @@ SCHEMATICS := xschem/trimdac.sch xschem/trimdac.sym
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist schematics layout plots sim test pytest signoff detsearch trimsteps cal agree logic logic_reset flow clean
+.PHONY: all netlist schematics layout plots sim test pytest signoff detsearch trimsteps cal agree agree_corners logic logic_reset flow clean
 
 all: netlist
 
@@ -89,6 +89,12 @@ cal: netlist layout
 agree: netlist layout
 	signoff sim signoff/selquad.toml agree --corner tt --samples 0
 
+# the model against the transistors at every corner, outside CI (about 10 minutes a corner on one
+# thread), and the plot of quadrature error against code (model and transistors) for the datasheet
+agree_corners: netlist layout
+	signoff sim signoff/selquad.toml agree --corner tt,slow_cold,slow_hot,fast_hot --samples 0
+	$(PYTHON) benches/plot_qerr_code.py doc/qerr_code.png build/signoff/selquad.sim.agree/spec/agree/*
+
 # the calibration logic: the self-checking bench around the model, the reset test on the RTL and
 # the flow's synthesised netlist, and the stock OpenROAD flow (build/flow)
 logic:
@@ -103,9 +109,15 @@ flow:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration at once, so that core's four corners run beside selquad's benches; each log
+# is printed whole once all have ended, and any run that fails fails the target
 signoff: netlist layout
-	@for config in $(CONFIGS); do case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; done
+	@status=0; runs=; \
+	for config in $(CONFIGS); do case $$config in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/signoff_$$name.log 2>&1 & runs="$$runs $$!:$$name"; done; \
+	for run in $$runs; do wait $${run%%:*} || status=1; cat build/signoff_$${run#*:}.log; done; \
+	exit $$status
 
 test: netlist pytest signoff
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The model's parameters from block simulations of one corner and mismatch sample, then the model
-with the calibration logic in Icarus (cal), or the model against the whole circuit (agree).
+with the calibration logic in Icarus (cal), or the model against the whole circuit (agree); and the
+untrimmed quadrature error of the clock path at mid code (untrim).
 
 Block simulations, each through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
   caldac.sp    the bias and trim DAC: each bit's current, the half cell, the fixed part, and the
@@ -39,17 +40,19 @@ HOLD_V = {"tt": 1.515, "slow_cold": 1.515, "slow_hot": 1.35, "fast_hot": 1.545}
 # the drive bases' time constant, for the lead of the clock path's skew steps
 TAU_BASE = {"tt": 1.7e-9, "slow_cold": 1.9e-9, "slow_hot": 1.9e-9, "fast_hot": 1.5e-9}
 FIT_RESIDUAL_DEG = 0.1
+# untrim reads mid code at 16 ns from the operating point, where calclock's mid skew moves 0.006 deg
+# between windows at 14 ns (doc/failures.md, Calibration bench)
+UNTRIM_STOP_S = 16e-9
 
 # wake timing that no block simulation here reaches, typed in: the wake bench's figures at each
 # corner (release to ana_ok, valid phases, comparator inputs settled) from the clean-clone CI run of
-# d46c5e8, on the schematic core, rounded up
+# e933d94, with the input buffer and divider extracted, rounded up
 WAKE = {
-    "tt": {"t_ana_ok_ns": 4.2, "t_wake_ns": 6.4, "t_det_ns": 14.0},
-    "slow_cold": {"t_ana_ok_ns": 4.6, "t_wake_ns": 8.3, "t_det_ns": 16.0},
-    "slow_hot": {"t_ana_ok_ns": 5.4, "t_wake_ns": 7.9, "t_det_ns": 16.0},
-    "fast_hot": {"t_ana_ok_ns": 3.7, "t_wake_ns": 5.7, "t_det_ns": 10.0},
+    "tt": {"t_ana_ok_ns": 4.2, "t_wake_ns": 6.5, "t_det_ns": 16.0},
+    "slow_cold": {"t_ana_ok_ns": 4.7, "t_wake_ns": 9.7, "t_det_ns": 19.0},
+    "slow_hot": {"t_ana_ok_ns": 5.4, "t_wake_ns": 12.6, "t_det_ns": 18.0},
+    "fast_hot": {"t_ana_ok_ns": 3.7, "t_wake_ns": 5.8, "t_det_ns": 13.0},
 }
-
 
 def environment(name):
     value = os.environ.get(name)
@@ -86,6 +89,8 @@ def expanded(text):
     """The deck's text with the project's includes inline, for its parameters."""
     def inline(match):
         path = Path(match[1])
+        if not path.is_absolute():
+            path = ROOT / path  # the project's includes name paths from its root
         if path.is_file() and ROOT in path.parents:
             return expanded(path.read_text())
         return match[0]
@@ -147,9 +152,9 @@ def trim_dac(folder, name, hold):
     return figures
 
 
-def clock_path(folder, dac, tau_base):
-    """Quadrature error at each skew, against the dI that reaches the divider, and the fit."""
-    text = simulate(folder, "benches/calclock.sp", "calclock", dict(dac["clock"], tau_base=tau_base))
+def settled_skews(folder, text):
+    """Settled quadrature error at the end of each skew window of a calclock run, the dI that the
+    ammeters read there, and the references' mean level in the first window."""
     fin = deck.parameter(text, "fin")
     count = int(round(deck.parameter(text, "n_skews")))
     period = 2 / fin
@@ -174,6 +179,19 @@ def clock_path(folder, dac, tau_base):
         currents.append(current)
         if k == 0:
             running = float(np.mean(references))
+    return errors, currents, running
+
+
+def check_running(running, corner):
+    if abs(running - HOLD_V[corner]) > REF_DRIFT_V:
+        raise SystemExit(f"the references run at {running:.4f} V at mid skew, more than {REF_DRIFT_V} V "
+                         f"from the {HOLD_V[corner]} V at which the dac deck held them")
+
+
+def clock_path(folder, dac, tau_base):
+    """Quadrature error at each skew, against the dI that reaches the divider, and the fit."""
+    text = simulate(folder, "benches/calclock.sp", "calclock", dict(dac["clock"], tau_base=tau_base))
+    errors, currents, running = settled_skews(folder, text)
     (phi_u, k1, k2, k3), worst = calfit.cubic_fit(currents, errors)
     print(f"fit residual, largest {worst:.4f} deg")
     if worst > FIT_RESIDUAL_DEG:
@@ -246,9 +264,7 @@ def detector(folder):
 def parameters(folder, corner):
     dac = trim_dac(folder, "caldac", HOLD_V[corner])
     fit, running = clock_path(folder, dac, TAU_BASE[corner])
-    if abs(running - HOLD_V[corner]) > REF_DRIFT_V:
-        raise SystemExit(f"the references run at {running:.4f} V at mid skew, more than {REF_DRIFT_V} V "
-                         f"from the {HOLD_V[corner]} V at which the dac deck held them")
+    check_running(running, corner)
     model = dict(fit)
     for k, value in enumerate(dac["i_bits"]):
         model[f"i_bit{k}"] = value
@@ -342,8 +358,24 @@ def cal():
         print(f"{name} = {match[1]}")
 
 
+def untrim():
+    """The untrimmed quadrature error at mid code (16, half off): the clock path of calclock.sp at
+    the bench skew 0 alone, its references fed by the trim DAC's mid-code currents from caldac.sp
+    at this corner and sample, read at UNTRIM_STOP_S."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    corner = corner_name()
+    dac = trim_dac(folder, "caldac", HOLD_V[corner])
+    # the later skews' steps lie beyond the run
+    overrides = dict(dac["clock"], tau_base=TAU_BASE[corner], n_skews=1, t1=1, t2=2, t3=3, t4=4,
+                     t_stop=UNTRIM_STOP_S)
+    text = simulate(folder, "benches/calclock.sp", "calclock", overrides)
+    errors, currents, running = settled_skews(folder, text)
+    check_running(running, corner)
+    print(f"qerr_deg = {errors[0]:.4f}")
+
+
 if __name__ == "__main__":
-    benches = {"cal": cal, "agree": agree}
+    benches = {"cal": cal, "agree": agree, "untrim": untrim}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         raise SystemExit(f"usage: cal.py {'|'.join(benches)}")
     benches[sys.argv[1]]()

@@ -282,9 +282,15 @@ def _check_values(path, names, data, is_complex):
         raise RawError(f"{path}: time runs backward at point {point}")
 
 
-def read_one(folder, name):
-    """The one raw file called name below folder, read; none or several is an error."""
+def find_one(folder, name):
+    """The one file called name below folder; none or several is an error."""
     found = sorted(pathlib.Path(folder).rglob(name))
     if len(found) != 1:
         raise SystemExit(f"{folder}: expected one {name}, found {len(found)}")
-    return found[0], read(found[0])
+    return found[0]
+
+
+def read_one(folder, name):
+    """The one raw file called name below folder, and its trace."""
+    path = find_one(folder, name)
+    return path, read(path)

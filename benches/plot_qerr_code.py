@@ -1,0 +1,60 @@
+"""Quadrature error against trim code at each corner: the model's curve at all 32 codes (its Icarus
+log, half off) and the whole circuit's settled figures at agree's eight codes (its command log), from
+one agree run folder a corner.
+
+    python3 benches/plot_qerr_code.py PICTURE FOLDER...
+"""
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches.cal import model_errors  # noqa: E402
+from measure.raw import find_one  # noqa: E402
+
+
+def corner_of(path):
+    """The corner from the run folder's name (tt, slow_hot, ...)."""
+    name = path.parent.name
+    return name.split("_sample")[0]
+
+
+def transistors(log):
+    found = {int(code): float(value)
+             for code, value in re.findall(r"^code(\d+)_transistors_deg = (\S+)$", log.read_text(), re.M)}
+    if len(found) < 8:
+        raise SystemExit(f"{log}: {len(found)} codes on transistors, agree reads eight")
+    return found
+
+
+def main(picture, folders):
+    figure, axis = plt.subplots(figsize=(7, 4.2))
+    for folder, colour in zip(folders, ("C0", "C1", "C2", "C3", "C4", "C5")):
+        icarus = find_one(folder, "icarus.log")
+        model = model_errors(icarus.read_text())
+        measured = transistors(find_one(folder, "command.log"))
+        corner = corner_of(icarus)
+        codes = sorted(model)
+        axis.plot(codes, [model[c] for c in codes], "-", color=colour, lw=1.2, label=f"{corner} model")
+        axis.plot(sorted(measured), [measured[c] for c in sorted(measured)], "o", color=colour, ms=5,
+                  mfc="none", label=f"{corner} transistors")
+    axis.axhline(0, color="0.6", lw=0.6)
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("quadrature error (deg)")
+    axis.set_xlim(-0.5, 31.5)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(picture, dpi=110)
+    print(f"wrote {picture} from {', '.join(str(f) for f in folders)}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 3:
+        raise SystemExit(__doc__)
+    main(sys.argv[1], sys.argv[2:])

@@ -25,6 +25,9 @@ xpm ref_m en_div vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.6
 xps ref_s en_div vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xqp probe vbn pe gnd npn13G2 Nx=1
 xrp pe gnd gnd rppd w=1u l=7.5u b=0
+* the probe's emitter held by 50 fF: without it the probe stopped the run at slow_hot with
+* 'timestep too small' 1.85 ns after the fast rig's release (doc/failures.md, CI with the extracted core)
+cpe pe gnd 50f
 .ends
 
 * fast start, then power-down from 3 us and release at 3.2 us

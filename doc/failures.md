@@ -917,3 +917,54 @@ thread.
   current, while the AC admittance is its negative; and the detector figures of deterr.py read vddl
   and fin from the deck's text, which first held the header and chip.spice as includes. The deck
   now holds the header inline and the script reads the included project files.
+
+## CI with the extracted core
+
+The first clean-clone run of `.ci/run` with the input buffer and divider extracted and the cal and
+agree benches (e933d94, empty HOME) took 2047 s of wall time and 14,912 s of CPU and ended SIGNOFF
+FAIL; core.toml passed. Its failures, and what was run to fix each (files of that run's folders,
+rerun by hand with ngspice in copies of them):
+
+- agree stopped after its 512 s of whole-circuit simulation: benches/cal.py read the deck's
+  parameters through its includes, and took chip.spice's nested include of chip_part.spice (where
+  fin is set) relative to the run folder, not to the project. Fix: the project's includes are read
+  from its root.
+- untrim tt sample 11 found no operating point ("Transient op failed" in the bias core's xq1):
+  the extracted core changes the mismatch draws, and with the guesses for the bias core and
+  sequencer from benches/chip_op.spice this sample had none. An operating point alone of each of the
+  20 tt samples with and without those guesses: with them 19 found one, without them all 20, at the
+  same vbn and outputs to the printed digits where both did; trim at the four corners and the core
+  bench at the four corners found theirs without them too. Fix: chip_op.spice keeps its guesses for
+  the references, bias lines and enables, and drops those for the bias core and sequencer.
+- startup at slow_hot stopped with "timestep too small" at 3.20185 us, 1.85 ns after the fast rig's
+  power-down release, in the rig's probe HBT (xqp, which reads the unit current). At slow_hot:
+  method=trap passed (but stopped at fast_hot), a 1 ns step bound passed at twice the CPU, a 1.5 ns
+  bound, reltol 1e-3, the sparse solver and maxord=2 each stopped. Fix: 50 fF on the probe's
+  emitter, a part of the bench's probe alone; it passed at every corner (figures below).
+- pd at slow_hot stopped with "timestep too small" at 34.6 ns in a sampler load's HBT, as the logic
+  woke the part with no clock at the 50 ps step bound; with method=trap or reltol 1e-3 it stopped
+  too. pd at slow_cold read 28.7 mA: the synthesised logic woke the part at 32 ns and did not raise
+  pd again after sleep rose at 45 ns (read from a rerun's record of pd, sleep, cal_clk, ana_ok,
+  ready, half and cal_en to 140 ns: pd stays low, no search starts, ready stays low). The netlist
+  is the synthesis netlist, without the flow's clock tree and resizing, so the gated clock's one
+  sg13g2_lgcp_1 drives every gated flop; that the placed netlist with its clock tree enters sleep at
+  slow_cold has not been simulated (signoff/pending, logic_netlist_slow_cold). Fix for the row:
+  the logic is held asleep from reset, so pd reads the logic with its clock gated and the part
+  off, over 70 ns from the supplies' rise, averaged from 40 to 70 ns. At tt it reads 8.17 uA
+  (signoff sim pd at tt on b73dc86's tree), against 8.79 uA read 38 ns after an entry from awake.
+- The run's CPU: cal 3575 s (40 runs), untrim 2097 s (20), func 1811 s, deterr 1499 s, trim 1313 s,
+  wake 977 s, pd 824 s, startup 722 s, agree 600 s, noise 318 s, bias_wake 268 s, det 134 s, flow 82 s
+  (sums of each run folder's first to last file time). untrim now reads the clock path at mid code
+  (benches/cal.py untrim: caldac.sp for the trim DAC's mid-code currents at the sample's mismatch,
+  then calclock.sp at the bench skew 0 alone to 16 ns): 23 s of CPU a sample against 105. On two tt
+  samples it read -0.0901 and -0.9923 deg; the cal runs of the same samples read the same skew at
+  14 ns as -0.0805 and -0.9669 deg (the decks' mismatch draws match, the whole circuit's do not).
+  Over the CI run's samples the whole circuit gave mean 1.950 deg and sigma 1.710 deg (19 samples)
+  and the clock path at mid skew mean 1.364 and sigma 1.808 deg (cal's 10 tt samples). The clock
+  path leaves out the detector's load (0.031 deg at tt, Calibration bench above); the whole
+  circuit's deck stays as untrim_chip in benches/outside_ci.toml.
+- Tried for the budget and not kept: holding the divider's ret node at its running level with .ic
+  in the operating point (0.70 V against 0.58 V) moved untrim sample 1's quadrature error by at most
+  0.03 deg from 6 ns on (+3.4665 and +3.4659 deg at 16 ns), so its settling from the operating point
+  is not ret's; untrim at a 3.9 ps step bound took as much CPU as at 2 ps and read samples 1 to 3
+  0.29, 0.26 and 0.08 deg away.

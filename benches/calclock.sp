@@ -55,11 +55,11 @@ xwdac 0 ref_m ref_s wires_trimdac
 xwdiv 0 il ilb ql qlb wires_divider
 xwout 0 i ib q qb wires_outbuf
 
-.nodeset v(ref_m)=1.38 v(ref_s)=1.38
-
 .control
 set filetype=binary
-option method=trap reltol=1e-3 rshunt=1e10
+* KLU with no nodesets: it found the operating point of 12 cal samples over the four corners
+* (doc/failures.md, CI with the extracted core)
+option method=trap reltol=1e-3 rshunt=1e10 klu
 let tmax = 2p
 save v(i) v(ib) v(q) v(qb) i(vrm) i(vrs) v(ref_m) v(ref_s)
 tran $&tmax $&t_stop 0 $&tmax

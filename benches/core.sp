@@ -20,7 +20,7 @@ selquad core: the drawn input buffer and divider dividing a 16 GHz sine, read on
 .control
 set filetype=binary
 * the steps and options of untrim.sp, whose operating point this run shares
-option method=trap reltol=1e-3 rshunt=1e10
+option method=trap reltol=1e-3 rshunt=1e10 klu
 let tmax = 2p
 save v(i) v(ib) v(q) v(qb)
 tran $&tmax $&t_stop 0 $&tmax

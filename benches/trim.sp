@@ -18,9 +18,9 @@ set filetype=binary
 * windows was -0.336 deg with these (reltol 1e-3), -0.338 deg with gear at 1 ps, -0.42 deg with gear
 * at 2 ps and -0.39 deg with trapezoidal at 3.9 ps (doc/failures.md, whole-circuit benches). gear at
 * 3.9 ps and reltol 1e-4 rejected steps on the edges and read windows 0.03 to 0.06 deg apart.
-* no KLU: its gmin stepping stops with "out of memory" where nodesets are given. 10 Gohm shunts
+* KLU, from an operating point with no nodesets (benches/chip_op.spice). 10 Gohm shunts
 * keep the sequencer's floating gates off a singular matrix in the operating point
-option method=trap reltol=1e-3 rshunt=1e10
+option method=trap reltol=1e-3 rshunt=1e10 klu
 let tmax = 2p
 save v(i) v(ib) v(q) v(qb)
 tran $&tmax $&t_stop 0 $&tmax

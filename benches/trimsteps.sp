@@ -13,7 +13,7 @@ selquad trimsteps: quadrature error from code 0 to code 31 across the carries of
 .control
 set filetype=binary
 * the steps and options of trim.sp
-option method=trap reltol=1e-3 rshunt=1e10
+option method=trap reltol=1e-3 rshunt=1e10 klu
 let tmax = 2p
 save v(i) v(ib) v(q) v(qb)
 tran $&tmax $&t_stop 0 $&tmax

@@ -93,6 +93,10 @@ each way from mid code. The logic's search, from a cal_req edge or the first wak
 4. After bit 0 the code is written into the held register, marked valid, half is cleared and
    cal_done rises: 54 cycles from the request, 540 ns at 100 MHz, against 64 cycles allowed.
 
+After the first wake from reset, or any wake with no valid code, the search follows ana_ok and
+the 20 ns wait: cal_done comes 57 cal_clk cycles after sleep falls (cal_cycles in section 6, 64
+allowed). A wake with a valid code runs no search, and ready rises once the 20 ns have passed.
+
 Since every trial is compared half a step away, the search ends at the code nearest to zero error.
 code_ovr_en puts code_ovr on the pins instead, for test.
 
@@ -129,16 +133,60 @@ samples, a cell gives the least and greatest of its figures.
 
 <!-- end of generated figures -->
 
-## 7. Noise
+## 7. Calibration over mismatch
+
+The figures of qerr_trimmed and cal_cycles come from the model with the logic, whose parameters
+come from block simulations of the same corner and mismatch sample (benches/cal.py, the cal bench):
+
+1. benches/caldac.sp, the bias and trim DAC at DC with the references held at their running level:
+   each bit's current, the half cell, the fixed element and the references' output impedance.
+2. benches/calclock.sp, the input buffer and divider (extracted), the output buffers and the
+   sampler loads, the references fed by the DAC's figures: the settled quadrature error at five
+   master-slave skews, fitted by phase_err = phi_u + k1 dI + k2 dI^2 + k3 dI^3.
+3. benches/deterr.sp, the detector and comparator: each Gilbert cell's gain and zero, the filter's
+   offset and time constant, the comparator's trip and decision time.
+4. rtl/selquad_model.sv with rtl/selquad_cal.sv in Icarus, from a wake with no valid code to
+   cal_done; the bench prints the magnitude of the model's quadrature error at the code found and
+   the cal_clk cycles taken.
+
+The time from the release to ana_ok, valid phases and a settled detector is typed in for each corner
+from the wake bench (signoff/pending, model_wake). agree compares the model with the whole circuit
+on transistors at codes 16, 23, 24, 31, 15, 8, 7 and 0 at tt; the plot below shows both at every
+corner (`make agree_corners`, outside CI).
+
+![quadrature error against trim code, model and transistors, at each corner](qerr_code.png)
+
+## 8. Waveforms
+
+The four outputs at 16 GHz in, code 16, tt, extracted core (func bench of the CI run named in
+section 6, `make plots`):
+
+![outputs at tt](func_tt.png)
+
+The wake at tt: the outputs and en, en_div and ana_ok after pd falls (wake bench of the same run):
+
+![wake at tt](wake_tt.png)
+
+## 9. Noise
 
 ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise
 figures are an estimate from .noise at one operating point of the latches, divided by the crossing
 slope from a transient (section 6, noise_floor and jitter_estimate rows, stretch). It leaves out the
 noise the drive devices add while they switch, its folding by the clock, upconverted flicker noise,
-supply noise and the detector's load.
+supply noise and the detector's load. The same latches on a classical clock pair and tail current
+source estimate lower noise at tt and at slow_hot (README, Noise estimate; R4.4 in
+doc/design_review.rst stays open).
 
-## 8. Layout
+## 10. Layout
 
 `make layout` draws the input buffer and the divider from the kit's PCells (layout/core.py) and
-writes build/gds/inbuf.gds and divider.gds; signoff/core.toml checks DRC, LVS and the extracted
-core dividing at every corner.
+writes build/gds/inbuf.gds, divider.gds and core.gds; signoff/core.toml checks DRC (no violation),
+LVS (a match for both cells) and the extracted core dividing at every corner (core_divide in the
+table). The divider is 196 x 116 um (22,736 um2) and the input buffer 88 x 54.2 um (4770.5 um2).
+The divider's latch devices sit in a common-centroid array, interleaved ABBA along both axes, with
+dummies at the ends; its four drives and their coupling capacitors sit in a row in the order ckb,
+ck, ck, ckb; every N+ region outside a well lies within 11.03 um (divider) and 19.29 um (input
+buffer) of a substrate tie, against 20 um. The other blocks are schematics, and the routes between
+blocks are wire-load estimates.
+
+![the drawn core: input buffer (left) and divider](layout_core.png)

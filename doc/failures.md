@@ -963,6 +963,20 @@ rerun by hand with ngspice in copies of them):
   and the clock path at mid skew mean 1.364 and sigma 1.808 deg (cal's 10 tt samples). The clock
   path leaves out the detector's load (0.031 deg at tt, Calibration bench above); the whole
   circuit's deck stays as untrim_chip in benches/outside_ci.toml.
+- The clean-clone run of a8da60d, with these fixes and untrim on the clock path, ended SIGNOFF OPEN
+  (det_error alone missed, on the pending list) in 2062 s of wall time and 14,943 s of CPU, above
+  the 30 minutes and 14,000 s allowed: core.toml's four core runs beside selquad's first runs
+  stretched both (core's spec 247 s against 124 s alone), and agree's whole-circuit run, which
+  starts after the pd row's benches, ended the run at about 1980 s of the spec's 1988.
+- The whole-circuit benches that start from the operating point (trim, agree, the core bench,
+  untrim_chip) and the clock path (calclock.sp) ran on sparse, since KLU stops with "out of memory"
+  where nodesets are given. KLU with no nodesets found the operating point of the 20 tt samples of
+  untrim, trim and the core bench at the four corners, agree at tt and 12 cal samples over the four
+  corners (operating points alone, at the outputs that sparse found with its guesses), and ran
+  trim at tt to 12 ns in 110 s of CPU against 224 s on sparse, with the same quadrature error to
+  four decimals at 6, 8, 10 and 12 ns; calclock took 16.4 s against 19.0 s for untrim's 16 ns and
+  read the same two samples to four decimals. Those benches now run on KLU from an operating point
+  with no guesses.
 - Tried for the budget and not kept: holding the divider's ret node at its running level with .ic
   in the operating point (0.70 V against 0.58 V) moved untrim sample 1's quadrature error by at most
   0.03 deg from 6 ns on (+3.4665 and +3.4659 deg at 16 ns), so its settling from the operating point

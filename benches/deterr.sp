@@ -11,8 +11,10 @@ qdet and comparator error in degrees: two held phases and a strobed comparator s
 * (they put the sum node tens of mV from the trip). then the push is held, and stepped by s_step,
 * each state read settled over [t_p1, +t_pw] and [t_p2, +t_pw] for the transimpedance to the
 * comparator input; t_p1 lies 18 ns after the last strobe's reset kick, clear of its residue
-.param t_first=2n t_dec=20n n_dec=12 s0=2 radix=0.6
-.param t_p1=245n t_step=250n s_step=4 t_p2=270n t_pw=4n t_search=275n
+* ten decisions: the tenth moves the push by 0.02 mV, below the 0.05 mV by which the trip moves with
+* the last decisions (benches/deterr.py), so two more would tighten nothing
+.param t_first=2n t_dec=20n n_dec=10 s0=2 radix=0.6
+.param t_p1=205n t_step=210n s_step=4 t_p2=230n t_pw=4n t_search=235n
 * held phases: the clock opens from the operating point over 0.5 ns; theta1 is read over
 * [t_read1-t_win, t_read1] and [t_read1, +t_win], theta2 from t_switch likewise about t_read2
 .param t_read1=2n t_win=1n t_switch=3n t_read2=4.5n t_held=5.5n

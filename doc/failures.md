@@ -977,6 +977,11 @@ rerun by hand with ngspice in copies of them):
   four decimals at 6, 8, 10 and 12 ns; calclock took 16.4 s against 19.0 s for untrim's 16 ns and
   read the same two samples to four decimals. Those benches now run on KLU from an operating point
   with no guesses.
+- The detector bench's search now makes ten decisions, not twelve: the tenth moves the push by
+  0.02 mV, under the 0.05 mV by which the trip moves with the last decisions, and det at tt read
+  offset_deg 0.0027 against 0.0019 and the same gain (signoff sim det at tt). Shorter trim windows
+  (12, 12 and 15 ns for codes 16, 0 and 31 against 16 each) failed at slow_cold: code 0 moved
+  0.053 deg between its last two windows; trim keeps 16 ns a code.
 - Tried for the budget and not kept: holding the divider's ret node at its running level with .ic
   in the operating point (0.70 V against 0.58 V) moved untrim sample 1's quadrature error by at most
   0.03 deg from 6 ns on (+3.4665 and +3.4659 deg at 16 ns), so its settling from the operating point

@@ -1,6 +1,7 @@
 """Quadrature error against trim code at each corner: the model's curve at all 32 codes (its Icarus
-log, half off) and the whole circuit's settled figures at agree's eight codes (its command log), from
-one agree run folder a corner.
+log, half off) and the whole circuit's figures at agree's eight codes, read from the run's record
+(trim.raw) with agree's own settled check: a code whose last two windows differ by more than the
+check allows is drawn as a cross and named in the legend. One agree run folder a corner.
 
     python3 benches/plot_qerr_code.py PICTURE FOLDER...
 """
@@ -14,7 +15,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.cal import model_errors  # noqa: E402
+from benches.cal import expanded, model_errors  # noqa: E402
+from measure import deck, phases, raw  # noqa: E402
 from measure.raw import find_one  # noqa: E402
 
 
@@ -24,11 +26,25 @@ def corner_of(path):
     return name.split("_sample")[0]
 
 
-def transistors(log):
-    found = {int(code): float(value)
-             for code, value in re.findall(r"^code(\d+)_transistors_deg = (\S+)$", log.read_text(), re.M)}
-    if len(found) < 8:
-        raise SystemExit(f"{log}: {len(found)} codes on transistors, agree reads eight")
+def transistors(folder):
+    """{code: (error, settled)} at each code of the folder's agree run."""
+    deck_text = expanded(find_one(folder, "agree.sp").read_text())
+    fin = deck.parameter(deck_text, "fin")
+    count = int(round(deck.parameter(deck_text, "n_codes")))
+    codes = [int(round(deck.parameter(deck_text, f"c{k}"))) for k in range(1, count + 1)]
+    ends = [deck.parameter(deck_text, f"t{k}") for k in range(2, count + 1)] + [deck.parameter(deck_text, "t_stop")]
+    trace = raw.read(find_one(folder, "trim.raw"))
+    trace.require_end(ends[-1])
+    t = trace.time
+    outputs = [trace.vector(name) for name in ("v(i)", "v(ib)", "v(q)", "v(qb)")]
+    found = {}
+    for code, end in zip(codes, ends):
+        keep = t <= end + 1e-15
+        args = (t[keep], *[v[keep] for v in outputs], 2 / fin)
+        try:
+            found[code] = (phases.settled_quadrature_deg(*args)[0], True)
+        except phases.NotSettled:
+            found[code] = (phases.settled_quadrature_deg(*args, tol_deg=float("inf"))[0], False)
     return found
 
 
@@ -37,12 +53,17 @@ def main(picture, folders):
     for folder, colour in zip(folders, ("C0", "C1", "C2", "C3", "C4", "C5")):
         icarus = find_one(folder, "icarus.log")
         model = model_errors(icarus.read_text())
-        measured = transistors(find_one(folder, "command.log"))
+        measured = transistors(folder)
         corner = corner_of(icarus)
         codes = sorted(model)
         axis.plot(codes, [model[c] for c in codes], "-", color=colour, lw=1.2, label=f"{corner} model")
-        axis.plot(sorted(measured), [measured[c] for c in sorted(measured)], "o", color=colour, ms=5,
-                  mfc="none", label=f"{corner} transistors")
+        settled = sorted(c for c, (_, ok) in measured.items() if ok)
+        axis.plot(settled, [measured[c][0] for c in settled], "o", color=colour, ms=5, mfc="none",
+                  label=f"{corner} transistors")
+        loose = sorted(c for c, (_, ok) in measured.items() if not ok)
+        if loose:
+            axis.plot(loose, [measured[c][0] for c in loose], "x", color=colour, ms=6,
+                      label=f"{corner} not settled: code {', '.join(map(str, loose))}")
     axis.axhline(0, color="0.6", lw=0.6)
     axis.set_xlabel("trim code")
     axis.set_ylabel("quadrature error (deg)")

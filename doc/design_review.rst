@@ -53,8 +53,10 @@ Plan review
        comes for a cal_req while asleep, a search strobes five times and no strobe falls outside a
        search (``signoff sim signoff/selquad.toml logic --corner tt``, commit ee4dd66). pd in CI
        holds the logic as the kit's cell transistors (synthesised by the stock flow, 197 cells) with
-       cal_clk running: the logic wakes the part and puts it to sleep, and both supplies draw 8.79 uA
-       at tt and 11.22 uA at fast_hot against 20 (``signoff sim`` of pd on 141c266).
+       cal_clk running, asleep from reset with its clock gated: both supplies draw 8.17, 8.11, 9.69
+       and 10.95 uA at tt, slow_cold, slow_hot and fast_hot against 20 (CI run of 16fc463). The
+       synthesis netlist, without the flow's clock tree, woke the part and did not enter sleep again
+       at slow_cold (signoff/pending, logic_netlist_slow_cold).
    * - DR5
      - Turning the detector off after calibration moves the latch loading by 0.2 deg.
      - medium
@@ -103,8 +105,9 @@ Plan review
      - medium
      - Cubic fit from five skews in the model.
      - The cal and agree benches fit phi_u, k1, k2 and k3 on five skews of the clock path (-120 to
-       +120 uA) in every run; the cubic leaves at most 0.022 deg at a skew. agree at tt: max_err
-       0.1451 deg over eight codes from 0 to 31 (README, signoff sim on branch helper-C-1).
+       +120 uA) in every run, and a run whose cubic leaves more than 0.1 deg at a skew fails. agree
+       at tt: max_err 0.133 deg over eight codes from 0 to 31 (CI run of 16fc463); the model against
+       the transistors at every corner is doc/qerr_code.png (``make agree_corners``).
    * - DR12
      - Settled detector searches as CI benches cost 25 to 60 min.
      - medium
@@ -227,7 +230,9 @@ Review of the first landing
        moves 0.624, 0.697, 0.762 and 0.573 deg at tt, slow_cold, slow_hot and fast_hot, and the
        largest step between adjacent codes is 0.616, 0.681, 0.745 and 0.570 deg, with a reach of
        8.62 to 12.22 deg each way (trim, CI run of 39ef380).
-     - trim in CI prints lsb_deg and largest_step_deg at every corner; the error budget below.
+     - trim in CI prints lsb_deg and largest_step_deg at every corner; the error budget below. With
+       the input buffer and divider extracted a code moves 0.789, 0.866, 0.990 and 0.742 deg (CI run
+       of 16fc463), above 0.8 at slow_cold and slow_hot (signoff/pending, trim_step_extracted).
    * - R3.6
      - Phase figures were read 24.5 to 27 ns after power-up, before the circuit had settled.
      - high
@@ -344,6 +349,9 @@ Review of the third landing
      - ``.ci/run`` prints its wall time and CPU: 1291 s (21.5 minutes) and 8269 s in the clean-clone
        CI run of d46c5e8, within the 24 minutes and 11,000 s aimed at, with trim from the operating
        point (codes 16, 0 and 31; the carries in ``make trimsteps``); 1602 s and 11,425 s on 9cf387f.
+       With the extracted core, the cal and agree benches and the logic in pd: 1618 s (27.0 minutes)
+       and 12,161 s on 16fc463, against 30 minutes and 14,000 s, with untrim on the clock path and
+       KLU from the operating point (doc/failures.md, CI with the extracted core).
    * - R4.7
      - func read no figure between 10 and 13.3 GHz, its record too short for 20 output periods.
      - medium
@@ -395,6 +403,10 @@ mean plus 3 sigma.
      - met
 
 The row qerr_trimmed itself is read by the cal bench, which runs the model and the SAR logic with
-parameters from block simulations of each corner and sample. On two samples a corner it read 0.04 to
-0.88 deg (README), where a code now moves 0.64 to 1.17 deg with the extracted core, more than the
-0.58 to 0.78 deg of the schematic core in the table above.
+parameters from block simulations of each corner and sample, each sample's own detector error
+included. In the CI run of 16fc463 it read 0.06 to 0.32, 0.04 to 0.67, 0.03 to 0.46 and 0.04 to
+0.38 deg at tt, slow_cold, slow_hot and fast_hot over 10 samples each, against 1.5 (stretch 0.7),
+with 57 cycles in every run. A code now moves 0.74 to 0.99 deg with the extracted core, more than
+the 0.58 to 0.78 deg of the schematic core in the table above, so at slow_hot half a step plus the
+detector's 0.68 deg and the plan's 0.35 deg allowance make 1.53 deg; the allowance is the plan's,
+and the cal bench's samples stay under half of the limit.

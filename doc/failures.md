@@ -982,6 +982,9 @@ rerun by hand with ngspice in copies of them):
   offset_deg 0.0027 against 0.0019 and the same gain (signoff sim det at tt). Shorter trim windows
   (12, 12 and 15 ns for codes 16, 0 and 31 against 16 each) failed at slow_cold: code 0 moved
   0.053 deg between its last two windows; trim keeps 16 ns a code.
+- The clean-clone run of 16fc463 (KLU on the whole-circuit benches and the clock path, ten search
+  decisions) ended SIGNOFF OPEN for selquad and SIGNOFF PASS for core in 1618 s of wall time and
+  12,161 s of CPU.
 - Tried for the budget and not kept: holding the divider's ret node at its running level with .ic
   in the operating point (0.70 V against 0.58 V) moved untrim sample 1's quadrature error by at most
   0.03 deg from 6 ns on (+3.4665 and +3.4659 deg at 16 ns), so its settling from the operating point

@@ -350,7 +350,8 @@ Review of the third landing
        CI run of d46c5e8, within the 24 minutes and 11,000 s aimed at, with trim from the operating
        point (codes 16, 0 and 31; the carries in ``make trimsteps``); 1602 s and 11,425 s on 9cf387f.
        With the extracted core, the cal and agree benches and the logic in pd: 1618 s (27.0 minutes)
-       and 12,161 s on 16fc463, against 30 minutes and 14,000 s, with untrim on the clock path and
+       and 12,161 s on 16fc463 (1508 s and 11,308 s on c38c9f4), against 30 minutes and 14,000 s,
+       with untrim on the clock path and
        KLU from the operating point (doc/failures.md, CI with the extracted core).
    * - R4.7
      - func read no figure between 10 and 13.3 GHz, its record too short for 20 output periods.

@@ -984,7 +984,8 @@ rerun by hand with ngspice in copies of them):
   0.053 deg between its last two windows; trim keeps 16 ns a code.
 - The clean-clone run of 16fc463 (KLU on the whole-circuit benches and the clock path, ten search
   decisions) ended SIGNOFF OPEN for selquad and SIGNOFF PASS for core in 1618 s of wall time and
-  12,161 s of CPU.
+  12,161 s of CPU; the run of c38c9f4 (its documentation) with the same verdicts in 1508 s and
+  11,308 s.
 - Tried for the budget and not kept: holding the divider's ret node at its running level with .ic
   in the operating point (0.70 V against 0.58 V) moved untrim sample 1's quadrature error by at most
   0.03 deg from 6 ns on (+3.4665 and +3.4659 deg at 16 ns), so its settling from the operating point

@@ -308,7 +308,9 @@ def whole_circuit(folder):
     return settled_codes(folder, text)
 
 
-def settled_codes(folder, text):
+def code_windows(folder, text):
+    """Each code of an agree run (benches/agree.sp's text, trim.raw in folder) with the record to
+    its window's end, as the arguments of phases.settled_quadrature_deg."""
     fin = deck.parameter(text, "fin")
     count = int(round(deck.parameter(text, "n_codes")))
     codes = [int(round(deck.parameter(text, f"c{k}"))) for k in range(1, count + 1)]
@@ -317,11 +319,16 @@ def settled_codes(folder, text):
     trace.require_end(ends[-1])
     t = trace.time
     outputs = [trace.vector(name) for name in ("v(i)", "v(ib)", "v(q)", "v(qb)")]
-    errors = {}
     for code, end in zip(codes, ends):
         keep = t <= end + 1e-15
+        yield code, (t[keep], *[v[keep] for v in outputs], 2 / fin)
+
+
+def settled_codes(folder, text):
+    errors = {}
+    for code, args in code_windows(folder, text):
         try:
-            error, change = phases.settled_quadrature_deg(t[keep], *[v[keep] for v in outputs], 2 / fin)
+            error, change = phases.settled_quadrature_deg(*args)
         except phases.NotSettled as failure:
             raise SystemExit(f"code {code}: {failure}")
         print(f"code {code}: transistors {error:+.4f} deg ({change:+.4f} from the window before)")

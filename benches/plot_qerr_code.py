@@ -15,8 +15,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.cal import expanded, model_errors  # noqa: E402
-from measure import deck, phases, raw  # noqa: E402
+from benches.cal import code_windows, expanded, model_errors  # noqa: E402
+from measure import phases  # noqa: E402
 from measure.raw import find_one  # noqa: E402
 
 
@@ -28,19 +28,9 @@ def corner_of(path):
 
 def transistors(folder):
     """{code: (error, settled)} at each code of the folder's agree run."""
-    deck_text = expanded(find_one(folder, "agree.sp").read_text())
-    fin = deck.parameter(deck_text, "fin")
-    count = int(round(deck.parameter(deck_text, "n_codes")))
-    codes = [int(round(deck.parameter(deck_text, f"c{k}"))) for k in range(1, count + 1)]
-    ends = [deck.parameter(deck_text, f"t{k}") for k in range(2, count + 1)] + [deck.parameter(deck_text, "t_stop")]
-    trace = raw.read(find_one(folder, "trim.raw"))
-    trace.require_end(ends[-1])
-    t = trace.time
-    outputs = [trace.vector(name) for name in ("v(i)", "v(ib)", "v(q)", "v(qb)")]
+    text = expanded(find_one(folder, "agree.sp").read_text())
     found = {}
-    for code, end in zip(codes, ends):
-        keep = t <= end + 1e-15
-        args = (t[keep], *[v[keep] for v in outputs], 2 / fin)
+    for code, args in code_windows(find_one(folder, "trim.raw").parent, text):
         try:
             found[code] = (phases.settled_quadrature_deg(*args)[0], True)
         except phases.NotSettled:

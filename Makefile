@@ -90,7 +90,9 @@ agree: netlist layout
 	signoff sim signoff/selquad.toml agree --corner tt --samples 0
 
 # the model against the transistors at every corner, outside CI (about 10 minutes a corner on one
-# thread), and the plot of quadrature error against code (model and transistors) for the datasheet
+# thread), and the plot of quadrature error against code (model and transistors) for the datasheet.
+# agree's windows are sized at tt, so at the slow corners the sim ends on codes that have not
+# settled; the plot still follows, and draws those codes as crosses
 agree_corners: netlist layout
 	-signoff sim signoff/selquad.toml agree --corner tt,slow_cold,slow_hot,fast_hot --samples 0
 	$(PYTHON) benches/plot_qerr_code.py doc/qerr_code.png build/signoff/selquad.sim.agree/spec/agree/*

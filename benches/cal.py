@@ -54,6 +54,7 @@ WAKE = {
     "fast_hot": {"t_ana_ok_ns": 3.7, "t_wake_ns": 5.8, "t_det_ns": 13.0},
 }
 
+
 def environment(name):
     value = os.environ.get(name)
     if not value:

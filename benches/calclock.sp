@@ -57,8 +57,7 @@ xwout 0 i ib q qb wires_outbuf
 
 .control
 set filetype=binary
-* KLU with no nodesets: it found the operating point of 12 cal samples over the four corners
-* (doc/failures.md, CI with the extracted core)
+* KLU, which stops with "out of memory" where nodesets are given; the operating point needs none
 option method=trap reltol=1e-3 rshunt=1e10 klu
 let tmax = 2p
 save v(i) v(ib) v(q) v(qb) i(vrm) i(vrs) v(ref_m) v(ref_s)

@@ -6,7 +6,7 @@ selquad pd: power-down current with the calibration clock running and the calibr
 * reset: it comes out of reset with pd high and the held code, sees sleep high through its
 * synchroniser and keeps its clock gated, while the transceiver runs cal_clk. entry from a running
 * part is the wake bench's; here the synthesised netlist without the flow's clock tree did not enter
-* sleep again at slow_cold after a wake (doc/failures.md, Power-down bench with the logic)
+* sleep again at slow_cold after a wake (doc/failures.md, CI with the extracted core)
 xcal cal_clk rst_n sleep 0 cmp ana_ok 0 0 0 0 0 0 pd cal_en code0 code1 code2 code3 code4 half
 + ready cal_done vddl 0 selquad_cal
 vlogic vlogic 0 pwl(0 0 {t_ramp} {vddl})
@@ -19,8 +19,7 @@ xbsleep sleep sleep_in vlogic 0 sg13g2_buf_2
 
 * the cdr idles with the link, and the pll clock is left off since it reaches only the input
 * coupling capacitor. currents averaged over three cal_clk periods from 40 ns, while the vcc side's
-* pull-ups still settle (its current falls from 0.9 to 0.1 uA between 40 and 100 ns at tt and from
-* 6.5 to 0.14 uA at slow_hot), so the figure lies above the settled current
+* pull-ups still settle, so the figure lies above the settled current (doc/failures.md)
 .param cdr_on=0 t_clock=1u
 .csparam vddl={vddl}
 .control

@@ -5,7 +5,6 @@ check allows is drawn as a cross and named in the legend. One agree run folder a
 
     python3 benches/plot_qerr_code.py PICTURE FOLDER...
 """
-import re
 import sys
 from pathlib import Path
 

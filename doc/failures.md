@@ -934,13 +934,16 @@ rerun by hand with ngspice in copies of them):
   sequencer from benches/chip_op.spice this sample had none. An operating point alone of each of the
   20 tt samples with and without those guesses: with them 19 found one, without them all 20, at the
   same vbn and outputs to the printed digits where both did; trim at the four corners and the core
-  bench at the four corners found theirs without them too. Fix: chip_op.spice keeps its guesses for
-  the references, bias lines and enables, and drops those for the bias core and sequencer.
+  bench at the four corners found theirs without them too. Fix: chip_op.spice dropped its guesses
+  for the bias core and sequencer; the rest went when the whole-circuit decks moved to KLU (below).
 - startup at slow_hot stopped with "timestep too small" at 3.20185 us, 1.85 ns after the fast rig's
   power-down release, in the rig's probe HBT (xqp, which reads the unit current). At slow_hot:
   method=trap passed (but stopped at fast_hot), a 1 ns step bound passed at twice the CPU, a 1.5 ns
   bound, reltol 1e-3, the sparse solver and maxord=2 each stopped. Fix: 50 fF on the probe's
-  emitter, a part of the bench's probe alone; it passed at every corner (figures below).
+  emitter, a part of the bench's probe alone. With it startup passed at every corner with
+  iref_ratio 1 and t_start_ns 7.613, 6.329, 9.646 and 7.061 at tt, slow_cold, slow_hot and
+  fast_hot (7.69, 6.317 and 7.141 without it at tt, slow_cold and fast_hot), and at tt it took 368 s
+  of CPU against 360 s without it (two threads, reruns of the CI run's decks).
 - pd at slow_hot stopped with "timestep too small" at 34.6 ns in a sampler load's HBT, as the logic
   woke the part with no clock at the 50 ps step bound; with method=trap or reltol 1e-3 it stopped
   too. pd at slow_cold read 28.7 mA: the synthesised logic woke the part at 32 ns and did not raise
@@ -950,7 +953,10 @@ rerun by hand with ngspice in copies of them):
   sg13g2_lgcp_1 drives every gated flop; that the placed netlist with its clock tree enters sleep at
   slow_cold has not been simulated (signoff/pending, logic_netlist_slow_cold). Fix for the row:
   the logic is held asleep from reset, so pd reads the logic with its clock gated and the part
-  off, over 70 ns from the supplies' rise, averaged from 40 to 70 ns. At tt it reads 8.17 uA
+  off, over 70 ns from the supplies' rise, averaged from 40 to 70 ns. The VCC side's pull-ups still
+  settle then: with the logic held asleep from reset, its current fell from 0.9 to 0.1 uA between 40
+  and 100 ns at tt and from 6.5 to 0.14 uA at slow_hot (10 ns averages to 110 ns), so the figure
+  lies above the settled current. At tt it reads 8.17 uA
   (signoff sim pd at tt on b73dc86's tree), against 8.79 uA read 38 ns after an entry from awake.
 - The run's CPU: cal 3575 s (40 runs), untrim 2097 s (20), func 1811 s, deterr 1499 s, trim 1313 s,
   wake 977 s, pd 824 s, startup 722 s, agree 600 s, noise 318 s, bias_wake 268 s, det 134 s, flow 82 s
@@ -986,6 +992,11 @@ rerun by hand with ngspice in copies of them):
   decisions) ended SIGNOFF OPEN for selquad and SIGNOFF PASS for core in 1618 s of wall time and
   12,161 s of CPU; the run of c38c9f4 (its documentation) with the same verdicts in 1508 s and
   11,308 s.
+- agree at the four corners (`make agree_corners` on 16fc463's tree, outside CI) ended at tt and
+  fast_hot (max_err 0.133 and 0.180 deg); at slow_cold and slow_hot code 31 moved 0.051 and 0.055 deg
+  between its last two windows, and codes 0 and 8 did not settle either, since agree's windows are
+  sized at tt. Not fixed: the agree row is held at tt alone; doc/qerr_code.png draws those codes
+  as crosses, read from the same record.
 - Tried for the budget and not kept: holding the divider's ret node at its running level with .ic
   in the operating point (0.70 V against 0.58 V) moved untrim sample 1's quadrature error by at most
   0.03 deg from 6 ns on (+3.4665 and +3.4659 deg at 16 ns), so its settling from the operating point

@@ -6,10 +6,11 @@ untrimmed quadrature error of the clock path at mid code (untrim).
 Block simulations, each through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
   caldac.sp    the bias and trim DAC: each bit's current, the half cell, the fixed part, and the
                references' and vgp's output impedance
-  calclock.sp  the clock path, its references from the DAC's figures: quadrature error at five
-               master-slave skews
-  deterr.sp    the detector and comparator: each Gilbert cell's gain and zero, the filter's
-               transimpedance, offset and time constant, the comparator's trip and decision time
+  calclock.sp  the clock path with the detector on its outputs, its references from the DAC's
+               figures: quadrature error and each Gilbert cell's current at five master-slave
+               skews, so each cell's gain and zero as the part's own divider drives it
+  deterr.sp    the detector bench's search alone: the filter's transimpedance, offset and time
+               constant, the comparator's trip and decision time
 """
 import contextlib
 import math
@@ -139,6 +140,7 @@ def trim_dac(folder, name, hold):
     y_s = complex(raw.read(folder / "caldac_s.raw").vector("i(y_s)")[0])
     z_gp = complex(raw.read(folder / "caldac_gp.raw").vector("v(vgp)")[0])
     y_gp = 1 / z_gp
+    y_bn = 1 / complex(raw.read(folder / "caldac_bn.raw").vector("v(vbn)")[0])
     figures = {
         "i_bits": bits, "i_half": half, "i_fixed": fixed,
         "clock": {
@@ -146,6 +148,7 @@ def trim_dac(folder, name, hold):
             "r_m": step / ((master[7] - master[8]) * 1e-6), "r_s": step / ((slave[7] - slave[8]) * 1e-6),
             "c_m": y_m.imag / omega, "c_s": y_s.imag / omega,
             "v_gp": float(sweep.vector("v(vgp)")[7]), "r_gp": 1 / y_gp.real, "c_gp": y_gp.imag / omega,
+            "v_bn": float(sweep.vector("v(vbn)")[7]), "r_bn": 1 / y_bn.real,
         },
     }
     for key, value in figures["clock"].items():
@@ -155,7 +158,8 @@ def trim_dac(folder, name, hold):
 
 def settled_skews(folder, text):
     """Settled quadrature error at the end of each skew window of a calclock run, the dI that the
-    ammeters read there, and the references' mean level in the first window."""
+    ammeters read there, each detector cell's current over the same whole periods, and the
+    references' mean level in the first window."""
     fin = deck.parameter(text, "fin")
     count = int(round(deck.parameter(text, "n_skews")))
     period = 2 / fin
@@ -165,7 +169,8 @@ def settled_skews(folder, text):
     t = trace.time
     outputs = [trace.vector(name) for name in ("v(i)", "v(ib)", "v(q)", "v(qb)")]
     skew = 1e6 * (trace.vector("i(vrm)") - trace.vector("i(vrs)"))
-    errors, currents = [], []
+    cells = deterr.cell_currents(trace)
+    errors, currents, detector = [], [], {cell: [] for cell in cells}
     for k, end in enumerate(ends):
         keep = t <= end + 1e-15
         try:
@@ -174,13 +179,16 @@ def settled_skews(folder, text):
             raise SystemExit(f"skew {k}: {failure}")
         current = phases.time_average(t, skew, end - 8 * period, end)
         references = [phases.time_average(t, trace.vector(n), end - 8 * period, end) for n in ("v(ref_m)", "v(ref_s)")]
+        for cell, values in cells.items():
+            detector[cell].append(phases.time_average(t, values, end - 8 * period, end))
         print(f"skew {k}: dI {current:+8.3f} uA, quadrature error {error:+.4f} deg "
-              f"({change:+.4f} from the window before), references {references[0]:.4f} and {references[1]:.4f} V")
+              f"({change:+.4f} from the window before), references {references[0]:.4f} and {references[1]:.4f} V, "
+              f"detector cells {detector['a'][-1]:+.3f} and {detector['b'][-1]:+.3f} uA")
         errors.append(error)
         currents.append(current)
         if k == 0:
             running = float(np.mean(references))
-    return errors, currents, running
+    return errors, currents, detector, running
 
 
 def check_running(running, corner):
@@ -190,46 +198,49 @@ def check_running(running, corner):
 
 
 def clock_path(folder, dac, tau_base):
-    """Quadrature error at each skew, against the dI that reaches the divider, and the fit."""
+    """Quadrature error at each skew, against the dI that reaches the divider, and the fit; each
+    detector cell's gain (uA/deg) and zero (deg of output quadrature error) from its current at the
+    same skews."""
     text = simulate(folder, "benches/calclock.sp", "calclock", dict(dac["clock"], tau_base=tau_base))
-    errors, currents, running = settled_skews(folder, text)
+    errors, currents, detector, running = settled_skews(folder, text)
     (phi_u, k1, k2, k3), worst = calfit.cubic_fit(currents, errors)
     print(f"fit residual, largest {worst:.4f} deg")
     if worst > FIT_RESIDUAL_DEG:
         raise SystemExit(f"the cubic leaves {worst:.4f} deg at a skew")
-    return {"phi_u": phi_u, "k1": k1, "k2": k2, "k3": k3}, running
+    # each cell's line through the five skews; the cells bend the opposite ways, so the line of
+    # their sum, which sets the trip, is held to the fit's residual
+    cells = {}
+    for cell, values in detector.items():
+        (gain, zero), worst = calfit.line_fit(errors, values)
+        print(f"cell {cell} in the clock path: {gain:.4f} uA/deg, zero at {zero:+.4f} deg, "
+              f"line residual {worst:.3f} uA")
+        cells[cell] = (gain, zero)
+    (gain, zero), worst = calfit.line_fit(errors, [a + b for a, b in zip(*detector.values())])
+    print(f"both cells: {gain:.4f} uA/deg, zero at {zero:+.4f} deg, line residual {worst / abs(gain):.4f} deg")
+    if worst > FIT_RESIDUAL_DEG * abs(gain):
+        raise SystemExit(f"the cells' summed current leaves its line by {worst / abs(gain):.4f} deg at a skew")
+    return {"phi_u": phi_u, "k1": k1, "k2": k2, "k3": k3}, cells, running
 
 
-def detector(folder):
-    """Each cell's gain and skew against the output phase, the filter's offset and time
-    constant, and the comparator's trip and decision time, in the model's terms: v is the
-    comparator's input in the sense in which it decides 1."""
-    text = simulate(folder, "benches/deterr.sp", "deterr")
+def detector(folder, cells):
+    """Each cell's gain and skew against the output phase as the clock path drives it, the
+    filter's offset and time constant, and the comparator's trip and decision time, in the model's
+    terms: v is the comparator's input in the sense in which it decides 1."""
+    text = simulate(folder, "benches/deterr.sp", "deterr", {"held": 0})
     # the detector bench's own lines go to its log, so that cal prints only its own figures
     with open(folder / "deterr_figures.log", "w") as log, contextlib.redirect_stdout(log):
         search = deterr.search_figures(folder, text)
-        theta, late, early = deterr.held_figures(folder, text)
-
-    totals = lambda windows: [sum(w["cells"].values()) - search["trip_total"] for w in windows]  # noqa: E731
-    _, trip_late = deterr.line(theta, totals(late))
-    _, trip_early = deterr.line(theta, totals(early))
-    if abs(trip_late - trip_early) > deterr.SETTLED_DEG:
-        raise SystemExit(f"the trip phase moved {trip_late - trip_early:.4f} deg between the last two windows")
-    shift = float(np.mean([w["output_deg"] + 90.0 - th for w, th in zip(late, theta)]))
 
     sense = 1.0 if search["r_in"] > 0 else -1.0
     r_in = abs(search["r_in"])
     figures = {}
-    for cell in ("a", "b"):
-        gain, zero = deterr.line(theta, [w["cells"][cell] for w in late])
-        zero_out = zero - 90.0 + shift
+    for cell, (gain, zero) in cells.items():
         figures[f"gain_{cell}"] = r_in * gain
-        figures[f"skew_{cell}"] = -zero_out if cell == "a" else zero_out
-        print(f"cell {cell}: {gain:.4f} uA/deg, zero at {zero_out:+.4f} deg of output error")
+        figures[f"skew_{cell}"] = -zero if cell == "a" else zero
     figures["vos_a"] = sense * search["filter_offset"]
     figures["vos_b"] = 0.0
     figures["vos_cmp"] = -sense * search["cmp_offset"]
-    print(f"detector trip at {trip_late - 90.0 + shift:+.4f} deg of output error")
+    print(f"detector trip at {calfit.trip_deg(figures):+.4f} deg of output error")
 
     trace = raw.read(folder / "deterr_search.raw")
     t = trace.time
@@ -264,19 +275,19 @@ def detector(folder):
 
 def parameters(folder, corner):
     dac = trim_dac(folder, "caldac", HOLD_V[corner])
-    fit, running = clock_path(folder, dac, TAU_BASE[corner])
+    fit, cells, running = clock_path(folder, dac, TAU_BASE[corner])
     check_running(running, corner)
     model = dict(fit)
     for k, value in enumerate(dac["i_bits"]):
         model[f"i_bit{k}"] = value
     model["i_half"] = dac["i_half"]
     model["i_fixed"] = dac["i_fixed"]
-    model.update(detector(folder))
+    model.update(detector(folder, cells))
     model.update(WAKE[corner])
     model["f_out_ghz"] = 8.0
     path = folder / "model.txt"
     path.write_text("".join(f"{name} {value:.9g}\n" for name, value in model.items()))
-    return path
+    return path, model
 
 
 def icarus(folder, model):
@@ -339,7 +350,7 @@ def settled_codes(folder, text):
 
 def agree():
     folder = Path(environment("SIGNOFF_DIR"))
-    model = parameters(folder, corner_name())
+    model, _ = parameters(folder, corner_name())
     print(model.read_text(), end="")
     predicted = model_errors(icarus(folder, model))
     measured = whole_circuit(folder)
@@ -353,7 +364,7 @@ def agree():
 
 def cal():
     folder = Path(environment("SIGNOFF_DIR"))
-    model = parameters(folder, corner_name())
+    model, figures = parameters(folder, corner_name())
     print(model.read_text(), end="")
     out = icarus(folder, model)
     for line in out.splitlines():
@@ -364,6 +375,11 @@ def cal():
         if not match:
             raise SystemExit(f"the Icarus run printed no {name}")
         print(f"{name} = {match[1]}")
+    # the detector's trip as the part drives it, and half of the mean step of a code, whose sum
+    # bounds the trimmed error of this sample
+    errors = model_errors(out)
+    print(f"trip_circuit_deg = {calfit.trip_deg(figures):.4f}")
+    print(f"half_step_deg = {abs(errors[31] - errors[0]) / 62:.4f}")
 
 
 def untrim():
@@ -377,7 +393,7 @@ def untrim():
     overrides = dict(dac["clock"], tau_base=TAU_BASE[corner], n_skews=1, t1=1, t2=2, t3=3, t4=4,
                      t_stop=UNTRIM_STOP_S)
     text = simulate(folder, "benches/calclock.sp", "calclock", overrides)
-    errors, currents, running = settled_skews(folder, text)
+    errors, currents, _, running = settled_skews(folder, text)
     check_running(running, corner)
     print(f"qerr_deg = {errors[0]:.4f}")
 

@@ -1,4 +1,4 @@
-selquad cal clock path: quadrature error against the master-slave reference skew
+selquad cal clock path: quadrature error and the detector's currents against the master-slave reference skew
 .include spice/wires.spice
 
 * skews: dI from the bench's sources s1 to s5 (uA); skew k+1 starts at t<k>, where window k ends,
@@ -21,18 +21,25 @@ vcc vcc 0 {vdd}
 vs vs 0 {vdd}
 ven en 0 {vdd}
 ven_div en_div 0 {vdd}
+vl vddl 0 {vddl}
+vcalen cal_en 0 0
+vcalclk cal_clk 0 0
 
 vclk clk_src 0 dc 0 sin(0 0.1 {fin} 0)
 rclk clk_src clk_in 50
 
 * bias and trim dac replaced by what benches/caldac.sp reads of them: vgp behind the bias's output
-* resistance and capacitance, wire included, and each reference as the dac's mid-code current at
+* resistance and capacitance, wire included, vbn behind its resistance with its line's wire (the
+* follower that drives vbn is inductive at 100 MHz, so no capacitance stands for it), and each reference as the dac's mid-code current at
 * v_hold behind its output conductance and capacitance; the skew source moves current from the slave reference to the master's and
 * the ammeters read what reaches the divider
-.param v_gp=0.66 r_gp=5.9k c_gp=150f i_m=209u i_s=205u v_hold=1.56 r_m=220k r_s=220k c_m=88f c_s=88f
+.param v_gp=0.66 r_gp=5.9k c_gp=150f v_bn=0.99 r_bn=100 c_bn=120f i_m=209u i_s=205u v_hold=1.56 r_m=220k r_s=220k c_m=88f c_s=88f
 vgp_src vgp_in 0 {v_gp}
 rgp vgp_in vgp {r_gp}
 cgp vgp 0 {c_gp}
+vbn_src vbn_in 0 {v_bn}
+rbn vbn_in vbn {r_bn}
+cbn vbn 0 {c_bn}
 im vcc dac_m {i_m}
 is vcc dac_s {i_s}
 vhold hold 0 {v_hold}
@@ -55,12 +62,16 @@ xwdac 0 ref_m ref_s wires_trimdac
 xwdiv 0 il ilb ql qlb wires_divider
 xwout 0 i ib q qb wires_outbuf
 
+* the detector with its ammeters, and the comparator as its load, not strobed
+.include benches/detmeter.spice
+xcmp vddl 0 outp outn cal_clk cal_en cmp strongarm
+
 .control
 set filetype=binary
 * KLU, which stops with "out of memory" where nodesets are given; the operating point needs none
 option method=trap reltol=1e-3 rshunt=1e10 klu
 let tmax = 2p
-save v(i) v(ib) v(q) v(qb) i(vrm) i(vrs) v(ref_m) v(ref_s)
+save v(i) v(ib) v(q) v(qb) i(vrm) i(vrs) v(ref_m) v(ref_s) i(vap) i(van) i(vbp) i(vbq)
 tran $&tmax $&t_stop 0 $&tmax
 write calclock.raw
 .endc

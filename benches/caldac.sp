@@ -34,6 +34,7 @@ bhold hold 0 v={v_hold} + {dv_hold}*(v(step) > 7.5 ? 1 : 0)
 vhm ref_m hold dc 0 ac 0
 vhs ref_s hold dc 0 ac 0
 igp 0 vgp dc 0 ac 0
+ibn 0 vbn dc 0 ac 0
 xwb 0 vbn vgp en en_div wires_bias
 xloadok ana_ok_n ana_ok vddl 0 sg13g2_inv_1
 
@@ -48,7 +49,7 @@ let i_m = i(vhm)
 let i_s = i(vhs)
 write caldac.raw i_m i_s v(vgp) v(vbn) v(xdac.rail)
 
-* output admittance at mid code, at 100 MHz: each reference alone, then vgp's impedance
+* output admittance at mid code, at 100 MHz: each reference alone, then vgp's and vbn's impedance
 alter vstep dc = 7
 alter @vhm[acmag] = 1
 ac lin 1 100meg 100meg
@@ -63,5 +64,9 @@ alter @vhs[acmag] = 0
 alter @igp[acmag] = 1
 ac lin 1 100meg 100meg
 write caldac_gp.raw v(vgp)
+alter @igp[acmag] = 0
+alter @ibn[acmag] = 1
+ac lin 1 100meg 100meg
+write caldac_bn.raw v(vbn)
 .endc
 .end

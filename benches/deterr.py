@@ -97,7 +97,7 @@ def held_figures(folder, text):
     trace.require_end(reads[1] + win)
     t = trace.time
     currents = cell_currents(trace)
-    followers = [trace.vector(name) for name in ("v(ie)", "v(ieb)", "v(qe)", "v(qeb)")]
+    followers = [trace.vector(name) for name in ("v(i)", "v(ib)", "v(q)", "v(qb)")]
 
     def window(start):
         stop = start + win

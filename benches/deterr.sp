@@ -20,6 +20,9 @@ qdet and comparator error in degrees: two held phases and a strobed comparator s
 .param t_read1=2n t_win=1n t_switch=3n t_read2=4.5n t_held=5.5n
 .csparam t_search={t_search}
 .csparam t_held={t_held}
+* held 0 runs the search alone, for the cal bench, which reads the cells in the clock path
+.param held=1
+.csparam held={held}
 
 vcc vcc 0 {vdd}
 vl vddl 0 {vddl}
@@ -80,10 +83,12 @@ write deterr_search.raw v(sp) v(sn) v(outp) v(outn) v(cmp) v(dv) v(step) i(vap) 
 * the held phases, from the same operating point and the same mismatch sample; trapezoidal 2 ps
 * steps, nearer gear at 1 ps than gear at 2 ps (doc/failures.md). the search's sources keep their
 * edges beyond this run, since each edge is a breakpoint whose first-order step moves the averages
-alterparam clocked = 1
-reset
-option method=trap
-tran 2p $&t_held 0 2p
-write deterr_held.raw v(sp) v(sn) v(outp) v(outn) v(ie) v(ieb) v(qe) v(qeb) i(vap) i(van) i(vbp) i(vbq)
+if held > 0
+  alterparam clocked = 1
+  reset
+  option method=trap
+  tran 2p $&t_held 0 2p
+  write deterr_held.raw v(sp) v(sn) v(outp) v(outn) v(i) v(ib) v(q) v(qb) i(vap) i(van) i(vbp) i(vbq)
+end
 .endc
 .end

@@ -17,20 +17,10 @@ xclqb qlb 0 cparasitic c=24f
 xwl 0 il ilb ql qlb wires_divider
 
 * output buffers into the samplers
-xoi vcc 0 en il ilb ie ieb outbuf
-xoq vcc 0 en ql qlb qe qeb outbuf
-xsi vcc 0 en ie ieb sampler_load
-xsq vcc 0 en qe qeb sampler_load
-xwf 0 ie ieb qe qeb wires_outbuf
+xoi vcc 0 en il ilb i ib outbuf
+xoq vcc 0 en ql qlb q qb outbuf
+xsi vcc 0 en i ib sampler_load
+xsq vcc 0 en q qb sampler_load
+xwf 0 i ib q qb wires_outbuf
 
-* the detector as spice/qdet.spice joins it, with an ammeter on each output of each cell
-xc vcc lg vbn ie ieb qe qeb ti tib tq tqb detcouple
-xa vcc 0 lg vbn ti tib qe qeb ap an gilbert
-xb vcc 0 lg vbn tq tqb ie ieb bp bn gilbert
-vap ap sp 0
-van an sn 0
-vbp bp sp 0
-vbq bn sn 0
-xf vcc 0 en sp sn outp outn detfilt
-xmf lg en 0 0 sg13_hv_nmos w=300u l=0.45u ng=30 as=54.4p ad=51p ps=330.9u pd=310.2u
-xwd 0 outp outn wires_qdet
+.include benches/detmeter.spice

@@ -49,9 +49,9 @@ def main():
     print(f"bracket_from_step = {start}")
 
     window = t >= last + SETTLED
-    error = phases.quadrature_error_deg(t[window], trace.vector("v(ie)")[window],
-                                        trace.vector("v(ieb)")[window], trace.vector("v(qe)")[window],
-                                        trace.vector("v(qeb)")[window], PERIOD)
+    error = phases.quadrature_error_deg(t[window], trace.vector("v(i)")[window],
+                                        trace.vector("v(ib)")[window], trace.vector("v(q)")[window],
+                                        trace.vector("v(qb)")[window], PERIOD)
     source = float(np.mean(th[window]))
     shift = 90.0 + error - source
 

@@ -46,7 +46,7 @@ vck ckin 0 pulse(0 {vddl} {t_first} 100p 100p 4.9n {t_step})
 xbck calclk ckin vlogic 0 sg13g2_buf_2
 xcmp vddl 0 outp outn calclk vddl cmp strongarm
 
-.save v(th) v(cmp) v(ie) v(ieb) v(qe) v(qeb)
+.save v(th) v(cmp) v(i) v(ib) v(q) v(qb)
 
 .option reltol=1e-3 method=trap
 
@@ -56,6 +56,6 @@ tran 2p $&t_stop 0 2p uic
 * the search and the output phase are read from the record by benches/detsearch.py, since a .meas
 * time keeps seven digits, 0.1 ps (0.3 deg) at 140 ns
 set filetype=binary
-write detsearch.raw v(th) v(cmp) v(ie) v(ieb) v(qe) v(qeb)
+write detsearch.raw v(th) v(cmp) v(i) v(ib) v(q) v(qb)
 .endc
 .end

@@ -32,7 +32,7 @@ xcmp vddl 0 outp outn 0 0 cmp strongarm
 
 * saved in the netlist, since reset drops a save list
 .save v(outp) v(outn) v(en) v(pd) v(vbn) v(vgp) v(vcc) v(xf.pt) v(xf.fp) v(xf.fn)
-.save v(sp) v(sn) v(xf.sp) v(xf.sn) v(lg) v(ie) v(ieb) v(qe) v(qeb) v(il) v(ilb) v(ql) v(qlb)
+.save v(sp) v(sn) v(xf.sp) v(xf.sn) v(lg) v(i) v(ib) v(q) v(qb) v(il) v(ilb) v(ql) v(qlb)
 .save v(xa.e1) v(xa.e2) v(xa.tail) v(xb.e1) v(xb.e2) v(xb.tail) v(xoi.gsw) v(xoq.gsw)
 .save v(xa.es0) v(xa.es1) v(xa.es2) v(xa.es3) v(xa.es4) v(xa.es5) v(xa.es6) v(xa.es7) v(xa.es8) v(xa.es9)
 .save v(xb.es0) v(xb.es1) v(xb.es2) v(xb.es3) v(xb.es4) v(xb.es5) v(xb.es6) v(xb.es7) v(xb.es8) v(xb.es9)

@@ -38,6 +38,34 @@ def cubic_fit(currents, errors):
     return (phi_u, k1, k2, k3), float(np.max(np.abs(residual)))
 
 
+def line_fit(errors, values):
+    """(gain, zero) of value = gain (error - zero), least squares over three or more distinct
+    errors, and the largest residual."""
+    errors = np.asarray(errors, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if errors.shape != values.shape or errors.ndim != 1:
+        raise ValueError(f"{errors.shape} errors against {values.shape} values")
+    if len(np.unique(errors)) < 3:
+        raise ValueError(f"{len(np.unique(errors))} distinct errors, a line needs three")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(values))):
+        raise ValueError("an error or a value is not finite")
+    gain, offset = np.polyfit(errors, values, 1)
+    if gain == 0:
+        raise ValueError("the values do not move with the error")
+    residual = values - np.polyval([gain, offset], errors)
+    return (float(gain), float(-offset / gain)), float(np.max(np.abs(residual)))
+
+
+def trip_deg(model):
+    """The quadrature error at which the model's comparator input, gain_a (err + skew_a) + vos_a
+    + gain_b (err - skew_b) + vos_b + vos_cmp, crosses zero."""
+    total = model["gain_a"] + model["gain_b"]
+    if total == 0:
+        raise ValueError("the detector's cells cancel")
+    return -(model["gain_a"] * model["skew_a"] - model["gain_b"] * model["skew_b"]
+             + model["vos_a"] + model["vos_b"] + model["vos_cmp"]) / total
+
+
 def step_time_constant(t, v, start, before, after):
     """Time from `start` until v has covered 1 - 1/e of its step from `before` to `after`."""
     t = np.asarray(t, dtype=float)

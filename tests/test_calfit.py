@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.calfit import cubic_fit, dac_currents, step_time_constant
+from measure.calfit import cubic_fit, dac_currents, line_fit, step_time_constant, trip_deg
 
 BITS = [3.9, 7.8, 15.6, 31.2, 62.4]
 HALF = 1.95
@@ -95,3 +95,53 @@ def test_time_constant_without_a_step_fails():
         step_time_constant(t, np.zeros_like(t), 10e-9, 0.0, 1.0)
     with pytest.raises(ValueError):
         step_time_constant(t, np.zeros_like(t), 10e-9, 1.0, 1.0)
+
+
+def test_line_comes_back_either_sign():
+    errors = [-12.0, -6.0, 0.5, 6.0, 12.0]
+    for gain, zero in ((39.2, -0.23), (-20.5, 6.6)):
+        (found_gain, found_zero), worst = line_fit(errors, [gain * (e - zero) for e in errors])
+        assert (found_gain, found_zero) == pytest.approx((gain, zero))
+        assert worst < 1e-9
+
+
+def test_line_in_either_order_and_its_residual():
+    errors = [-6.0, 0.0, 6.0]
+    values = [-200.0, 10.0, 230.0]
+    forward = line_fit(errors, values)
+    backward = line_fit(errors[::-1], values[::-1])
+    assert forward[0] == pytest.approx(backward[0])
+    assert forward[1] == pytest.approx(backward[1])
+    assert forward[1] == pytest.approx(abs(10.0 - (-200.0 + 10.0 + 230.0) / 3))
+
+
+def test_line_flat_short_or_garbled_fails():
+    with pytest.raises(ValueError):
+        line_fit([-6.0, 0.0, 6.0], [5.0, 5.0, 5.0])
+    with pytest.raises(ValueError):
+        line_fit([-6.0, 6.0], [-1.0, 1.0])
+    with pytest.raises(ValueError):
+        line_fit([-6.0, 0.0, 6.0], [-1.0, float("nan"), 1.0])
+
+
+def test_trip_of_balanced_cells_is_their_mean_zero():
+    model = {"gain_a": 9.5, "gain_b": 9.5, "skew_a": 7.0, "skew_b": 6.0,
+             "vos_a": 0.0, "vos_b": 0.0, "vos_cmp": 0.0}
+    # cell a crosses at -7, cell b at +6: the sum at -0.5
+    assert trip_deg(model) == pytest.approx(-0.5)
+
+
+def test_trip_moves_against_the_comparator_offset_and_toward_the_stronger_cell():
+    model = {"gain_a": 10.0, "gain_b": 10.0, "skew_a": 0.0, "skew_b": 0.0,
+             "vos_a": 0.0, "vos_b": 0.0, "vos_cmp": 4.0}
+    assert trip_deg(model) == pytest.approx(-0.2)
+    model.update(vos_cmp=0.0, skew_a=7.0, skew_b=7.0, gain_a=12.0, gain_b=8.0)
+    assert trip_deg(model) == pytest.approx(-1.4)
+    model.update(gain_a=8.0, gain_b=12.0)
+    assert trip_deg(model) == pytest.approx(1.4)
+
+
+def test_trip_of_cancelling_cells_fails():
+    with pytest.raises(ValueError):
+        trip_deg({"gain_a": 5.0, "gain_b": -5.0, "skew_a": 0.0, "skew_b": 0.0,
+                  "vos_a": 0.0, "vos_b": 0.0, "vos_cmp": 0.0})

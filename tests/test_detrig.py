@@ -1,12 +1,12 @@
-"""The detector benches build the detector from its cells, with ammeters on the cells' outputs;
-their copy must join the cells exactly as spice/qdet.spice does."""
+"""The detector benches build the detector from its cells, with ammeters on the cells' outputs
+(benches/detmeter.spice); their copy must join the cells exactly as spice/qdet.spice does."""
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
 # qdet's ports as the detector benches' rig connects them
-PORTS = {"vcc": "vcc", "gnd": "0", "en": "en", "vbn": "vbn", "i": "ie", "ib": "ieb", "q": "qe",
-         "qb": "qeb", "outp": "outp", "outn": "outn"}
+PORTS = {"vcc": "vcc", "gnd": "0", "en": "en", "vbn": "vbn", "i": "i", "ib": "ib", "q": "q",
+         "qb": "qb", "outp": "outp", "outn": "outn"}
 
 
 def instances(lines):
@@ -27,7 +27,7 @@ def qdet():
 
 
 def rig():
-    found = instances((ROOT / "benches/detrig.spice").read_text().splitlines())
+    found = instances((ROOT / "benches/detmeter.spice").read_text().splitlines())
     # an ammeter joins its first node to its second: read each cell's output as the summing node
     ammeters = {words[0]: words[1] for name, words in found.items()
                 if name.startswith("v") and words[2:] == ["0"]}

@@ -222,9 +222,9 @@ rtl/selquad_cal.sv in Icarus (tb/selquad_cal_run.sv) from a wake with no valid c
 
 | block deck | what it simulates | model parameters |
 |---|---|---|
-| benches/caldac.sp | bias and trim DAC, references held at their running level; a DC sweep over code 0, each bit alone, half alone and mid code, and AC at 100 MHz | i_bit0 to i_bit4, i_half, i_fixed; the DAC's mid-code currents and output impedance and vgp's source impedance for the clock path |
-| benches/calclock.sp | input buffer, divider, output buffers and sampler loads, the references fed by the DAC's figures and a bench skew source; settled quadrature error at dI about 0, -60, -120, +60 and +120 uA | phi_u, k1, k2, k3 (cubic least squares on the five skews, against the dI that the ammeters read) |
-| benches/deterr.sp | the detector bench: each cell at two held phases, the comparator's search, the filter's step | gain_a, gain_b, skew_a, skew_b (each cell's zero, referred to the output phase), vos_a (the filter's offset), vos_cmp (the comparator's trip), tau_ns (the 1 - 1/e point of the filter's step), t_decide_ns (slowest decision) |
+| benches/caldac.sp | bias and trim DAC, references held at their running level; a DC sweep over code 0, each bit alone, half alone and mid code, and AC at 100 MHz | i_bit0 to i_bit4, i_half, i_fixed; the DAC's mid-code currents and output impedance, and vgp's and vbn's source impedance for the clock path |
+| benches/calclock.sp | input buffer, divider, output buffers and sampler loads, with the detector and comparator on the outputs as the part joins them, the references fed by the DAC's figures and a bench skew source; settled quadrature error and each Gilbert cell's current at dI about 0, -60, -120, +60 and +120 uA | phi_u, k1, k2, k3 (cubic least squares on the five skews, against the dI that the ammeters read); gain_a, gain_b, skew_a, skew_b (each cell's line against the output's quadrature error, as the part's own divider drives it) |
+| benches/deterr.sp | the detector bench's search alone: the comparator's strobed search of a push on the summing node, the filter's step | vos_a (the filter's offset), vos_cmp (the comparator's trip), tau_ns (the 1 - 1/e point of the filter's step), t_decide_ns (slowest decision) |
 
 t_ana_ok_ns, t_wake_ns and t_det_ns are typed in for each corner from the wake bench
 (signoff/pending, model_wake). cal prints qerr_deg, the magnitude of the model's quadrature error at
@@ -233,9 +233,8 @@ cal_done; from a wake the search takes 57 cycles, three more than from a cal_req
 
 untrim (qerr_untrimmed, 20 samples at tt) runs the same caldac.sp and then calclock.sp at the
 bench's skew 0 alone, to 16 ns: the clock path at mid code with the trim DAC's own currents for the
-sample, 23 s of CPU a sample against 105 s for the whole circuit, whose deck stays outside CI
-(untrim_chip in benches/outside_ci.toml, with the detector's reading inside it). The clock path
-leaves out the detector's load on the outputs, which moves the quadrature error by 0.031 deg at tt. Each step of the skew leads with a decaying overshoot matched to the drive bases'
+sample and the detector on its outputs; the whole circuit's deck stays outside CI (untrim_chip in
+benches/outside_ci.toml). Each step of the skew leads with a decaying overshoot matched to the drive bases'
 1.7 ns (1.5 ns at fast_hot, 1.9 ns at the slow corners), so that a step settles in 4 to 6 ns; every
 window is held to the settled check (doc/failures.md, Calibration bench).
 

@@ -196,20 +196,23 @@ def detector_settling(trace, release, stop):
     return settled_at - release, final
 
 
-def wake_bench():
+def wake_bench(settled=False):
     folder = run_folder()
     fin = deck_parameter(folder, "fin")
-    entry = deck_parameter(folder, "t_pd")
-    release = deck_parameter(folder, "t_back")
+    # the settled deck starts from its operating point with pd high and releases it at t_pd
+    entry = None if settled else deck_parameter(folder, "t_pd")
+    release = deck_parameter(folder, "t_pd" if settled else "t_back")
     stop = release + deck_parameter(folder, "t_after")
     trace = raw.read(folder / "wake.raw")
     trace.require_end(stop)
     vdd = deck_parameter(folder, "vdd")
     vddl = deck_parameter(folder, "vddl")
     parts = terminals(folder)
-    entry_vce, entry_device = vce.vce_max(trace, parts, entry, release)
     wake_vce, wake_device = vce.vce_max(trace, parts, release, trace.time[-1])
-    print(f"power-down entry and hold: largest vce {entry_vce:.3f} V at {entry_device}")
+    entry_vce = wake_vce
+    if entry is not None:
+        entry_vce, entry_device = vce.vce_max(trace, parts, entry, release)
+        print(f"power-down entry and hold: largest vce {entry_vce:.3f} V at {entry_device}")
     print(f"release and wake: largest vce {wake_vce:.3f} V at {wake_device}")
     for name, node, level in (("en", "xdut.en", vdd / 2), ("en_div", "xdut.en_div", vdd / 2),
                               ("ana_ok", "ana_ok", vddl / 2)):
@@ -223,7 +226,8 @@ def wake_bench():
 
 
 if __name__ == "__main__":
-    benches = {"core": core, "func": func, "untrim": untrim, "trim": trim, "wake": wake_bench}
+    benches = {"core": core, "func": func, "untrim": untrim, "trim": trim, "wake": wake_bench,
+               "wake_settled": lambda: wake_bench(settled=True)}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         raise SystemExit(f"usage: post.py {'|'.join(benches)}")
     benches[sys.argv[1]]()

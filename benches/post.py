@@ -199,7 +199,7 @@ def detector_settling(trace, release, stop):
 def wake_bench(settled=False):
     folder = run_folder()
     fin = deck_parameter(folder, "fin")
-    # the settled deck starts from its operating point with pd high and releases it at t_pd
+    # the settled deck holds pd high from time zero and releases it at t_pd
     entry = None if settled else deck_parameter(folder, "t_pd")
     release = deck_parameter(folder, "t_pd" if settled else "t_back")
     stop = release + deck_parameter(folder, "t_after")

@@ -14,19 +14,22 @@ T {footers} -4300 -100 0 0 0.3 0.3 {}
 T {MF: core footer, about 5 mV at 1 mA
 RF: 6.3 kohm, footer turns on after the kick
 lowers the rails
-MFD: fast footer turn-off on entry
+MFD: 8 um, footer off on entry before the pull-ups
+lift the mirror rail
 MU1: pulls the core ground up in power-down} -4300 480 0 0 0.2 0.2 {}
 T {bandgap core and error stage} -3700 -1200 0 0 0.3 0.3 {}
 T {Q1: unit emitter of the delta-vbe pair
 Q2A to Q2H: one of eight unit emitters, ln 8 gives 54 mV
 R1: 1.08 kohm, 54 mV at 50 uA
 R2: 2.5 kohm, sets the ptat share for a flat vbg
-R3: 10.6 kohm, vbg over r3 is the flat current
+R3A, R3B: 10.6 kohm, vbg over r3 is the flat current;
+40.7 um in all, as the split adds two heads
 P1: 50 uA mirror output, low overdrive
 P2: 50 uA mirror diode
 P3: 100 uA into the bandgap node
 RB1: 580 ohm, loop injection point
-QC1: clamps the error node at wake
+QC1: clamps the error node at wake, from the r3 tap
+0.25 V under vbg, so xq1 stays under 1.5 V at -20 C
 QC2: clamps the mirror rail at wake} -3700 0 0 0 0.2 0.2 {}
 T {QN: error stage, 100 uA into the rail diode
 RN: 5 kohm, lifts the error node for headroom on xq1
@@ -111,7 +114,7 @@ C {opin.sym} 5000 320 0 0 {name=p7 lab=ready}
 C {opin.sym} 5000 380 0 0 {name=p8 lab=start}
 C {sg13g2_pr/sg13_hv_nmos.sym} -3900 320 0 0 {name=MF model=sg13_hv_nmos spiceprefix=X w=200u l=0.45u ng=20 m=1 as=37.4p ad=34p ps=227.5u pd=206.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/rppd.sym} -3960 210 0 0 {name=RF model=rppd spiceprefix=X body=gnd w=0.5u l=12u m=1 b=0}
-C {sg13g2_pr/sg13_hv_nmos.sym} -4080 320 0 0 {name=MFD model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} -4080 320 0 0 {name=MFD model=sg13_hv_nmos spiceprefix=X w=8u l=0.45u ng=2 m=1 as=2.72p ad=1.36p ps=17.36u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 280 -180 0 0 {name=MFR model=sg13_hv_nmos spiceprefix=X w=40u l=0.45u ng=4 m=1 as=10.2p ad=6.8p ps=62.04u pd=41.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2780 -100 0 0 {name=MFK model=sg13_hv_nmos spiceprefix=X w=40u l=0.45u ng=4 m=1 as=10.2p ad=6.8p ps=62.04u pd=41.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/npn13G2.sym} -2500 -400 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
@@ -132,7 +135,8 @@ C {sg13g2_pr/rppd.sym} -1700 -300 0 0 {name=RN model=rppd spiceprefix=X body=gnd
 C {sg13g2_pr/sg13_hv_pmos.sym} -1720 -880 0 0 {name=PD model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=5 m=1 as=4.08p ad=4.08p ps=26.04u pd=26.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} -3720 -880 0 0 {name=P3 model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=5 m=1 as=4.08p ad=4.08p ps=26.04u pd=26.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/rppd.sym} -3860 -790 0 0 {name=RB1 model=rppd spiceprefix=X body=gnd w=1u l=2u m=1 b=0}
-C {sg13g2_pr/rppd.sym} -3700 -300 0 0 {name=R3 model=rppd spiceprefix=X body=gnd w=1u l=41u m=1 b=0}
+C {sg13g2_pr/rppd.sym} -3700 -300 0 0 {name=R3A model=rppd spiceprefix=X body=gnd w=1u l=10u m=1 b=0}
+C {sg13g2_pr/rppd.sym} -3700 -80 0 0 {name=R3B model=rppd spiceprefix=X body=gnd w=1u l=30.7u m=1 b=0}
 C {sg13g2_pr/cap_cmim.sym} -1880 -760 0 0 {name=CCA model=cap_cmim spiceprefix=X w=13.3u l=13.3u m=1}
 C {sg13g2_pr/cap_cmim.sym} -1820 -700 0 0 {name=CCB model=cap_cmim spiceprefix=X w=8.7u l=8.7u m=1}
 C {sg13g2_pr/rppd.sym} -1880 -670 0 0 {name=RZ model=rppd spiceprefix=X body=gnd w=0.5u l=5u m=1 b=0}
@@ -298,7 +302,10 @@ N -2820 -820 -2820 -480 {}
 N -2480 -850 -2480 -430 {}
 N -2980 -910 -2980 -1000 {}
 N -2980 -850 -2980 -480 {}
-N -2600 -530 -2600 -450 {}
+N -2600 -530 -2600 -140 {}
+N -2600 -140 -3700 -140 {}
+N -3700 -270 -3700 -140 {}
+N -3700 -140 -3700 -110 {}
 N -2640 -560 -2660 -560 {}
 N -2660 -560 -2660 -620 {}
 N -2660 -620 -2480 -620 {}
@@ -552,7 +559,8 @@ C {lab_pin.sym} -3740 -880 0 0 {name=l13 lab=rail_p3}
 C {lab_pin.sym} -3860 -820 0 0 {name=l14 lab=rail}
 C {lab_pin.sym} -3860 -740 0 1 {name=l15 lab=rail_p3}
 C {lab_wire.sym} -3700 -700 0 1 {name=l16 lab=vbg}
-C {lab_pin.sym} -3700 -270 0 1 {name=l17 lab=gcore}
+C {lab_pin.sym} -3700 -50 0 1 {name=l17 lab=gcore}
+C {lab_wire.sym} -3200 -140 0 1 {name=l17a lab=vbg_tap}
 C {lab_wire.sym} -3100 -480 0 1 {name=l18 lab=mir}
 C {lab_wire.sym} -3000 -320 0 1 {name=l19 lab=ep8}
 C {lab_wire.sym} -2800 -180 0 1 {name=l20 lab=ep}

@@ -1002,3 +1002,64 @@ rerun by hand with ngspice in copies of them):
   0.03 deg from 6 ns on (+3.4665 and +3.4659 deg at 16 ns), so its settling from the operating point
   is not ret's; untrim at a 3.9 ps step bound took as much CPU as at 2 ps and read samples 1 to 3
   0.29, 0.26 and 0.08 deg away.
+
+## Bias core at the fast cold corner
+
+The specification's 1.5 V binds at the fast corner and top supply at -20 C as well as at 85 C, and
+CI's fast corner is at 85 C. benches/outside_ci.toml holds the corner fast_cold (ff, bcs passives
+and HBTs, 2.625 V, vddl 1.32 V, -20 C) and wake_settled, a wake after the supplies have risen with
+pd high and rested 2 us. On 2d57e24's circuit the part woke and divided in every case, but the bias
+core passed 1.5 V (signoff sim of the benches of 5ca9918):
+
+| case | bench, corner | largest VCE before | after (1036d96) |
+|---|---|---|---|
+| entry while dividing | wake, fast_cold | 1.543 V, xq2a to xq2h | 1.242 V, xq1 |
+| release after 12 ns off | wake, fast_cold | 1.528 V, xq1 | 1.431 V, xq1 |
+| release after 2 us off | wake_settled, fast_cold | 1.553 V, xq1 | 1.483 V, xq1 |
+| release after 2 us off | wake_settled, fast_hot | 1.359 V, xq1 | 1.319 V, input buffer's xqfp |
+| supply ramp | bias_wake, fast_cold | 1.498 V, xq1 | 1.407 V, xq1 |
+
+- Entry. The pull-ups act as soon as on_h falls, but the footer's 200 um gate was pulled down by a
+  2 um MFD, so the footer held ep8 near 0.2 V while MU4 lifted mir to 1.76 V (bias_wake at
+  fast_cold, 0.8 ns after pd_h rose). MFD is now 8 um and the footer lets go before mir moves.
+- Release. The kick leaves mir near 1.3 V as the footer closes, so P1 drives 70 to 90 uA into err
+  for about 1 ns while xq1, still at low current, sinks 3 to 25 uA. err then sat on QC1 at vbg plus
+  a VBE, and vbg at ep plus a VBE: two VBEs over xq1's emitter, 1.53 to 1.56 V at -20 C and about
+  1.36 V at 85 C. From a settled power-down err starts at 2.03 V and the start-up follower adds
+  about 20 uA. QC1 now clamps from a tap of r3 (R3A 10 um over R3B 30.7 um), 0.25 V under vbg in
+  operation, so err stays under one VBE over that tap. In operation QC1 carries 60 nA at fast_hot
+  (bias_wake, 30 ns after release).
+- The wake from 9 ns at rest after a 2 ns supply ramp (a copy of the settled deck run with ngspice,
+  not kept as a case) read 1.539 V at xq1 before and 1.487 V after, where the largest is the
+  detector's xb.xqs0 to xqs9 (1.474 V before).
+
+CI's benches at tt, slow_cold, slow_hot and fast_hot (signoff sim on 1036d96, against the same runs
+on 2d57e24's circuit): vce_max_v of wake 1.374, 1.430, 1.334 and 1.390 V (1.424, 1.429, 1.334,
+1.375), vce_powerup_v 1.323, 1.336, 1.235 and 1.289 V (1.401, 1.405, 1.285, 1.309), bias_pm 75.9,
+80.3, 78.7 and 71.4 deg (73.4, 77.9, 75.0, 68.0), startup's iref_ratio 1 at each, pd 8.17, 8.11,
+9.69 and 10.95 uA (the same to 0.01 uA), bias_wake's i_unit within 0.12 %. What moved:
+
+- t_valid_ns of wake is 6.584, 10.843, 17.22 and 5.894 (6.46, 9.655, 12.533, 5.707), 5.329 at
+  fast_cold (5.205). After release the bias current now rises about 0.7 ns later at slow_hot and
+  overshoots less (7 % against 10 %); at slow_hot the Q pair's swing then rises slowly through
+  the 400 mVppd of a valid period until 17.2 ns (12.5 ns before, where the overshoot carried it over
+  and it dipped to 399 mVppd at 11.8 ns). With MFD alone t_valid read 13.97 ns, with the clamp alone
+  16.53 ns (copies of wake's slow_hot deck run with ngspice).
+- The detector's xa.xqs0 reaches 1.390 V at fast_hot after release (1.375), and the comparator
+  inputs at fast_cold overshoot their final value by 4 mV between 17 and 25 ns, so t_det_ns there
+  is 24 (13); at the CI corners it is 16, 19, 19 and 14 (16, 19, 18, 13).
+- The input buffer's power-up peak in bias_wake (signoff/pending, inbuf_powerup_vce) is 2.063,
+  1.943, 1.834 and 2.451 V (1.992, 1.925, 1.831, 2.422), 2.266 V at fast_cold (2.125).
+
+Tried and not kept (copies of the benches' decks run with ngspice):
+
+- A weaker mirror kick, RK4 at twice its length without the tap: 1.508 V at xq2a on release at
+  fast_cold, since mir then stays high while ep8 falls. With the tap and RK4 at 75 um, the settled
+  release read 1.464 V (a bias-only copy released from its operating point with pd high), but at
+  slow_cold en came 14.4 ns after release in bias_wake (3.76 ns with RK4 as it is).
+- The tap at 0.70 of vbg: 1.476 V in wake_settled at fast_cold, against 1.488 V at 0.754 (both from
+  the operating point), for 0.30 uA through QC1 in operation at fast_hot and the unit current 0.3 %
+  lower there; the clamp's own current lifts the tap, so a lower tap buys little.
+- wake_settled first started from the operating point with pd high: 1.5565 V at fast_cold on
+  2d57e24's circuit, 1.4882 V on 1036d96's, but the operating point stopped on xq1's self-heating
+  at fast_hot with either circuit. The deck now ramps the supplies with pd high, as hold does.

@@ -74,8 +74,9 @@ fbn sn sp vbq {(1-clocked)/2}
 
 .control
 * static search from the operating point; the sum node and the comparator input are read at
-* each strobe by benches/deterr.py
-option klu reltol=1e-3
+* each strobe by benches/deterr.py. sparse, not KLU: with the cells' five sinks KLU found no operating
+* point at slow_hot, and sparse found all 48 samples' for 6 % more CPU
+option reltol=1e-3
 tran 100p $&t_search
 set filetype=binary
 write deterr_search.raw v(sp) v(sn) v(outp) v(outn) v(cmp) v(dv) v(step) i(vap) i(van) i(vbp) i(vbq)

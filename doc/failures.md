@@ -1063,3 +1063,53 @@ Tried and not kept (copies of the benches' decks run with ngspice):
 - wake_settled first started from the operating point with pd high: 1.5565 V at fast_cold on
   2d57e24's circuit, 1.4882 V on 1036d96's, but the operating point stopped on xq1's self-heating
   at fast_hot with either circuit. The deck now ramps the supplies with pd high, as hold does.
+
+## Detector in the part
+
+The cal bench took each sample's detector zero from benches/deterr.sp, whose latch-level phases are
+balanced tanh sources. Inside the part the detector trips where the outputs' shape puts it, and the
+divider's own mismatch shapes the outputs. benches/calclock.sp now carries the detector and its
+comparator on the clock path's outputs, as spice/qdet.spice joins them, and the cal bench reads
+each cell's line against the outputs' quadrature error there (trip_circuit_deg and half_step_deg,
+rows det_trip_circuit and trim_half_step of signoff/selquad.toml).
+
+- On the detector of 2d57e24 that bench (`signoff sim signoff/selquad.toml cal --corner
+  tt,slow_cold,slow_hot,fast_hot`, seeds 1 to 10) read the trip's sigma over the samples at 0.586,
+  0.457, 0.769 and 0.619 deg at tt, slow_cold, slow_hot and fast_hot, mean -0.13 to -0.19 deg, and
+  half a step plus |mean| + 3 sigma at 2.37, 2.03, 2.97 and 2.44 deg against 1.5. tt had 7 of its
+  10 samples: three stopped at the bench's first check, a residual on each cell's line. The cells
+  bend opposite ways, by 0.1 deg over the five skews, and their sum by 0.01 deg, so the sum's line
+  is the one held now. qerr_trimmed read at most 0.87, 0.69, 1.15 and 1.05 deg on those samples.
+- The outputs' shape: each output carries a third harmonic of about 0.29 of its fundamental at tt,
+  and a sample's mismatch turns its phase against the fundamental by up to 21 deg between I and Q
+  (calclock records of the cal seeds at tt). A product of the recorded outputs of samples 1 and 2
+  nulls at their crossings within 0.003 deg when both factors limit hard, 0.23 and 0.63 deg away as
+  tanh(v/100 mV), and 1.3 and 2.9 deg away when linear. The detector read -0.49 and -0.88 deg there.
+- A study deck, not committed: the detector alone, its outputs from 15 ohm sources carrying a third
+  harmonic of 0.29 turned by +6 deg in I and -6 deg in Q, then the reverse (tt, no mismatch). The
+  detector's zero moved 0.42 deg from the crossings for the 6 deg. Eight units a device in the quad
+  and the pair (0.39), and 0.5 V more under the summing loads with 0.3 V more at the top bases
+  (0.42), moved it little. With the top ports driven from the sources as well (0.47 so), an ideal
+  2 mA tail with no capacitance gave 0.057, with 48 fF 0.086 and with 96 fF 0.41. The tail dips at
+  every bottom crossing, and the twenty unit sinks' collectors with the pair's emitters (about
+  90 fF, worked from the model card) draw a 16 GHz current from it that scales the cell's current
+  in step with the shape of the crossings.
+- Fix: five sinks of 390 uA (rppd 4 by 5.6 um each, a quarter of the unit sink's resistor less its
+  36 mV more VBE) in place of twenty unit sinks, the same 2 mA a cell: 0.070 deg in the study deck.
+  In the clock path with the detector (tt, seeds 1 to 10, every block's mismatch) the cells' zero
+  moved from mean -0.204 and sigma 0.369 deg to -0.137 and 0.174. The cal bench on it: trip sigma
+  0.207, 0.204, 0.544 and 0.268 deg, half a step plus |mean| + 3 sigma 1.23, 1.26, 2.26 and
+  1.39 deg, qerr_trimmed at most 0.86, 0.82, 1.32 and 0.74 deg. Each cell now sits 9 to 12 deg
+  from its own zero, against 6 to 7, since the bottom pair no longer switches against a heavy tail.
+- slow_hot stays above 1.5 in that sum: its outputs carry 240 mV of fundamental against 340 mV at
+  tt, and there the switching pairs' own softness sets the error. The study deck at slow_hot (the
+  same shapes at 240 mV) read 0.58 deg for twenty sinks and 0.34 for five; a tanh pair of 2 Vt
+  (62 mV at 85 C) reads 0.126. Tried there and not kept: eight top units and four bottom ones over
+  three or two sinks (0.18 and 0.144), which in the clock path at slow_hot (three sinks, seeds 1 to
+  10 but 6, which found no operating point) gave the cells' zero a sigma of 0.34 deg against 0.53
+  but set each cell 21 deg from its
+  zero and cut the gain by 16 %; four to sixteen top units over five sinks (0.30 to 0.22); half
+  the cell current (0.27 and 0.23); a split tail with a capacitor between its halves (0.45 and
+  0.44 at tt, against 0.42); 100 ohm in series with each top port, which brought the cells to
+  their zeros at tt but raised the study deck's figure to 0.085 and makes each port's delay follow
+  the top devices' area through the resistor.

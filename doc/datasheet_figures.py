@@ -35,11 +35,15 @@ MODEL_ROWS = {"qerr_trimmed", "qerr_trimmed_stretch", "cal_cycles"}
 CORE_BENCHES = {"func", "wake", "trim", "pd", "noise", "startup", "bias_wake", "bias_loop", "agree",
                 "cal", "untrim", "core"}
 LOGIC_SOURCE = {"logic": "RTL with the model", "reset": "RTL and gate netlist", "flow": "routed logic"}
+# a row's condition that its bench sets and its figure's 'where' does not carry
+CONDITIONS = {"wake": "after 12 ns of power-down entered while dividing"}
 
 
 def rows_of_limits():
+    """Every row of the configurations in signoff/: the locked limits and the project's own
+    reported rows."""
     rows = {}
-    for path in sorted((ROOT / "signoff").glob("*.limits.toml")):
+    for path in sorted((ROOT / "signoff").glob("*.toml")):
         for row in tomllib.loads(path.read_text()).get("spec", []):
             rows[row["name"]] = row
     return rows
@@ -111,6 +115,7 @@ def read_values(*paths, drawn_core=False):
         with open(path, newline="") as handle:
             for record in csv.DictReader(handle):
                 corner, condition = split_where(record["where"])
+                condition = condition or CONDITIONS.get(record["row"], "")
                 entry = values.setdefault((record["row"], condition),
                                           {"values": {}, "unit": record["unit"], "sources": set()})
                 entry["values"].setdefault(corner, []).append(float(record["value"]))
@@ -130,6 +135,7 @@ def read_table(path):
         if len(cells) != 10 or cells[0] in ("row", "") or set(cells[0]) <= {"-"}:
             continue
         name, _, condition, *by_corner, _, unit, sources = cells
+        condition = condition or CONDITIONS.get(name, "")
         entry = values.setdefault((name, condition), {"values": {}, "unit": unit,
                                                       "sources": set(sources.split(", "))})
         for corner, text_cell in zip(CORNERS, by_corner):

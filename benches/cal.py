@@ -46,13 +46,13 @@ FIT_RESIDUAL_DEG = 0.1
 UNTRIM_STOP_S = 16e-9
 
 # wake timing that no block simulation here reaches, typed in: the wake bench's figures at each
-# corner (release to ana_ok, valid phases, comparator inputs settled) from the clean-clone CI run of
-# e933d94, with the input buffer and divider extracted, rounded up
+# corner (release to ana_ok, valid phases, comparator inputs settled) from signoff sim wake on the
+# tree of this file's commit, with the input buffer and divider extracted, rounded up
 WAKE = {
-    "tt": {"t_ana_ok_ns": 4.2, "t_wake_ns": 6.5, "t_det_ns": 16.0},
-    "slow_cold": {"t_ana_ok_ns": 4.7, "t_wake_ns": 9.7, "t_det_ns": 19.0},
-    "slow_hot": {"t_ana_ok_ns": 5.4, "t_wake_ns": 12.6, "t_det_ns": 18.0},
-    "fast_hot": {"t_ana_ok_ns": 3.7, "t_wake_ns": 5.8, "t_det_ns": 13.0},
+    "tt": {"t_ana_ok_ns": 4.0, "t_wake_ns": 6.8, "t_det_ns": 15.0},
+    "slow_cold": {"t_ana_ok_ns": 4.7, "t_wake_ns": 11.0, "t_det_ns": 18.0},
+    "slow_hot": {"t_ana_ok_ns": 5.4, "t_wake_ns": 17.1, "t_det_ns": 18.0},
+    "fast_hot": {"t_ana_ok_ns": 3.7, "t_wake_ns": 6.0, "t_det_ns": 14.0},
 }
 
 

@@ -30,7 +30,10 @@ END = "<!-- end of generated figures -->"
 SOURCE = {"schematic": "schematic", "layout": "extracted", "model": "model"}
 # rows read from the model (rtl/selquad_model.sv with the logic), whose parameters come from block
 # simulations of the netlist that values.csv names
-MODEL_ROWS = {"qerr_trimmed", "qerr_trimmed_stretch", "cal_cycles"}
+MODEL_ROWS = {"qerr_trimmed", "qerr_trimmed_stretch", "cal_cycles", "det_trip_circuit", "trim_half_step"}
+# a figure the tables add from two reported rows, and what it means
+BUDGET_ABOUT = ("half a code's mean step (largest sample) plus the in-circuit trip's |mean| + 3 sigma, "
+                "against qerr_trimmed's 1.5 deg")
 # benches whose decks hold the input buffer and the divider (cal and untrim in benches/calclock.sp)
 CORE_BENCHES = {"func", "wake", "trim", "pd", "noise", "startup", "bias_wake", "bias_loop", "agree",
                 "cal", "untrim", "core"}
@@ -120,6 +123,19 @@ def read_values(*paths, drawn_core=False):
                                           {"values": {}, "unit": record["unit"], "sources": set()})
                 entry["values"].setdefault(corner, []).append(float(record["value"]))
                 entry["sources"].add(source_of(record, limits, drawn_core))
+    return add_budget(values)
+
+
+def add_budget(values):
+    """The trimmed error's budget at each corner, from the cal bench's reported rows: the largest
+    sample's half step plus the larger end of the in-circuit trip's mean plus or minus 3 sigma."""
+    trip = values.get(("det_trip_circuit", ""), {}).get("values", {})
+    step = values.get(("trim_half_step", ""), {}).get("values", {})
+    budget = {corner: [max(step[corner]) + max(abs(v) for v in trip[corner])]
+              for corner in CORNERS if trip.get(corner) and step.get(corner)}
+    if budget:
+        sources = values[("det_trip_circuit", "")]["sources"]
+        values[("trim_budget", "")] = {"values": budget, "unit": "deg", "sources": set(sources)}
     return values
 
 
@@ -179,8 +195,9 @@ def main(label, paths, drawn_core):
              "|---|---|---|---|---|---|---|---|---|---|"]
     for (name, condition), entry in table.items():
         row = limits.get(name, {})
+        about = row.get("about", BUDGET_ABOUT if name == "trim_budget" else "")
         cells = [cell(entry["values"].get(corner)) for corner in CORNERS]
-        lines.append(f"| {name} | {row.get('about', '')} | {condition} | " + " | ".join(cells)
+        lines.append(f"| {name} | {about} | {condition} | " + " | ".join(cells)
                      + f" | {limit_text(row) if row else ''} | {entry['unit']} | {', '.join(sorted(entry['sources']))} |")
     lines += ["", END]
     replace_between(SHEET, BEGIN, END, lines)

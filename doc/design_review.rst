@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed four times by reading it against the specification: once before any circuit
 existed (DR1 to DR12), once on the first cells (R2.1 to R2.4), once on the first landing of the
-whole circuit (R3.1 to R3.10) and once on its third landing (R4.1 to R4.7). Each finding was worked
-through on the circuit or the logic as built. The table gives the failing case, its severity, the fix or the reason for none, and the test or run
+whole circuit (R3.1 to R3.10) and once on its third landing (R4.1 to R4.7); F1 to F3 were found
+later in the part's own runs. Each finding was worked through on the circuit or the logic as built.
+The table gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. Unless a row names another run, "CI" means `signoff run signoff/selquad.toml` in
 `.ci/run`, on the schematic netlists with estimated wire loads, and its figures are in the README.
 
@@ -359,6 +360,36 @@ Review of the third landing
      - Each window's record starts 22 output periods before the first window ends, at any input.
      - func at 12 GHz at tt outside CI: 20 good periods, least swing 667.5 mVppd (branch
        helper-b-3, doc/failures.md).
+
+Findings after the third landing
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - F1
+     - In the part the detector's trip spread 0.46 to 0.77 deg sigma; its tail's sink capacitance
+       made it follow the outputs' shape.
+     - high
+     - Five 390 uA sinks a cell; cal reads the cells in the clock path.
+     - cal at every corner (det_trip_circuit).
+   * - F2
+     - Bias core at fast_cold (ff, 2.625 V, -20 C): xq2 1.543 V on entry, xq1 1.553 V on a settled
+       release.
+     - high
+     - MFD 8 um; QC1 clamps err from an r3 tap.
+     - wake, wake_settled at fast_cold: 1.431, 1.483 V (1036d96).
+   * - F3
+     - The datasheet gave the wake times without the power-down's length.
+     - low
+     - Its wake row and section 4 name 12 ns entered while dividing.
+     - doc/datasheet.md, sections 4 and 6.
 
 Error budget after trim
 -----------------------

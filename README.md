@@ -238,29 +238,24 @@ benches/outside_ci.toml). Each step of the skew leads with a decaying overshoot 
 1.7 ns (1.5 ns at fast_hot, 1.9 ns at the slow corners), so that a step settles in 4 to 6 ns; every
 window is held to the settled check (doc/failures.md, Calibration bench).
 
-Figures from the model (`signoff sim signoff/selquad.toml cal --corner CORNER --samples 2 --seed 1`
-on branch helper-C-1, the tree committed as d45eb03; tt also without mismatch). Each sample's block simulations took 79 to
-95 s of CPU with two samples running side by side, and the tt run without mismatch took 60.5 s
-alone (caldac 1.6 s, calclock 32.8 s, deterr 23.7 s).
+The detector's figures are read where the part's own divider drives it, so each sample's trip
+carries what the divider's mismatch does to the outputs' shape (doc/failures.md, Detector in the
+part). cal prints trip_circuit_deg, the output error at which the model's comparator trips, and
+half_step_deg, half the mean step of a code; the rows det_trip_circuit (mean and 3 sigma over the
+samples) and trim_half_step report them, and the tables add trim_budget, the largest sample's half
+step plus the trip's |mean| + 3 sigma. Figures of `signoff sim signoff/selquad.toml cal --corner
+tt,slow_cold,slow_hot,fast_hot` (seeds 1 to 10) on the detector of f2b37de:
 
-| corner | sample | code found (least error at) | qerr_deg | cycles | detector trip (deg) | phi_u (deg), k1 (deg/uA) |
-|---|---|---|---|---|---|---|
-| tt | no mismatch | 14 (14) | 0.0996 | 57 | +0.002 | 1.090, 0.1006 |
-| tt | 10001 | 13 (12) | 0.8824 | 57 | +0.499 | 3.023, 0.1027 |
-| tt | 10002 | 13 (13) | 0.0794 | 57 | -0.046 | 2.027, 0.0983 |
-| slow_cold | 10001 | 13 (13) | 0.4145 | 57 | | |
-| slow_cold | 10002 | 13 (13) | 0.0381 | 57 | | |
-| slow_hot | 10001 | 13 (13) | 0.2918 | 57 | +0.605 | 2.995, 0.1490 |
-| slow_hot | 10002 | 13 (13) | 0.0563 | 57 | -0.056 | 2.547, 0.1402 |
-| fast_hot | 10001 | 12 (11) | 0.6009 | 57 | +0.455 | 3.357, 0.0864 |
-| fast_hot | 10002 | 13 (13) | 0.2016 | 57 | +0.017 | 1.736, 0.0824 |
+| corner | trip mean (deg) | trip sigma (deg) | half step, largest sample (deg) | trim_budget (deg) | qerr_trimmed, largest (deg) |
+|---|---|---|---|---|---|
+| tt | -0.179 | 0.207 | 0.428 | 1.23 | 0.864 |
+| slow_cold | -0.174 | 0.204 | 0.476 | 1.26 | 0.815 |
+| slow_hot | -0.094 | 0.544 | 0.536 | 2.26 | 1.324 |
+| fast_hot | -0.185 | 0.268 | 0.401 | 1.39 | 0.744 |
 
-Where the code found is not the code of least error, the detector's own error (its trip, as the
-detector bench reads it for that sample) put the search's threshold past the midpoint of two codes;
-qerr_deg then lies near the trip plus half a code. A code moves 0.64 to 1.17 deg (k1 times 7.88 uA)
-with the extracted core, against 0.58 to 0.78 deg on the schematic core, so slow_hot's half code is
-0.59 deg. Both rows are met on these samples; the stretch row of 0.7 deg is missed at tt sample
-10001.
+On the detector before it (twenty unit sinks a cell, 2d57e24) the same runs read trip sigma 0.586,
+0.457, 0.769 and 0.619 deg and trim_budget 2.37, 2.03, 2.97 and 2.44 deg. qerr_trimmed is met on
+every sample; at slow_hot the budget stays above 1.5 deg (signoff/pending, trim_budget_slow_hot).
 
 agree (tt, no mismatch) takes the same block simulations and compares the model's quadrature error
 with the whole circuit's at codes 16, 23, 24, 31, 15, 8, 7 and 0, stepped in that order from the
@@ -278,9 +273,9 @@ transistors' windows moved at most 0.023 deg from the window before, and the run
 max_err_deg is 0.1451 at code 31 (row agree, 0.5); in the CI run of 16fc463 it is 0.133 deg. At
 the other corners (`make agree_corners`, doc/qerr_code.png) model and transistors differ by at most
 0.085, 0.179 and 0.180 deg at slow_cold, slow_hot and fast_hot; at the slow corners codes 0, 8 and
-31 do not settle within agree's windows, which are sized at tt. The model reads low on the side of positive
-skew, by 0.05 deg at mid code, of which the detector's load (0.031 deg at tt) is left out of the
-clock path.
+31 do not settle within agree's windows, which are sized at tt. On that tree the model read low on
+the side of positive skew, by 0.05 deg at mid code, of which 0.031 deg at tt was the detector's
+load, which the clock path then left out and now carries.
 
 ## Use
 
@@ -303,7 +298,7 @@ signoff/pending, which CI prints.
 | xschem | inbuf, divider, outbuf, bias, sequencer, gilbert, detfilt, strongarm, sampler_load and detcouple, drawn as circuits with their symbols (their own source, each size with its reason on the sheet); trimdac.sch and trimdac.sym, the trim DAC's regular array typed out by src/make_trimdac.py (generated, committed) |
 | xschem/src | make_trimdac.py, the generator of the trim DAC's array (`make schematics`; edit it, not trimdac.sch) |
 | spice | hand-written levels above the leaf cells: selquad.spice (top), qdet.spice, wire-load estimates |
-| benches | ngspice decks of the transistor benches, the part in its application (chip.spice), post scripts; outside_ci.toml holds the runs made outside CI (core, hold, detector wake, the settled detector search of `make detsearch`, crossings) |
+| benches | ngspice decks of the transistor benches, the part in its application (chip.spice), post scripts; outside_ci.toml holds the runs made outside CI (core, hold, a wake from a settled power-down, detector wake, the settled detector search of `make detsearch`, the crossings and the fast corner at -20 C) |
 | measure | the measurement package (raw files, crossings, phase order, swing, quadrature error, wake time, VCE, power, noise) |
 | tests | pytest tests of the measurement package; tests/cases holds the inputs the project writes (model_tt.txt, the model's typical parameters); tests/faults holds the planted faults |
 | rtl | the calibration logic (selquad_cal.sv) and the real-number model (selquad_model.sv) |

@@ -160,11 +160,13 @@ come from block simulations of the same corner and mismatch sample (benches/cal.
 
 1. benches/caldac.sp, the bias and trim DAC at DC with the references held at their running level:
    each bit's current, the half cell, the fixed element and the references' output impedance.
-2. benches/calclock.sp, the input buffer and divider (extracted), the output buffers and the
-   sampler loads, the references fed by the DAC's figures: the settled quadrature error at five
-   master-slave skews, fitted by phase_err = phi_u + k1 dI + k2 dI^2 + k3 dI^3.
-3. benches/deterr.sp, the detector and comparator: each Gilbert cell's gain and zero, the filter's
-   offset and time constant, the comparator's trip and decision time.
+2. benches/calclock.sp, the input buffer and divider (extracted), the output buffers with the
+   sampler loads and the detector and comparator on them, the references fed by the DAC's figures:
+   the settled quadrature error at five master-slave skews, fitted by phase_err = phi_u + k1 dI +
+   k2 dI^2 + k3 dI^3, and each Gilbert cell's gain and zero against that error, as the part's own
+   divider drives the detector.
+3. benches/deterr.sp, its search alone: the filter's offset and time constant, the comparator's
+   trip and decision time.
 4. rtl/selquad_model.sv with rtl/selquad_cal.sv in Icarus, from a wake with no valid code to
    cal_done; the bench prints the magnitude of the model's quadrature error at the code found and
    the cal_clk cycles taken.

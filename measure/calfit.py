@@ -22,38 +22,36 @@ def dac_currents(master, slave):
             "mid_from_bits": -fixed + half + bits[4] - sum(bits[:4])}
 
 
+def _polyfit(x, y, degree, what):
+    """Least-squares polynomial of y on x over degree + 2 or more distinct x, highest power first,
+    and the largest residual; `what` names x and y for the messages."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.ndim != 1:
+        raise ValueError(f"{x.shape} {what[0]} against {y.shape} {what[1]}")
+    if len(np.unique(x)) < degree + 2:
+        needs = {3: "three", 5: "five"}.get(degree + 2, str(degree + 2))
+        raise ValueError(f"{len(np.unique(x))} distinct {what[0]}, the fit needs {needs}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError(f"one of the {what[0]} or {what[1]} is not finite")
+    coefficients = np.polyfit(x, y, degree)
+    return coefficients, float(np.max(np.abs(y - np.polyval(coefficients, x))))
+
+
 def cubic_fit(currents, errors):
     """(phi_u, k1, k2, k3) of error = phi_u + k1 dI + k2 dI^2 + k3 dI^3, least squares over five or
     more distinct skews, and the largest residual."""
-    currents = np.asarray(currents, dtype=float)
-    errors = np.asarray(errors, dtype=float)
-    if currents.shape != errors.shape or currents.ndim != 1:
-        raise ValueError(f"{currents.shape} skews against {errors.shape} errors")
-    if len(np.unique(currents)) < 5:
-        raise ValueError(f"{len(np.unique(currents))} distinct skews, a cubic fit needs five")
-    if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(errors))):
-        raise ValueError("a skew or an error is not finite")
-    k3, k2, k1, phi_u = np.polyfit(currents, errors, 3)
-    residual = errors - np.polyval([k3, k2, k1, phi_u], currents)
-    return (phi_u, k1, k2, k3), float(np.max(np.abs(residual)))
+    (k3, k2, k1, phi_u), worst = _polyfit(currents, errors, 3, ("skews", "errors"))
+    return (phi_u, k1, k2, k3), worst
 
 
 def line_fit(errors, values):
     """(gain, zero) of value = gain (error - zero), least squares over three or more distinct
     errors, and the largest residual."""
-    errors = np.asarray(errors, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if errors.shape != values.shape or errors.ndim != 1:
-        raise ValueError(f"{errors.shape} errors against {values.shape} values")
-    if len(np.unique(errors)) < 3:
-        raise ValueError(f"{len(np.unique(errors))} distinct errors, a line needs three")
-    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(values))):
-        raise ValueError("an error or a value is not finite")
-    gain, offset = np.polyfit(errors, values, 1)
+    (gain, offset), worst = _polyfit(errors, values, 1, ("errors", "values"))
     if gain == 0:
         raise ValueError("the values do not move with the error")
-    residual = values - np.polyval([gain, offset], errors)
-    return (float(gain), float(-offset / gain)), float(np.max(np.abs(residual)))
+    return (float(gain), float(-offset / gain)), worst
 
 
 def trip_deg(model):

@@ -1,8 +1,11 @@
 * starting guesses for an operating point of a biasing instance named xbias on the top-level lines
-* vbn, vgp, en, en_div and ana_ok: its core has a zero-current state, so the guess is the running one
-.nodeset v(vbn)=1.0 v(vgp)=0.65 v(en)={vdd} v(en_div)={vdd} v(ana_ok)={vddl}
-.nodeset v(xbias.xcore.vbg)=1.05 v(xbias.xcore.rail)=1.29 v(xbias.xcore.fol_b)=1.85
-.nodeset v(xbias.xcore.rep_c)=1.05 v(xbias.xcore.win)=2.49 v(xbias.start)=0.1
-.nodeset v(xbias.xcore.err)=1.29 v(xbias.xcore.mir)=1.17 v(xbias.ready)={vdd}
-.nodeset v(xbias.xseq.ok_h)={vdd} v(xbias.xseq.ok_l)=0 v(xbias.xcore.kick)=0 v(xbias.on_h)={vdd}
-.nodeset v(xbias.pd_h)=0
+* vbn, vgp, en, en_div and ana_ok: its core has a zero-current state, so the guess is the running
+* one (tt). fol_b is left to the solver: with it guessed at its running 1.79 V the operating point
+* of deterr's tt sample 6 stopped on NaN in the bias core, and without it every CI sample of deterr
+* and caldac found its own
+.nodeset v(vbn)=0.99 v(vgp)=0.66 v(en)={vdd} v(en_div)={vdd} v(ana_ok)={vddl}
+.nodeset v(xbias.xcore.vbg)=1.04 v(xbias.xcore.vbg_tap)=0.79 v(xbias.xcore.rail)=1.29
+.nodeset v(xbias.xcore.rep_c)=0.99 v(xbias.xcore.err)=1.29 v(xbias.xcore.mir)=1.27 v(xbias.xcore.comp)=1.29
+.nodeset v(xbias.xcore.ep)=0.27 v(xbias.xcore.ep8)=0.33 v(xbias.xcore.drv_e)=0.5 v(xbias.xcore.gcore)=0.007
+.nodeset v(xbias.start)=0.02 v(xbias.ready)={vdd} v(xbias.on_h)={vdd} v(xbias.pd_h)=0
+.nodeset v(xbias.xseq.ok_h)={vdd} v(xbias.xseq.ok_l)=0 v(xbias.xcore.kick)=0

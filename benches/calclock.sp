@@ -21,9 +21,6 @@ vcc vcc 0 {vdd}
 vs vs 0 {vdd}
 ven en 0 {vdd}
 ven_div en_div 0 {vdd}
-vl vddl 0 {vddl}
-vcalen cal_en 0 0
-vcalclk cal_clk 0 0
 
 vclk clk_src 0 dc 0 sin(0 0.1 {fin} 0)
 rclk clk_src clk_in 50
@@ -62,9 +59,9 @@ xwdac 0 ref_m ref_s wires_trimdac
 xwdiv 0 il ilb ql qlb wires_divider
 xwout 0 i ib q qb wires_outbuf
 
-* the detector with its ammeters, and the comparator as its load, not strobed
+* the detector with its ammeters. the comparator is left out: unstrobed, its gates load only the
+* filter's outputs, which no figure here reads, and it cost a quarter of the run's CPU
 .include benches/detmeter.spice
-xcmp vddl 0 outp outn cal_clk cal_en cmp strongarm
 
 .control
 set filetype=binary

@@ -54,8 +54,8 @@ Plan review
        comes for a cal_req while asleep, a search strobes five times and no strobe falls outside a
        search (``signoff sim signoff/selquad.toml logic --corner tt``, commit ee4dd66). pd in CI
        holds the logic as the kit's cell transistors (synthesised by the stock flow, 197 cells) with
-       cal_clk running, asleep from reset with its clock gated: both supplies draw 8.17, 8.11, 9.69
-       and 10.95 uA at tt, slow_cold, slow_hot and fast_hot against 20 (CI run of 16fc463). The
+       cal_clk running, asleep from reset with its clock gated: both supplies draw 8.15, 8.08, 9.64
+       and 10.93 uA at tt, slow_cold, slow_hot and fast_hot against 20 (CI run of 92a20c0). The
        synthesis netlist, without the flow's clock tree, woke the part and did not enter sleep again
        at slow_cold (signoff/pending, logic_netlist_slow_cold).
    * - DR5
@@ -107,7 +107,7 @@ Plan review
      - Cubic fit from five skews in the model.
      - The cal and agree benches fit phi_u, k1, k2 and k3 on five skews of the clock path (-120 to
        +120 uA) in every run, and a run whose cubic leaves more than 0.1 deg at a skew fails. agree
-       at tt: max_err 0.133 deg over eight codes from 0 to 31 (CI run of 16fc463); the model against
+       at tt: max_err 0.047 deg over eight codes from 0 to 31 (CI run of 92a20c0); the model against
        the transistors at every corner is doc/qerr_code.png (``make agree_corners``).
    * - DR12
      - Settled detector searches as CI benches cost 25 to 60 min.
@@ -118,8 +118,9 @@ Plan review
        currents taken up by the bench. det reads its gain from the same deck. The settled search of
        the phase is kept outside CI (``make detsearch``) and agrees within 0.026 deg on four seeds at
        tt (doc/failures.md).
-     - det and deterr in CI, 28 to 35 s of CPU a sample at tt; ``.ci/run`` prints its wall time and
-       CPU.
+     - det and deterr in CI, 57 to 61 s of CPU a sample at tt on the machine of the CI run of
+       92a20c0 (``signoff sim ... deterr --corner tt --samples 2``); ``.ci/run`` prints its wall
+       time and CPU.
 
 Review of the first cells
 -------------------------
@@ -199,7 +200,8 @@ Review of the first landing
        helper-inbuf), the worst now the bias core's xq1 just after release.
        The 3 us hold at fast_hot run again at 39ef380 reads 1.399 V at the release (the divider's
        xqdmt) and 1.269 V during entry and hold.
-     - wake in CI (vce_max_wake) at every corner (1.305 to 1.425 V, CI run of 39ef380); the hold
+     - wake in CI (vce_max_wake) at every corner (1.329 to 1.430 V, CI run of 92a20c0); at
+       fast_cold, wake and wake_settled in benches/outside_ci.toml (1.432 and 1.483 V, F2); the hold
        bench in benches/outside_ci.toml, outside CI.
    * - R3.3
      - det_error -0.56 to -0.82 deg at three sigma: the kit draws one area factor a device whatever
@@ -340,7 +342,7 @@ Review of the third landing
        to vcc. The input buffer's xq1 and xq2 reach 1.81 to 2.41 V in the same ramp; pMOS switches
        holding its inn and divider tap until en fixed that but slowed the detector's settling after a
        wake to 24 ns, and were taken out (signoff/pending, inbuf_powerup_vce).
-     - bias_wake in CI, row vce_max_powerup at every corner: 1.285 to 1.405 V (CI run of 9cf387f).
+     - bias_wake in CI, row vce_max_powerup at every corner: 1.235 to 1.336 V (CI run of 92a20c0).
    * - R4.6
      - CI took 57.6 min on 8 cores and 27,169 s of CPU.
      - high
@@ -353,7 +355,9 @@ Review of the third landing
        With the extracted core, the cal and agree benches and the logic in pd: 1618 s (27.0 minutes)
        and 12,161 s on 16fc463 (1508 s and 11,308 s on c38c9f4), against 30 minutes and 14,000 s,
        with untrim on the clock path and
-       KLU from the operating point (doc/failures.md, CI with the extracted core).
+       KLU from the operating point (doc/failures.md, CI with the extracted core). With the
+       detector read in the clock path and the bias core's clamp, the CI run of 92a20c0 took
+       3747 s and 28,199 s of CPU, above the budget (signoff/pending, ci_time).
    * - R4.7
      - func read no figure between 10 and 13.3 GHz, its record too short for 20 output periods.
      - medium
@@ -394,51 +398,53 @@ Findings after the third landing
 Error budget after trim
 -----------------------
 
-The residual after the search is half a step, plus the step's error, plus the detector and
-comparator error, against the specification's 1.5 deg. The figures are from the CI run of 9cf387f:
-the step is the largest between adjacent codes, its error is its difference from the mean step
-(the trim bench prints the largest step, not the smallest), and det_error is the magnitude of its
-mean plus 3 sigma.
+The residual after the search is at most half a code's step plus the error of the detector and
+comparator at the point where they trip inside the part, against the specification's 1.5 deg. The
+cal bench reads both for each corner and mismatch sample: half_step_deg, half the mean step of a
+code from the model, and trip_circuit_deg, the output quadrature error at which the model's
+comparator trips with each Gilbert cell's line read in the clock path as the part's own divider
+drives it (doc/failures.md, Detector in the part). The figures are from the clean-clone CI run of
+92a20c0, ten samples a corner: half the step of the sample with the largest, and the trip's
+|mean| + 3 sigma over the samples.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - half the largest step
-     - step error
-     - det_error
-     - residual
+     - half a step, largest sample
+     - trip in the part, |mean| + 3 sigma
+     - residual (trim_budget)
+     - qerr_trimmed, largest sample
      - against 1.5 deg
    * - tt
-     - 0.301
-     - 0.007
-     - 0.536
-     - 0.84
+     - 0.422
+     - 0.819
+     - 1.24
+     - 0.590
      - met
    * - slow_cold
-     - 0.331
-     - 0.009
-     - 0.520
-     - 0.86
+     - 0.467
+     - 0.807
+     - 1.27
+     - 0.588
      - met
    * - slow_hot
-     - 0.381
-     - 0.014
-     - 0.681
-     - 1.08
-     - met
+     - 0.536
+     - 1.519
+     - 2.06
+     - 1.444
+     - not met
    * - fast_hot
-     - 0.289
-     - 0.000
-     - 0.683
-     - 0.97
+     - 0.399
+     - 0.963
+     - 1.36
+     - 0.696
      - met
 
 The row qerr_trimmed itself is read by the cal bench, which runs the model and the SAR logic with
-parameters from block simulations of each corner and sample, each sample's own detector error
-included. In the CI run of 16fc463 it read 0.06 to 0.32, 0.04 to 0.67, 0.03 to 0.46 and 0.04 to
-0.38 deg at tt, slow_cold, slow_hot and fast_hot over 10 samples each, against 1.5 (stretch 0.7),
-with 57 cycles in every run. A code now moves 0.74 to 0.99 deg with the extracted core, more than
-the 0.58 to 0.78 deg of the schematic core in the table above, so at slow_hot half a step plus the
-detector's 0.68 deg and the plan's 0.35 deg allowance make 1.53 deg; the allowance is the plan's,
-and the cal bench's samples stay under half of the limit.
+each sample's parameters and found every sample within 1.5 deg, with 57 cycles in every run. At
+slow_hot the trip's sigma is 0.47 deg against 0.21 to 0.25 at the other corners: the outputs carry
+240 mV of fundamental there, and the Gilbert pairs' softness lets the trip follow the outputs'
+shape (signoff/pending, trim_budget_slow_hot). The detector bench's det_error (0.53 to 0.74 deg,
+balanced tanh phases, no divider) leaves out what the divider does to the outputs, so the budget
+takes the trip in the part in its place.

@@ -1068,8 +1068,8 @@ Tried and not kept (copies of the benches' decks run with ngspice):
 
 The cal bench took each sample's detector zero from benches/deterr.sp, whose latch-level phases are
 balanced tanh sources. Inside the part the detector trips where the outputs' shape puts it, and the
-divider's own mismatch shapes the outputs. benches/calclock.sp now carries the detector and its
-comparator on the clock path's outputs, as spice/qdet.spice joins them, and the cal bench reads
+divider's own mismatch shapes the outputs. benches/calclock.sp now carries the detector on the
+clock path's outputs, as spice/qdet.spice joins them, and the cal bench reads
 each cell's line against the outputs' quadrature error there (trip_circuit_deg and half_step_deg,
 rows det_trip_circuit and trim_half_step of signoff/selquad.toml).
 
@@ -1113,3 +1113,38 @@ rows det_trip_circuit and trim_half_step of signoff/selquad.toml).
   0.44 at tt, against 0.42); 100 ohm in series with each top port, which brought the cells to
   their zeros at tt but raised the study deck's figure to 0.085 and makes each port's delay follow
   the top devices' area through the resistor.
+
+## CI of the detector in the part
+
+The clean-clone CI run of 66e2f55 (the detector's five sinks, the bias core's clamp from the r3 tap
+and the cal bench reading the detector in the clock path) ended SIGNOFF FAIL for selquad after
+3539 s of wall time and 26,834 s of CPU.
+
+- deterr's tt sample 6, and the cal bench's deterr of the same sample, found no operating point:
+  NaN in the bias core, reported at its xq1. On the bias core of 2d57e24 the same sample converged.
+  Disabling xq1's self-heating did not help; with the starting guesses of benches/biasop.spice at
+  the running values of the new core (vbg_tap, ep, ep8, comp, drv_e and gcore added, mir 1.27 V)
+  it still stopped, and it converged once the guess of fol_b was dropped. Fix: those guesses with
+  fol_b left to the solver; op-only runs of deterr.sp and caldac.sp found the operating point of
+  all 48 and 40 CI samples (signoff sim on a copy of the tree).
+- untrim stopped on every sample with "unknown subckt detcouple": its bench in signoff/selquad.toml
+  did not list the detector's cells that calclock.sp now holds. Fix: the cells listed.
+- CPU. `signoff sim BENCH --corner tt -j 1` on 66e2f55 (CPU of the whole command): cal 187 s a
+  sample (calclock 157, deterr's search 22, caldac 5 to 9), func 915 s for its three inputs (2 GHz
+  644, 8 GHz 265, 16 GHz 271), trim 558, wake 514, startup 394, core 221, noise 187, bias_wake
+  166, pd 161, deterr 57 a sample, det 65, untrim 68 a sample (with the detector), bias_loop 18.
+  The same command on 2d57e24 gave cal 145 s a sample (calclock 82, deterr with its held run 58,
+  caldac 5), deterr 61, trim 547, wake 495, startup 397 and pd 166, so the cal bench's calclock is
+  the only cost this work added, and cal's deterr lost its held run beside it; this machine takes
+  about twice the CPU recorded before: deterr took 28 to 35 s a sample at tt with twelve
+  decisions (Quadrature detector, above) and takes 57 to 61 s with ten here. The comparator, unstrobed in calclock.sp, is taken out of it: 121 and 134 s
+  against 157 and 156 s of CPU for calclock on tt samples 1 and 2, so a cal sample takes 157 s.
+- Tried for CPU and not kept: func at 2 and 8 GHz with a step bound of 1/(16 fin) (31 and 7.8 ps
+  against 2 ps): six of the eight runs at the four corners stopped on "timestep too small" in a
+  sampler load's xqn as it first turned on, and slow_cold at 8 GHz read 619.5 mVppd against 594.7.
+- The clean-clone CI run of 92a20c0, with these fixes, ended SIGNOFF OPEN for selquad (det_error
+  alone failed, on the pending list) and SIGNOFF PASS for core, in 3747 s of wall time and 28,199 s
+  of CPU, above the 30 minutes and 14,000 s allowed (signoff/pending, ci_time). Its run folders'
+  first to last file times: cal 8263 s (calclock 6397 s as cal printed it), func 4997, deterr 3334,
+  trim 2426, wake 2353, startup 1693, untrim 1320, agree 1216, pd 760, noise 674, bias_wake 617,
+  det 288, flow 142, bias_loop 65.

@@ -378,17 +378,17 @@ Findings after the third landing
      - fix
      - shown by
    * - F1
-     - In the part the detector's trip spread 0.46 to 0.77 deg sigma; its tail's sink capacitance
-       made it follow the outputs' shape.
+     - The detector's trip spread 0.46 to 0.77 deg sigma in the part; its tail capacitance made
+       it follow the outputs' shape.
      - high
-     - Five 390 uA sinks a cell; cal reads the cells in the clock path.
-     - cal at every corner (det_trip_circuit).
+     - Five 390 uA sinks a cell; cal reads both cells in the clock path.
+     - cal, det_trip_circuit.
    * - F2
-     - Bias core at fast_cold (ff, 2.625 V, -20 C): xq2 1.543 V on entry, xq1 1.553 V on a settled
+     - Bias core at fast_cold (ff, 2.625 V, -20 C): xq2 1.543 V on entry, xq1 1.553 V on settled
        release.
      - high
      - MFD 8 um; QC1 clamps err from an r3 tap.
-     - wake, wake_settled at fast_cold: 1.431, 1.483 V (1036d96).
+     - wake, wake_settled, fast_cold: 1.431, 1.483 V (1036d96).
    * - F3
      - The datasheet gave the wake times without the power-down's length.
      - low

@@ -201,7 +201,7 @@ Review of the first landing
        The 3 us hold at fast_hot run again at 39ef380 reads 1.399 V at the release (the divider's
        xqdmt) and 1.269 V during entry and hold.
      - wake in CI (vce_max_wake) at every corner (1.329 to 1.430 V, CI run of 92a20c0); at
-       fast_cold, wake and wake_settled in benches/outside_ci.toml (1.432 and 1.483 V, F2); the hold
+       fast_cold, wake and wake_settled in benches/outside_ci.toml (1.431 and 1.483 V, F2); the hold
        bench in benches/outside_ci.toml, outside CI.
    * - R3.3
      - det_error -0.56 to -0.82 deg at three sigma: the kit draws one area factor a device whatever

@@ -1137,8 +1137,9 @@ and the cal bench reading the detector in the clock path) ended SIGNOFF FAIL for
   caldac 5), deterr 61, trim 547, wake 495, startup 397 and pd 166, so the cal bench's calclock is
   the only cost this work added, and cal's deterr lost its held run beside it; this machine takes
   about twice the CPU recorded before: deterr took 28 to 35 s a sample at tt with twelve
-  decisions (Quadrature detector, above) and takes 57 to 61 s with ten here. The comparator, unstrobed in calclock.sp, is taken out of it: 121 and 134 s
-  against 157 and 156 s of CPU for calclock on tt samples 1 and 2, so a cal sample takes 157 s.
+  decisions (Quadrature detector, above) and takes 57 to 61 s with ten here. The comparator,
+  unstrobed in calclock.sp, is taken out of it: 121 and 134 s against 157 and 156 s of CPU for
+  calclock on tt samples 1 and 2, so a cal sample takes 157 s.
 - Tried for CPU and not kept: func at 2 and 8 GHz with a step bound of 1/(16 fin) (31 and 7.8 ps
   against 2 ps): six of the eight runs at the four corners stopped on "timestep too small" in a
   sampler load's xqn as it first turned on, and slow_cold at 8 GHz read 619.5 mVppd against 594.7.

@@ -357,7 +357,8 @@ Review of the third landing
        with untrim on the clock path and
        KLU from the operating point (doc/failures.md, CI with the extracted core). With the
        detector read in the clock path and the bias core's clamp, the CI run of 92a20c0 took
-       3747 s and 28,199 s of CPU, above the budget (signoff/pending, ci_time).
+       3747 s and 28,199 s of CPU (c46ecd8: 3429 s and 25,764 s), above the budget (signoff/pending,
+       ci_time).
    * - R4.7
      - func read no figure between 10 and 13.3 GHz, its record too short for 20 output periods.
      - medium

@@ -112,7 +112,8 @@ Run B (`.ci/run` on a clean clone of 92a20c0, empty HOME) ended SIGNOFF OPEN for
 failure on the list in signoff/pending, and SIGNOFF PASS for core. It took 3747 s of wall time
 (62.5 minutes) and 28,199 s of CPU on 8 cores, above the 30 minutes and 14,000 s allowed
 (signoff/pending, ci_time; the CPU of each bench is in doc/failures.md, CI of the detector in the
-part). What moved with the drawn core and the later circuit, and what each B figure is:
+part). The clean-clone run of c46ecd8, whose documentation this is (its decks differ only in
+comments), gave the same verdicts and every figure of the table alike in 3429 s and 25,764 s of CPU. What moved with the drawn core and the later circuit, and what each B figure is:
 
 - The extraction costs swing at 16 GHz, most at slow_hot: 406.0 mVppd against 400 (473.5 on the
   schematic), the least margin of any limit row (Drawn core, above).

@@ -49,10 +49,10 @@ UNTRIM_STOP_S = 16e-9
 # corner (release to ana_ok, valid phases, comparator inputs settled) from signoff sim wake on the
 # tree of this file's commit, with the input buffer and divider extracted, rounded up
 WAKE = {
-    "tt": {"t_ana_ok_ns": 4.0, "t_wake_ns": 6.8, "t_det_ns": 15.0},
-    "slow_cold": {"t_ana_ok_ns": 4.7, "t_wake_ns": 11.0, "t_det_ns": 18.0},
-    "slow_hot": {"t_ana_ok_ns": 5.4, "t_wake_ns": 17.1, "t_det_ns": 18.0},
-    "fast_hot": {"t_ana_ok_ns": 3.7, "t_wake_ns": 6.0, "t_det_ns": 14.0},
+    "tt": {"t_ana_ok_ns": 6.6, "t_wake_ns": 7.2, "t_det_ns": 16.0},
+    "slow_cold": {"t_ana_ok_ns": 7.5, "t_wake_ns": 8.3, "t_det_ns": 19.0},
+    "slow_hot": {"t_ana_ok_ns": 8.2, "t_wake_ns": 9.1, "t_det_ns": 17.0},
+    "fast_hot": {"t_ana_ok_ns": 5.7, "t_wake_ns": 6.1, "t_det_ns": 14.0},
 }
 
 

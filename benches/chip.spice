@@ -3,7 +3,7 @@
 .include benches/chip_part.spice
 
 .param code=16 half=0
-.param pd_from=0 pd_to=0 t_pd=1u cal_en=0 cal_clock=0 t_back=2u
+.param pd_from=0 pd_to=0 t_pd=1u cal_en=0 cal_clock=0 t_back=2u t_calclk=10n
 
 * code sequence: c1 from the start, c2 from t2 and so on; unused steps lie beyond any run
 .param c1={code} c2={c1} c3={c2} c4={c3} c5={c4} c6={c5} c7={c6} c8={c7}
@@ -16,7 +16,9 @@ vlogic vlogic 0 pwl(0 {vddl*rise(0)} {1*t_ramp/4} {vddl*rise(1/4)} {2*t_ramp/4} 
 vpd pd_in 0 pwl(0 {vddl*pd_from} {t_pd} {vddl*pd_from} {t_pd+50p} {vddl*pd_to} {t_back} {vddl*pd_to}
 + {t_back+50p} {vddl*pd_from})
 vcalen cal_en_in 0 {vddl*cal_en}
-vcalclk cal_clk_in 0 pulse(0 {vddl*cal_clock} 2n 100p 100p 4.9n 10n)
+* cal_clk's period is t_calclk; a deck that holds it low for long runs sets a period beyond its
+* run, since every edge of a pulse source is a breakpoint that bounds the step
+vcalclk cal_clk_in 0 pulse(0 {vddl*cal_clock} 2n 100p 100p {t_calclk/2-100p} {t_calclk})
 vhalf half_in 0 {vddl*half}
 vcode0 code0_in 0 pwl(0 {vddl*codebit(c1,1)}
 + {t2} {vddl*codebit(c1,1)} {t2+50p} {vddl*codebit(c2,1)}

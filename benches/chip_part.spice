@@ -3,11 +3,12 @@
 * holds the calibration logic itself in their place
 * with up=1 the supplies stand at their full value from time zero, and a run starts from the whole
 * circuit's operating point. with up=0 they rise from zero (tran uic) along a raised cosine, because
-* the kink at the top of a straight ramp stopped runs with 8 ps steps on a too small timestep
+* the kink at the top of a straight ramp stopped runs with 8 ps steps on a too small timestep; lin=1
+* makes the ramp straight (the power-up bench, with 4 ps steps)
 .include spice/selquad.spice
 
-.param fin=16e9 cdr_on=1 t_clock=1n t_ramp=2n up=0
-.func rise(x) {max(up, 0.5 - 0.5*cos(3.14159265*x))}
+.param fin=16e9 cdr_on=1 t_clock=1n t_ramp=2n up=0 lin=0
+.func rise(x) {max(up, lin*x + (1 - lin)*(0.5 - 0.5*cos(3.14159265*x)))}
 
 vcc vcc 0 pwl(0 {vdd*rise(0)} {1*t_ramp/8} {vdd*rise(1/8)} {2*t_ramp/8} {vdd*rise(2/8)} {3*t_ramp/8} {vdd*rise(3/8)}
 + {4*t_ramp/8} {vdd*rise(4/8)} {5*t_ramp/8} {vdd*rise(5/8)} {6*t_ramp/8} {vdd*rise(6/8)}

@@ -196,11 +196,12 @@ def detector_settling(trace, release, stop):
     return settled_at - release, final
 
 
-def wake_bench(settled=False):
+def wake_bench(settled=False, held=False):
     folder = run_folder()
     fin = deck_parameter(folder, "fin")
-    # the settled deck holds pd high from time zero and releases it at t_pd
-    entry = None if settled else deck_parameter(folder, "t_pd")
+    # the settled deck holds pd high from time zero and releases it at t_pd; the held deck records
+    # only from 1 ns before its release at t_back
+    entry = None if settled or held else deck_parameter(folder, "t_pd")
     release = deck_parameter(folder, "t_pd" if settled else "t_back")
     stop = release + deck_parameter(folder, "t_after")
     trace = raw.read(folder / "wake.raw")
@@ -225,9 +226,30 @@ def wake_bench(settled=False):
     print(f"vce_max_v = {max(entry_vce, wake_vce):.4f}")
 
 
+def powerup():
+    folder = run_folder()
+    stop = deck_parameter(folder, "t_run")
+    # the input buffer's input pair is a listed miss of its own (signoff/pending, inbuf_powerup_vce)
+    pair = ("xdut.xin.xq1", "xdut.xin.xq2")
+    parts = terminals(folder)
+    rest = [device for device in parts if device[0].lower() not in pair]
+    if len(parts) - len(rest) != len(pair):
+        raise SystemExit(f"the input buffer's pair {pair} not found among the part's HBTs")
+    worst = 0.0
+    for ramp in ("straight", "cosine"):
+        trace = raw.read(folder / f"powerup_{ramp}.raw")
+        trace.require_end(stop)
+        pair_vce, pair_device = vce.vce_max(trace, [d for d in parts if d not in rest], 0.0, stop)
+        value, device = vce.vce_max(trace, rest, 0.0, stop)
+        print(f"{ramp} ramp: input buffer's pair {pair_vce:.3f} V at {pair_device}, "
+              f"every other HBT {value:.3f} V at {device}")
+        worst = max(worst, value)
+    print(f"vce_max_v = {worst:.4f}")
+
 if __name__ == "__main__":
     benches = {"core": core, "func": func, "untrim": untrim, "trim": trim, "wake": wake_bench,
-               "wake_settled": lambda: wake_bench(settled=True)}
+               "wake_settled": lambda: wake_bench(settled=True),
+               "wake_held": lambda: wake_bench(held=True), "powerup": powerup}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         raise SystemExit(f"usage: post.py {'|'.join(benches)}")
     benches[sys.argv[1]]()

@@ -181,7 +181,8 @@ Review of the first landing
        capacitors returned to its switched footer, whose edge kicked inn and vb1 by over a volt.
      - high
      - Both capacitors go to the unswitched ground. The sequencing moved out of the bias into its own
-       leaf cell, which raises en within 5 ns and en_div within 6 ns of pd falling at every corner.
+       leaf cell, which raises en within 5 ns of pd falling at every corner and en_div 3 to 4 ns
+       after en.
      - wake in CI prints t_en_ns, t_en_div_ns, t_ana_ok_ns and t_valid_ns at every corner (valid
        phases 5.45 to 7.46 ns after release, CI run of 97dcbc8); bias_wake prints the sequencer's
        edges.
@@ -385,16 +386,20 @@ Findings after the third landing
      - Five 390 uA sinks a cell; cal reads both cells in the clock path.
      - cal, det_trip_circuit.
    * - F2
-     - Bias core at fast_cold (ff, 2.625 V, -20 C): xq2 1.543 V on entry, xq1 1.553 V on settled
-       release.
+     - Bias core at fast_cold: xq2 1.543 V on entry, xq1 1.553 V on release.
      - high
-     - MFD 8 um; QC1 clamps err from an r3 tap.
-     - wake, wake_settled, fast_cold: 1.431, 1.483 V (1036d96).
+     - QC1 clamps err from an r3 tap; a weak MU4 lifts mir late.
+     - wake at fast_cold: 1.420, 1.433 V (F4's tree).
    * - F3
      - The datasheet gave the wake times without the power-down's length.
      - low
      - Its wake row and section 4 name 12 ns entered while dividing.
      - doc/datasheet.md, sections 4 and 6.
+   * - F4
+     - Fast corner: xq1 1.507 V after 400 us off; divider drives 1.53 V at awake power-up.
+     - low
+     - MPD holds err in power-down; en_div lags en 3 to 4 ns.
+     - wake_long 1.469 V, powerup 1.314 V (outside CI).
 
 Error budget after trim
 -----------------------

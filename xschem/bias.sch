@@ -14,8 +14,8 @@ T {footers} -4300 -100 0 0 0.3 0.3 {}
 T {MF: core footer, about 5 mV at 1 mA
 RF: 6.3 kohm, footer turns on after the kick
 lowers the rails
-MFD: 8 um, footer off on entry before the pull-ups
-lift the mirror rail
+MFD: 2 um, footer off on entry; MU4 is slower, so the
+footer lets go before mir is lifted
 MU1: pulls the core ground up in power-down} -4300 480 0 0 0.2 0.2 {}
 T {bandgap core and error stage} -3700 -1200 0 0 0.3 0.3 {}
 T {Q1: unit emitter of the delta-vbe pair
@@ -41,7 +41,10 @@ RZ: 2.7 kohm zero for phase margin
 PX: sub-microamp bleed keeps the error node off zero
 MS: start-up follower onto the error node
 MFL: floor follower, stops error-node windup at wake
-MU4, MU5: power-down pull-up} -2400 0 0 0 0.2 0.2 {}
+MPD: about 4 uA off err in power-down, so err waits about a vbe
+under vbg for any length of power-down, not where leakage left it
+MU4: weak, lifts mir only after the footer has let go on entry
+MU5: power-down pull-up} -2400 0 0 0 0.2 0.2 {}
 T {start-up, floor and kick} -1350 -1200 0 0 0.3 0.3 {}
 T {PS: copy of the pair current for the start-up sense
 MSQ: half-scale reference for the start-up sense
@@ -114,7 +117,7 @@ C {opin.sym} 5000 320 0 0 {name=p7 lab=ready}
 C {opin.sym} 5000 380 0 0 {name=p8 lab=start}
 C {sg13g2_pr/sg13_hv_nmos.sym} -3900 320 0 0 {name=MF model=sg13_hv_nmos spiceprefix=X w=200u l=0.45u ng=20 m=1 as=37.4p ad=34p ps=227.5u pd=206.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/rppd.sym} -3960 210 0 0 {name=RF model=rppd spiceprefix=X body=gnd w=0.5u l=12u m=1 b=0}
-C {sg13g2_pr/sg13_hv_nmos.sym} -4080 320 0 0 {name=MFD model=sg13_hv_nmos spiceprefix=X w=8u l=0.45u ng=2 m=1 as=2.72p ad=1.36p ps=17.36u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} -4080 320 0 0 {name=MFD model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 280 -180 0 0 {name=MFR model=sg13_hv_nmos spiceprefix=X w=40u l=0.45u ng=4 m=1 as=10.2p ad=6.8p ps=62.04u pd=41.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2780 -100 0 0 {name=MFK model=sg13_hv_nmos spiceprefix=X w=40u l=0.45u ng=4 m=1 as=10.2p ad=6.8p ps=62.04u pd=41.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/npn13G2.sym} -2500 -400 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
@@ -147,6 +150,7 @@ C {sg13g2_pr/npn13G2.sym} 3200 -500 0 1 {name=QC4 model=npn13G2 spiceprefix=X Nx
 C {sg13g2_pr/npn13G2.sym} 420 -480 0 0 {name=QC5 model=npn13G2 spiceprefix=X Nx=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1120 -880 0 0 {name=MSP model=sg13_hv_pmos spiceprefix=X w=0.3u l=1.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} -2300 -880 0 0 {name=PX model=sg13_hv_pmos spiceprefix=X w=0.3u l=20u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} -2300 -520 0 0 {name=MPD model=sg13_hv_nmos spiceprefix=X w=0.3u l=20u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1320 -880 0 0 {name=PS model=sg13_hv_pmos spiceprefix=X w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1320 -300 0 0 {name=MSQ model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1120 -500 0 0 {name=MSN model=sg13_hv_nmos spiceprefix=X w=8u l=0.5u ng=2 m=1 as=2.72p ad=1.36p ps=17.36u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -167,7 +171,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -2020 -720 0 0 {name=MFL model=sg13_hv_nmos spice
 C {sg13g2_pr/sg13_hv_pmos.sym} -3900 150 0 0 {name=MU1 model=sg13_hv_pmos spiceprefix=X w=16u l=0.45u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 -280 0 0 {name=MU2 model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2840 -260 0 0 {name=MU12 model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_pmos.sym} -3000 -880 0 0 {name=MU4 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} -3000 -880 0 0 {name=MU4 model=sg13_hv_pmos spiceprefix=X w=0.3u l=2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1580 -880 0 0 {name=MU5 model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 -880 0 0 {name=MU6 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 -380 0 0 {name=MU7 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -321,6 +325,7 @@ N -2480 -600 -1760 -600 {}
 N -1760 -600 -1760 -400 {}
 N -2280 -910 -2280 -1000 {}
 N -2280 -850 -2280 -600 {}
+N -2280 -600 -2280 -550 {}
 N -2140 -750 -2140 -1000 {}
 N -2140 -690 -2140 -600 {}
 N -2000 -750 -2000 -1000 {}
@@ -779,3 +784,6 @@ C {lab_pin.sym} 3620 -880 0 1 {name=l232 lab=vcc}
 C {lab_pin.sym} 3620 -560 0 1 {name=l233 lab=gnd}
 C {lab_pin.sym} 3060 -700 0 1 {name=l234 lab=gnd}
 C {lab_pin.sym} 3180 -700 0 1 {name=l235 lab=gnd}
+C {lab_pin.sym} -2320 -520 0 0 {name=l236 lab=pd_h}
+C {lab_pin.sym} -2280 -490 0 1 {name=l237 lab=gnd}
+C {lab_pin.sym} -2280 -520 0 1 {name=l238 lab=gnd}

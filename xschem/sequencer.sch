@@ -34,10 +34,17 @@ has fallen; MEBP1, MEBP2: near-minimum
 logic gate, ns timing only} -540 -380 0 0 0.2 0.2 {}
 T {ME1, ME2: taper by four; ME3: drives
 about 2 pF of footer gates} -100 -380 0 0 0.2 0.2 {}
-T {div_b = nand(en delayed by two gates, ok_h), tapered to en_div; ana_ok on vddl, low without vcc} -1640 -270 0 0 0.3 0.3 {}
+T {div_b = nand(en delayed by two gates and an rc, ok_h), tapered to en_div; ana_ok on vddl, low without vcc} -1640 -270 0 0 0.3 0.3 {}
 T {MD1, MD3, MDBN1, MDBN2, MDBP1,
 MDBP2: near-minimum logic gate,
-ns timing only} -1460 220 0 0 0.2 0.2 {}
+ns timing only
+RDL: 20 kohm, CDL: 120 fF to vcc: en_div rises
+3 to 4 ns after en, once the trim dac's current
+has mostly come up, so the divider's references
+do not sag when its footer closes; longer, they
+start too high and the output followers see
+their own peak; en_div still falls at once,
+through ok_h} -1460 220 0 0 0.2 0.2 {}
 T {MV1, MV2: taper by four;
 MV3: drives the divider footer} -640 220 0 0 0.2 0.2 {}
 T {MA: pulls the vddl node low once
@@ -93,6 +100,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -1420 110 0 0 {name=MD1N model=sg13_hv_nmos spice
 C {sg13g2_pr/sg13_hv_pmos.sym} -1420 -130 0 0 {name=MD1P model=sg13_hv_pmos spiceprefix=X w=2u l=0.4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1220 110 0 0 {name=MD3N model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1220 -130 0 0 {name=MD3P model=sg13_hv_pmos spiceprefix=X w=2u l=0.4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/rppd.sym} -1330 -10 3 0 {name=RDL model=rppd spiceprefix=X body=gnd w=0.5u l=38u m=1 b=0}
+C {sg13g2_pr/cap_cmim.sym} -1300 -80 0 0 {name=CDL model=cap_cmim spiceprefix=X w=8.9u l=8.9u m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} -960 40 0 0 {name=MDBN1 model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} -960 130 0 0 {name=MDBN2 model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} -960 -130 0 0 {name=MDBP1 model=sg13_hv_pmos spiceprefix=X w=2u l=0.4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -238,7 +247,9 @@ N -1200 -100 -1200 80 {}
 N -1240 -130 -1260 -130 {}
 N -1260 -130 -1260 110 {}
 N -1260 110 -1240 110 {}
-N -1400 -10 -1260 -10 {}
+N -1400 -10 -1360 -10 {}
+N -1300 -10 -1260 -10 {}
+N -1300 -50 -1300 -10 {}
 N -940 -160 -940 -200 {}
 N -800 -160 -800 -200 {}
 N -940 160 -940 200 {}
@@ -395,3 +406,5 @@ C {lab_wire.sym} 400 -50 0 1 {name=l106 lab=ana_ok}
 C {lab_pin.sym} 400 -130 0 1 {name=l107 lab=vddl}
 C {lab_pin.sym} 400 110 0 1 {name=l108 lab=gnd}
 C {lab_pin.sym} 920 -10 0 0 {name=l109 lab=en_div}
+C {lab_pin.sym} -1300 -110 0 1 {name=l110 lab=vcc}
+C {lab_wire.sym} -1280 -10 0 1 {name=l111 lab=div_d1r}

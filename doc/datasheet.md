@@ -72,8 +72,8 @@ Calibration logic (rtl/selquad_cal.sv), on vddl and cal_clk:
 - In power-down the logic keeps its code; its clock is gated (sg13g2_lgcp_1) except the synchronisers
   of sleep and cal_req, and the comparator is not strobed.
 - Wake: sleep low; the logic lowers pd after its synchroniser. The bias starts first (its replicas on
-  the unswitched ground), then en releases the buffers and en_div the divider, and ana_ok rises on the
-  VDDL side. Valid phases follow within the wake row's time (section 6), which the wake bench
+  the unswitched ground), then en releases the buffers and the trim DAC, en_div the divider 3 to 4 ns
+  later once the DAC's current has come up, and ana_ok rises on the VDDL side. Valid phases follow within the wake row's time (section 6), which the wake bench
   measures after 12 ns of power-down entered while dividing. ready rises once ana_ok is seen, two
   cal_clk cycles (20 ns) have passed since pd fell, and a valid code is held; a wake with a valid
   code runs no search.

@@ -1021,7 +1021,8 @@ core passed 1.5 V (signoff sim of the benches of 5ca9918):
 
 - Entry. The pull-ups act as soon as on_h falls, but the footer's 200 um gate was pulled down by a
   2 um MFD, so the footer held ep8 near 0.2 V while MU4 lifted mir to 1.76 V (bias_wake at
-  fast_cold, 0.8 ns after pd_h rose). MFD is now 8 um and the footer lets go before mir moves.
+  fast_cold, 0.8 ns after pd_h rose). MFD went to 8 um, so the footer let go before mir moved
+  (replaced by a weak MU4 since: Bias core after a long power-down, below).
 - Release. The kick leaves mir near 1.3 V as the footer closes, so P1 drives 70 to 90 uA into err
   for about 1 ns while xq1, still at low current, sinks 3 to 25 uA. err then sat on QC1 at vbg plus
   a VBE, and vbg at ep plus a VBE: two VBEs over xq1's emitter, 1.53 to 1.56 V at -20 C and about
@@ -1149,3 +1150,42 @@ and the cal bench reading the detector in the clock path) ended SIGNOFF FAIL for
   first to last file times: cal 8263 s (calclock 6397 s as cal printed it), func 4997, deterr 3334,
   trim 2426, wake 2353, startup 1693, untrim 1320, agree 1216, pd 760, noise 674, bias_wake 617,
   det 288, flow 142, bias_loop 65.
+
+## Bias core after a long power-down, and the divider at an awake power-up
+
+Two cases at the fast corner passed 1.5 V in benches that CI did not hold.
+
+- A long power-down (ff, bcs, 2.625 V, -20 C). A copy of bias_wake's deck with pd high from the
+  supplies' rise, released after 4 us at rest, read 2.031 V on err before the release and 1.485 V
+  at xq1 after it, and 1.460 V when the power-down was entered awake (bias_wake's rig, on the bias
+  core of 1e986ff). Nothing defined err in power-down: Q1's base (vbg, pulled to vcc) and the
+  start-up follower MS (gate start, held at vcc by MU9) charge it by leakage alone, so err climbs
+  about 55 mV a decade of power-down time and the release peak with it (1.507 V at xq1 after
+  400 us in issue 24's run of the whole part). Fix: MPD (0.3/20 um on pd_h) takes about 4 uA off err in
+  power-down, so err waits a defined level under vbg (1.878 V at fast_cold, 2.025 V at fast_hot, the
+  rig after 4 us) whatever the length; the rig's release peak is 1.465 V settled and 1.428 V awake.
+  The power-down current rises by that sink: pd_current 13.62 uA at fast_hot (10.93 before;
+  signoff sim pd on the tree of this change).
+- An awake power-up (ff, bcs, 2.625 V, 85 C): both supplies up in 2 ns with pd low and the clock
+  from 8 ns (benches/powerup.sp, new). With a straight ramp the divider's drives xqdmh and xqdmt
+  read 1.532 V on 1e986ff (1.314 V along the raised cosine). en_div closed the divider's footer
+  about 0.5 ns after en, while vgp (1.82 V against 0.73 V) and the trim DAC's rail were still
+  coming down, so the references sagged to 1.12 to 1.18 V, the divider's return node to 0.32 V and
+  the drives' emitters to 0.36 to 0.42 V under hold-pair emitters at 1.78 V; the clock's first
+  edges added the rest. Small changes of the power-up moved the result either way: MFD at 2 um
+  alone read 1.314 V on the straight ramp, MPD with MFD at 8 um 1.587 V, and MPD with MFD at 2 um
+  and a weak MU4 1.582 V straight and 1.537 V along the cosine. Tried and not kept (copies of the
+  powerup deck with the new bias core, straight and cosine): a follower from the DAC's rail onto
+  each reference (1.571 and 1.531 V: the rail settles before the references do); 50 fF on the pd
+  level shifter's nodes, which keep pd_h low during the ramp (1.622 and 1.293 V); twice the vgp
+  mirror's current (1.549 and 1.510 V). Fix: en_div rises 3 to 4 ns after en (RDL 20 kohm and CDL
+  to vcc before the MD3 inverter; it still falls at once through ok_h). With CDL at 200 fF the
+  references started too high and the output followers' xqna read 1.509 V after a 400 us
+  power-down at fast_cold; at 80 fF the straight ramp read 1.367 V at xqdmh again; at 120 fF
+  the powerup bench reads 1.314 V on both ramps.
+- MFD and MPD both pull down on pd_h, which rises partway during a 2 ns ramp before vddl is up
+  (0.71 V with vcc at 1.31 V, bias_wake's rig at fast_hot), and the runs above moved with either.
+  MFD is back at 2 um, and the entry fix of Bias core at the fast cold corner is now MU4 at
+  0.3/2 um, so mir rises only after the footer has let go: entry while dividing at fast_cold reads
+  1.420 V (the input buffer's xqfp) in the wake bench and 1.343 V at xq2a in bias_wake's rig
+  (1.544 V with MFD at 2 um and MU4 as before).

@@ -54,8 +54,8 @@ Plan review
        comes for a cal_req while asleep, a search strobes five times and no strobe falls outside a
        search (``signoff sim signoff/selquad.toml logic --corner tt``, commit ee4dd66). pd in CI
        holds the logic as the kit's cell transistors (synthesised by the stock flow, 197 cells) with
-       cal_clk running, asleep from reset with its clock gated: both supplies draw 8.15, 8.08, 9.64
-       and 10.93 uA at tt, slow_cold, slow_hot and fast_hot against 20 (CI run of 92a20c0). The
+       cal_clk running, asleep from reset with its clock gated: both supplies draw 10.66, 10.32,
+       11.28 and 13.62 uA at tt, slow_cold, slow_hot and fast_hot against 20 (CI run of 4667f29). The
        synthesis netlist, without the flow's clock tree, woke the part and did not enter sleep again
        at slow_cold (signoff/pending, logic_netlist_slow_cold).
    * - DR5
@@ -201,7 +201,7 @@ Review of the first landing
        helper-inbuf), the worst now the bias core's xq1 just after release.
        The 3 us hold at fast_hot run again at 39ef380 reads 1.399 V at the release (the divider's
        xqdmt) and 1.269 V during entry and hold.
-     - wake in CI (vce_max_wake) at every corner (1.329 to 1.430 V, CI run of 92a20c0); at
+     - wake in CI (vce_max_wake) at every corner (1.327 to 1.432 V, CI run of 4667f29); at
        fast_cold, wake and wake_settled in benches/outside_ci.toml (1.431 and 1.483 V, F2); the hold
        bench in benches/outside_ci.toml, outside CI.
    * - R3.3
@@ -343,7 +343,7 @@ Review of the third landing
        to vcc. The input buffer's xq1 and xq2 reach 1.81 to 2.41 V in the same ramp; pMOS switches
        holding its inn and divider tap until en fixed that but slowed the detector's settling after a
        wake to 24 ns, and were taken out (signoff/pending, inbuf_powerup_vce).
-     - bias_wake in CI, row vce_max_powerup at every corner: 1.235 to 1.336 V (CI run of 92a20c0).
+     - bias_wake in CI, row vce_max_powerup at every corner: 1.236 to 1.333 V (CI run of 4667f29).
    * - R4.6
      - CI took 57.6 min on 8 cores and 27,169 s of CPU.
      - high
@@ -358,8 +358,8 @@ Review of the third landing
        with untrim on the clock path and
        KLU from the operating point (doc/failures.md, CI with the extracted core). With the
        detector read in the clock path and the bias core's clamp, the CI run of 92a20c0 took
-       3747 s and 28,199 s of CPU (c46ecd8: 3429 s and 25,764 s), above the budget (signoff/pending,
-       ci_time).
+       3747 s and 28,199 s of CPU, that of 4667f29 3320 s and 24,731 s, above the budget
+       (signoff/pending, ci_time).
    * - R4.7
      - func read no figure between 10 and 13.3 GHz, its record too short for 20 output periods.
      - medium
@@ -410,7 +410,7 @@ cal bench reads both for each corner and mismatch sample: half_step_deg, half th
 code from the model, and trip_circuit_deg, the output quadrature error at which the model's
 comparator trips with each Gilbert cell's line read in the clock path as the part's own divider
 drives it (doc/failures.md, Detector in the part). The figures are from the clean-clone CI run of
-92a20c0, ten samples a corner: half the step of the sample with the largest, and the trip's
+4667f29, ten samples a corner: half the step of the sample with the largest, and the trip's
 |mean| + 3 sigma over the samples.
 
 .. list-table::
@@ -423,34 +423,34 @@ drives it (doc/failures.md, Detector in the part). The figures are from the clea
      - qerr_trimmed, largest sample
      - against 1.5 deg
    * - tt
-     - 0.422
-     - 0.819
-     - 1.24
-     - 0.590
+     - 0.421
+     - 0.857
+     - 1.28
+     - 0.863
      - met
    * - slow_cold
-     - 0.467
-     - 0.807
-     - 1.27
-     - 0.588
+     - 0.460
+     - 0.917
+     - 1.38
+     - 0.879
      - met
    * - slow_hot
-     - 0.536
-     - 1.519
-     - 2.06
-     - 1.444
+     - 0.537
+     - 1.695
+     - 2.23
+     - 1.462
      - not met
    * - fast_hot
-     - 0.399
-     - 0.963
-     - 1.36
-     - 0.696
+     - 0.398
+     - 0.865
+     - 1.26
+     - 0.451
      - met
 
 The row qerr_trimmed itself is read by the cal bench, which runs the model and the SAR logic with
 each sample's parameters and found every sample within 1.5 deg, with 57 cycles in every run. At
-slow_hot the trip's sigma is 0.47 deg against 0.21 to 0.25 at the other corners: the outputs carry
+slow_hot the trip's sigma is 0.55 deg against 0.24 to 0.25 at the other corners: the outputs carry
 240 mV of fundamental there, and the Gilbert pairs' softness lets the trip follow the outputs'
-shape (signoff/pending, trim_budget_slow_hot). The detector bench's det_error (0.53 to 0.74 deg,
+shape (signoff/pending, trim_budget_slow_hot). The detector bench's det_error (0.67 to 0.92 deg,
 balanced tanh phases, no divider) leaves out what the divider does to the outputs, so the budget
 takes the trip in the part in its place.

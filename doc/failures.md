@@ -1165,7 +1165,11 @@ Two cases at the fast corner passed 1.5 V in benches that CI did not hold.
   power-down, so err waits a defined level under vbg (1.878 V at fast_cold, 2.025 V at fast_hot, the
   rig after 4 us) whatever the length; the rig's release peak is 1.465 V settled and 1.428 V awake.
   The power-down current rises by that sink: pd_current 13.62 uA at fast_hot (10.93 before;
-  signoff sim pd on the tree of this change).
+  signoff sim pd on the tree of this change). The whole part after 400 us (benches/outside_ci.toml,
+  signoff sim on 4667f29): wake_long reads 1.469 V at xq1 at fast_cold and wake_long_awake 1.434 V
+  (the input buffer's xqfp, xq1 1.428 V); at fast_hot 1.435 and 1.485 V at the detector's xqs
+  devices (xq1 1.279 and 1.256 V). The same wake_long_awake deck on 1e986ff's bias core and
+  sequencer read 1.476 V at the detector's xb.xqs0 (xq1 1.302 V).
 - An awake power-up (ff, bcs, 2.625 V, 85 C): both supplies up in 2 ns with pd low and the clock
   from 8 ns (benches/powerup.sp, new). With a straight ramp the divider's drives xqdmh and xqdmt
   read 1.532 V on 1e986ff (1.314 V along the raised cosine). en_div closed the divider's footer
@@ -1189,3 +1193,11 @@ Two cases at the fast corner passed 1.5 V in benches that CI did not hold.
   0.3/2 um, so mir rises only after the footer has let go: entry while dividing at fast_cold reads
   1.420 V (the input buffer's xqfp) in the wake bench and 1.343 V at xq2a in bias_wake's rig
   (1.544 V with MFD at 2 um and MU4 as before).
+- The clean-clone CI run of 4667f29 ended SIGNOFF OPEN for selquad (det_error alone failed, on the
+  pending list) and SIGNOFF PASS for core, in 3320 s and 24,731 s of CPU. det_error read 0.72,
+  0.67, 0.92 and 0.88 deg (0.56 to 0.74 on 92a20c0), the cal bench's trim_budget 2.23 deg at
+  slow_hot (2.06) and qerr_trimmed_stretch missed at tt and slow_cold as well. The new instances
+  (MPD, RDL, CDL) move the kit's mismatch draw of every device after them: with MPD's drain and RDL
+  off their nets, the same instances, deterr's twelve tt samples read 4667f29's offsets to four
+  digits (signoff sim on a copy of the tree), so the detector's figures are another draw of the
+  same circuit. cal was not run on such a copy.

@@ -246,6 +246,7 @@ def powerup():
         worst = max(worst, value)
     print(f"vce_max_v = {worst:.4f}")
 
+
 if __name__ == "__main__":
     benches = {"core": core, "func": func, "untrim": untrim, "trim": trim, "wake": wake_bench,
                "wake_settled": lambda: wake_bench(settled=True),

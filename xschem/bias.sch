@@ -41,7 +41,7 @@ RZ: 2.7 kohm zero for phase margin
 PX: sub-microamp bleed keeps the error node off zero
 MS: start-up follower onto the error node
 MFL: floor follower, stops error-node windup at wake
-MPD: about 4 uA off err in power-down, so err waits about a vbe
+MPD: 2 to 4 uA off err in power-down, so err waits about a vbe
 under vbg for any length of power-down, not where leakage left it
 MU4: weak, lifts mir only after the footer has let go on entry
 MU5: power-down pull-up} -2400 0 0 0 0.2 0.2 {}

@@ -40,11 +40,10 @@ MDBP2: near-minimum logic gate,
 ns timing only
 RDL: 20 kohm, CDL: 120 fF to vcc: en_div rises
 3 to 4 ns after en, once the trim dac's current
-has mostly come up, so the divider's references
-do not sag when its footer closes; longer, they
-start too high and the output followers see
-their own peak; en_div still falls at once,
-through ok_h} -1460 220 0 0 0.2 0.2 {}
+has mostly come up: sooner, the divider's
+references sag as its footer closes; later,
+they start high and the output followers peak;
+en_div still falls at once, through ok_h} -1460 220 0 0 0.2 0.2 {}
 T {MV1, MV2: taper by four;
 MV3: drives the divider footer} -640 220 0 0 0.2 0.2 {}
 T {MA: pulls the vddl node low once

@@ -141,8 +141,9 @@ is:
   have five sinks of 390 uA each in B. det_error is missed at every corner: |mean| + 3 sigma 0.72,
   0.67, 0.92 and 0.88 deg against 0.5 (signoff/pending; 0.56 to 0.74 on 92a20c0's draw of the
   samples, which the bias core's and sequencer's new devices moved). Inside the part the trip
-  spreads further; half a step plus its |mean| + 3 sigma (trim_budget) is 2.23 deg at slow_hot against 1.5
-  (signoff/pending, trim_budget_slow_hot, and doc/design_review.rst, Error budget after trim).
+  spreads further; half a step plus its |mean| + 3 sigma (trim_budget) is 2.23 deg at slow_hot
+  against 1.5 (signoff/pending, trim_budget_slow_hot, and doc/design_review.rst, Error budget after
+  trim).
 - The noise estimate at slow_hot misses its stretch row: at the latches' balanced operating point
   their loop peaks at 20 GHz (signoff/pending).
 

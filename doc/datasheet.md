@@ -73,7 +73,8 @@ Calibration logic (rtl/selquad_cal.sv), on vddl and cal_clk:
   of sleep and cal_req, and the comparator is not strobed.
 - Wake: sleep low; the logic lowers pd after its synchroniser. The bias starts first (its replicas on
   the unswitched ground), then en releases the buffers and the trim DAC, en_div the divider 3 to 4 ns
-  later once the DAC's current has come up, and ana_ok rises on the VDDL side. Valid phases follow within the wake row's time (section 6), which the wake bench
+  later once the DAC's current has come up, and ana_ok rises on the VDDL side. Valid phases follow
+  within the wake row's time (section 6), which the wake bench
   measures after 12 ns of power-down entered while dividing. ready rises once ana_ok is seen, two
   cal_clk cycles (20 ns) have passed since pd fell, and a valid code is held; a wake with a valid
   code runs no search.
@@ -155,7 +156,8 @@ corner and sample. Not met: det_error at every corner (|mean| + 3 sigma 0.67 to 
 0.5); trim_budget at slow_hot, where half a step plus the |mean| + 3 sigma of the detector's trip
 inside the part make 2.23 deg against qerr_trimmed's 1.5 (its ten samples read at most 1.46 deg);
 the stretch rows qerr_trimmed_stretch at tt, slow_cold and slow_hot (two, three and two samples
-above 0.7 deg) and noise_floor at slow_hot; a code moves more than 0.8 deg at slow_cold and slow_hot with the extracted core. Each is
+above 0.7 deg) and noise_floor at slow_hot; a code moves more than 0.8 deg at slow_cold and
+slow_hot with the extracted core. Each is
 listed with its figures in signoff/pending. The divider's
 phase noise is an estimate (section 9).
 

@@ -1161,11 +1161,11 @@ Two cases at the fast corner passed 1.5 V in benches that CI did not hold.
   core of 1e986ff). Nothing defined err in power-down: Q1's base (vbg, pulled to vcc) and the
   start-up follower MS (gate start, held at vcc by MU9) charge it by leakage alone, so err climbs
   about 55 mV a decade of power-down time and the release peak with it (1.507 V at xq1 after
-  400 us in issue 24's run of the whole part). Fix: MPD (0.3/20 um on pd_h) takes about 4 uA off err in
-  power-down, so err waits a defined level under vbg (1.878 V at fast_cold, 2.025 V at fast_hot, the
-  rig after 4 us) whatever the length; the rig's release peak is 1.465 V settled and 1.428 V awake.
-  The power-down current rises by that sink: pd_current 13.62 uA at fast_hot (10.93 before;
-  signoff sim pd on the tree of this change). The whole part after 400 us (benches/outside_ci.toml,
+  400 us in issue 24's run of the whole part). Fix: MPD (0.3/20 um on pd_h) takes 2 to 4 uA off
+  err in power-down (3.9 uA at fast_cold in the rig), so err waits a defined level under vbg
+  (1.878 V at fast_cold, 2.025 V at fast_hot, the rig after 4 us) whatever the length; the rig's
+  release peak is 1.465 V settled and 1.428 V awake. The power-down current rises by that sink:
+  pd_current 10.66 to 13.62 uA at the CI corners (8.15 to 10.93 before; CI run of 4667f29). The whole part after 400 us (benches/outside_ci.toml,
   signoff sim on 4667f29): wake_long reads 1.469 V at xq1 at fast_cold and wake_long_awake 1.434 V
   (the input buffer's xqfp, xq1 1.428 V); at fast_hot 1.435 and 1.485 V at the detector's xqs
   devices (xq1 1.279 and 1.256 V). The same wake_long_awake deck on 1e986ff's bias core and
